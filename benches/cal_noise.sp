@@ -1,0 +1,102 @@
+Calibration loop noise on the hold capacitor
+.param hirange = 1
+
+* KLU breaks .noise, so this deck selects the Sparse solver.
+.option sparse
+
+* supplies and range
+vdd vdd 0 {vdd}
+vrng rng_src 0 {hirange * vdd}
+rrng rng_src rng 1k
+vrngb rngb_src 0 {(1 - hirange) * vdd}
+rrngb rngb_src rngb 1k
+
+* bias
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+
+* V-I converter at full scale, input through its source resistance
+vvin vin_src 0 dc 1.0
+rvin vin_src vin 1k
+xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xrset rtop 0 0 rng set_res
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+* wire load that brings the common gate to about 20 pF with the thirteen legs
+cwire g 0 16p
+
+* legs: leg 1 under calibration, leg 0 at the input, the rest at the output, other trims at V_TREF
+* H1 is CALH itself, which leaves S_hold shorted and out of the noise path: the kit gives a
+* fully-on nfet_g5v0d10v5 negative thermal noise. The switch's kT/C is left out.
+* The fully-on switches that stay (S_dummy, the range switches, std_ref's) read nan per device
+* and move the total by under 1%.
+xlegs vdd 0 g nin nout ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ vtref calh vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ leg_array
+xtrim0 s0 vtref 0 leg_trim
+xtrim1 s1 calh 0 leg_trim
+xtrim2 s2 vtref 0 leg_trim
+xtrim3 s3 vtref 0 leg_trim
+xtrim4 s4 vtref 0 leg_trim
+xtrim5 s5 vtref 0 leg_trim
+xtrim6 s6 vtref 0 leg_trim
+xtrim7 s7 vtref 0 leg_trim
+xtrim8 s8 vtref 0 leg_trim
+xtrim9 s9 vtref 0 leg_trim
+xtrim10 s10 vtref 0 leg_trim
+xtrim11 s11 vtref 0 leg_trim
+
+* output regulator and its load
+xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+rload out 0 500
+cload out 0 100p
+
+* standard leg, CALH sink, park switch open
+vmstd stdd_arr stdd 0
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+
+* calibration cascode into CALH
+vmcal ncal_arr ncal 0
+xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+
+* test current into CALH, the input of .noise and .ac
+itest 0 calh dc 0 ac 1
+
+* Transient runs in ngspice carry no device noise, so the noise that one calibration holds
+* is estimated here from .noise with the loop closed at DC. The loop's own pole at
+* 1 / (2 pi tau) bands the noise at CALH, so the integral of v(CALH) is what the hold
+* capacitor keeps, and k g_mT = 1 / Z(CALH) below the pole turns it into leg current.
+* Noise slower than one rotation (48 us) moves every leg alike, so the integral starts
+* at 3 kHz, about 1 / (2 pi x 48 us).
+.control
+op
+let ileg_ua = 1e6 * i(vmcal)
+print ileg_ua
+set isettled = $&i(vmcal)
+
+* loop pole and k g_mT from the CALH impedance
+ac dec 40 3k 1g
+let zmag = abs(v(calh))
+meas ac zdc find zmag at = 3k
+let zcut = zdc / sqrt(2)
+meas ac f3db when zmag = zcut fall = 1
+let tau_us = 1e6 / (2 * pi * f3db)
+let kgm_us = 1e6 / zdc
+print tau_us kgm_us
+set zdc = $&zdc
+set f3db = $&f3db
+
+* noise at CALH, integrated
+noise v(calh) itest dec 40 3k 1g
+setplot noise2
+let vn_uv = 1e6 * onoise_total
+let ierr = onoise_total / $zdc
+let cal_noise_pct = 100 * ierr / $isettled
+* white density that gives the same error in 1 / (4 tau)
+let noise_density = ierr / sqrt(pi / 2 * $f3db)
+print vn_uv cal_noise_pct noise_density
+.endc
+.end

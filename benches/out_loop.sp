@@ -1,0 +1,79 @@
+Output cascode loop gain
+.param hirange = 1
+
+* supplies and range
+vdd vdd 0 {vdd}
+vrng rng_src 0 {hirange * vdd}
+rrng rng_src rng 1k
+vrngb rngb_src 0 {(1 - hirange) * vdd}
+rrngb rngb_src rngb 1k
+
+* bias
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+
+* V-I converter, input through its source resistance
+vvin vin_src 0 dc 1.0
+rvin vin_src vin 1k
+xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xrset rtop 0 0 rng set_res
+* wire load that brings the common gate to about 20 pF with the thirteen legs
+cwire g 0 16p
+
+* legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
+xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0
++ 0 vdd 0 0 0 0 0 0 0 0 0 0
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ leg_array
+xtrim0 s0 vtref 0 leg_trim
+xtrim1 s1 h1 0 leg_trim
+xtrim2 s2 vtref 0 leg_trim
+xtrim3 s3 vtref 0 leg_trim
+xtrim4 s4 vtref 0 leg_trim
+xtrim5 s5 vtref 0 leg_trim
+xtrim6 s6 vtref 0 leg_trim
+xtrim7 s7 vtref 0 leg_trim
+xtrim8 s8 vtref 0 leg_trim
+xtrim9 s9 vtref 0 leg_trim
+xtrim10 s10 vtref 0 leg_trim
+xtrim11 s11 vtref 0 leg_trim
+
+* input and calibration regulators, the calibration loop closed on leg 1
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+
+* output cascode, loop broken at its sense line, and the load on OUT
+xcas vdd 0 nout nsense out vdref ib_out rng rngb cascode_out
+vinj nsense nout dc 0 ac 1
+iinj 0 nsense dc 0 ac 0
+rload out 0 500
+cload out 0 100p
+
+.control
+set curplotdb = 1
+foreach level 0.01 0.1 1.0
+  alter vvin dc = $level
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 10 1g
+  let tv = -v(nout) / v(nsense)
+  set voltplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10 1g
+  let ti = i(vinj) / (1 - i(vinj))
+  let tv = {$voltplot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = 180 / pi * cph(loop)
+  meas ac f_cross when loop_db = 0 fall = last
+  meas ac ph_cross find loop_ph at = f_cross
+  let pm_deg = 180 + ph_cross
+  print pm_deg
+end
+.endc
+.end

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Whole-circuit figures from the averages that whole.sp prints"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+LEGS = 12
+ROTATIONS = 3
+COMPLIANCE_ROTATIONS = (3, 4, 5)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_values(text):
+    """Every 'name = number' line of an ngspice log, as a list of values in their order."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2]
+        values.setdefault(name, []).append(float(word) if re.fullmatch(NUMBER, word) else math.nan)
+    return values
+
+
+def need_all(values, name, count):
+    found = values.get(name, [])
+    if len(found) != count:
+        raise MeasureError(f"the log has {len(found)} values for {name}, not {count}")
+    if not all(math.isfinite(value) for value in found):
+        raise MeasureError(f"a value of {name} in the log is not a number")
+    return found
+
+
+def need(values, name):
+    return need_all(values, name, 1)[0]
+
+
+def delivered_current(values, supply):
+    """Current that a supply source delivers, positive, from its mean current and its own voltage V(+) - V(-).
+
+    ngspice counts a source's current from its + node through it to its - node, so a source that
+    delivers reads negative when its voltage is positive and positive when the source is written the other way.
+    """
+    volts = need(values, f"{supply}_volts")
+    if volts == 0:
+        raise MeasureError(f"the supply {supply} reads 0 V")
+    return -math.copysign(1.0, volts) * need(values, f"i{supply}_avg")
+
+
+def figures(values):
+    """Transfer, gain error, ripple and supply current, in the units the specification uses."""
+    iout = need(values, "iout_avg")
+    iset = need(values, "iset_avg")
+    if iset <= 0:
+        raise MeasureError(f"the set-resistor current is {iset:g} A, so the circuit did not run")
+    transfer = iout / (10 * iset)
+    result = {"transfer": transfer, "gain_err_pct": abs(transfer - 1) * 100}
+
+    # ripple of each rotation
+    slots = need_all(values, "slot_avg", ROTATIONS * LEGS)
+    for rotation in range(1, ROTATIONS + 1):
+        rotation_slots = slots[(rotation - 1) * LEGS:rotation * LEGS]
+        result[f"ripple_rot{rotation}_pct"] = (max(rotation_slots) - min(rotation_slots)) / (10 * iset) * 100
+    result["ripple_pct"] = result[f"ripple_rot{ROTATIONS}_pct"]
+
+    # supply current less the delivered output
+    delivered = sum(delivered_current(values, supply) for supply in ("vdd", "vddl"))
+    result["iq_ma"] = (delivered - iout) * 1000
+    return result
+
+
+def compliance_figures(values):
+    """Gain-error shift over the rotations at 0 V, mid-range and the top of the output range."""
+    outputs = need_all(values, "iout_rotation", len(COMPLIANCE_ROTATIONS))
+    inputs = need_all(values, "iset_rotation", len(COMPLIANCE_ROTATIONS))
+    transfers = []
+    for rotation, iout, iset in zip(COMPLIANCE_ROTATIONS, outputs, inputs):
+        if iset <= 0:
+            raise MeasureError(f"the set-resistor current in rotation {rotation} is {iset:g} A")
+        transfers.append(iout / (10 * iset))
+    result = {f"transfer_r{rotation}": transfer for rotation, transfer in zip(COMPLIANCE_ROTATIONS, transfers)}
+    result["shift_pct"] = (max(transfers) - min(transfers)) * 100
+    return result
+
+
+def main(argv):
+    words = argv[1:]
+    measure = compliance_figures if words[:1] == ["compliance"] else figures
+    words = words[1:] if words[:1] == ["compliance"] else words
+    log = Path(words[0]) if words else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        text = log.read_text()
+        for name, value in measure(read_values(text)).items():
+            print(f"{name} = {value:.6e}")
+    except (OSError, MeasureError) as error:
+        print(f"whole_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of handoff-mirror was reviewed before any design work by reading and hand calculation. Each
+finding below names a case that fails, its severity, the fix folded into the design, and the bench or run
+that covers it. A row whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Break-before-make dead time of 20 ns at ss_cold, 2 mA range: IN has no leg while OUT runs on nine,
+       so the transfer is about 1 + 0.9 t_d / T, 0.45 % against 0.2 %.
+     - serious
+     - Every drain handover makes before it breaks by 1 to 3.5 ns, and the handover error
+       1.1 |2f - 1| t_o / T stays within 0.02 %.
+     - handover bench (overlap_ns, split, error_pct), then gain_high
+   * - 2
+     - A plain NMOS copy of 150 kohm at CALH gives the integrator a DC gain near 2, so a settled leg
+       keeps a third of its raw error.
+     - serious
+     - Cascoded CALH sink, k g_mT R_CALH of at least 300 in both ranges.
+     - trim bench (residual_pct)
+   * - 3
+     - At 200 uA full scale, an I_TRIM of 1 uA reaches 1 to 1.5 % of the leg against 4.2 % (6 sigma).
+     - serious
+     - I_TRIM of 5 uA at RANGE = 0 and 10 uA at RANGE = 1.
+     - trim bench (reach_pct); ripple row with mismatch samples at RANGE = 0
+   * - 4
+     - Hold capacitors start at 0 V and slew at k I_TRIM / C, so rotation 3 still shows raw mismatch.
+     - serious
+     - PRE precharges each hold capacitor to V_TREF during the first half of its calibration slot in the
+       first rotation after reset and after a RANGE change.
+     - whole bench at RANGE = 0 from reset (ripple_rot1_pct to ripple_rot3_pct, hold voltages)
+   * - 5
+     - I(VDD) + I(VDDL) - I(OUT) reads about -5 mA, which meets any maximum.
+     - serious
+     - The supply current is taken positive as delivered, from each source's current and its own voltage.
+     - tests/test_whole_post.py, with a known resistor and sink in both source orientations
+   * - 6
+     - Whole-circuit runs of 4 CPU minutes make a CI run of over 80 minutes on 2 cores.
+     - serious
+     - At most 2 CPU minutes a whole run at tt and 3 at ss_cold, compliance as one transient, faults on
+       block benches.
+     - timed whole runs, recorded in the README
+   * - 7
+     - A loop time constant of 1.5 us at RANGE = 0 leaves 0.11 % after precharge and 6 us of settling.
+     - serious
+     - tau of 0.2 to 0.8 us in both ranges at every corner, with a degenerated M_T.
+     - trim bench (tau_us)
+   * - 8
+     - sel_cal is high for two legs in the first half of a slot, so a one-hot check fails a correct design.
+     - minor
+     - sel_in is one-hot; sel_cal is high for leg s + 1 through slot s and for leg s in its first half.
+     - logic bench, not built yet
+   * - 9
+     - With a dead time, the 200 uA sink flows through the park switch and moves an unbuffered V_TREF.
+     - minor
+     - Make before break keeps a leg on CAL; V_TREF is buffered.
+     - handover bench
+   * - 10
+     - CALH floats while no hold switch is closed and kicks the next hold capacitor by about 100 mV.
+     - serious
+     - Park switch from CALH to V_TREF, closed while no S_hold is closed.
+     - handover bench
+   * - 11
+     - Three leg states on two lines cannot be Gray-coded.
+     - serious
+     - Four-code cycle OUT 00, CAL 01, IN 11, IN 10; B falls mid-slot, where no switch moves.
+     - logic bench, not built yet
+   * - 12
+     - The V-I loop gain steps tenfold with RANGE.
+     - serious
+     - vi_amp keeps its phase margin in both ranges.
+     - vi_loop bench at both ranges and every corner
+   * - 13
+     - With nominal devices every leg equals the standard, so a broken calibration passes.
+     - serious
+     - The function, gain and ripple rows run with fixed-seed mismatch samples.
+     - whole bench with samples, hold-voltage plot
+   * - 14
+     - A held charge Q becomes a current error Q / tau, so a fast loop is sensitive to charge injection.
+     - minor
+     - Degenerated M_T, tau within 0.2 to 0.8 us, half-size dummy in antiphase to S_hold.
+     - trim bench (tau_us)
+   * - 15
+     - At RANGE = 0 the sampled noise of the calibration loop (two legs and the NMOS copy at 20 uA, in a
+       bandwidth of 1 / (4 tau)) is about 0.009 % of the leg in each slot, near 0.03 % peak to peak over
+       twelve slots, against 0.01 % in the ripple budget. Transient runs are silent, so the ripple row
+       cannot show it.
+     - serious
+     - Not fixed. The .noise estimate confirms the case and finds it larger: 0.016 to 0.019 % rms at
+       RANGE = 0 and about 0.007 % at RANGE = 1, mostly from the NMOS diode and copy of std_ref. Degenerating
+       that pair and a budget for each range are the next steps; the row stays open.
+     - cal_noise bench (cal_noise_pct, estimate from .noise), listed in signoff/pending
+   * - 16
+     - Loop phase margins taken at full scale only hide the low-current case: at 2 uA the output
+       cascode's second pole falls near 2 MHz.
+     - serious
+     - Each loop bench prints its phase margin at 1 %, 10 % and 100 % of full scale in both ranges, and
+       every value is held to the limit. The lowest margins are at 1 % of full scale, as the case
+       predicts, and still meet the limits, because the regulators' tail current, and so their crossover,
+       switches with RANGE.
+     - out_loop, in_loop, cal_loop and vi_loop benches

@@ -1,0 +1,82 @@
+// Slot sequencer
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        range_hi,
+    output logic [11:0] sel_in,
+    output logic [11:0] sel_cal,
+    output logic        pre
+);
+
+    localparam int LEGS = 12;
+
+    logic [1:0] reset_sync;
+    logic       running;
+    logic [1:0] range_sync;
+    logic       range_last;
+    logic [3:0] precharge_left;
+    logic       precharge_slot;
+    logic       precharge_late;
+    logic       toggle_rise;
+    logic       toggle_fall;
+    logic [LEGS-1:0] cal_next;
+    logic [LEGS-1:0] cal_late;
+    logic       first_half;
+
+    // Reset release on a rising edge
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign running = reset_sync[1];
+
+    // Slot rotation
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sel_in      <= LEGS'(1);
+            cal_next    <= LEGS'(2);
+            toggle_rise <= 1'b0;
+        end else if (running) begin
+            sel_in      <= {sel_in[LEGS-2:0], sel_in[LEGS-1]};
+            cal_next    <= {cal_next[LEGS-2:0], cal_next[LEGS-1]};
+            toggle_rise <= ~toggle_rise;
+        end
+
+    // Mid-slot copies on the falling edge
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cal_late       <= LEGS'(2);
+            toggle_fall    <= 1'b0;
+            precharge_late <= 1'b1;
+        end else begin
+            cal_late       <= cal_next;
+            toggle_fall    <= toggle_rise;
+            precharge_late <= precharge_slot;
+        end
+
+    // Precharge rotation after reset or a range change
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            range_sync     <= 2'b00;
+            range_last     <= 1'b0;
+            precharge_left <= 4'(LEGS);
+            precharge_slot <= 1'b1;
+        end else begin
+            range_sync <= {range_sync[0], range_hi};
+            range_last <= running ? range_sync[1] : range_sync[0];
+            if (running && range_sync[1] != range_last) begin
+                precharge_left <= 4'(LEGS);
+                precharge_slot <= 1'b1;
+            end else if (running && precharge_left != 0) begin
+                precharge_left <= precharge_left - 4'd1;
+                precharge_slot <= precharge_left != 4'd1;
+            end
+        end
+
+    // Outputs
+    // Each OR and the XOR below sees one input change at a time, so the lines do not glitch.
+    assign first_half = toggle_rise ^ toggle_fall;
+    assign sel_cal    = cal_next | cal_late;
+    assign pre        = ~running | (first_half & (precharge_slot | precharge_late));
+
+endmodule

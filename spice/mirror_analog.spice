@@ -1,0 +1,117 @@
+* Analog core of handoff-mirror
+
+.subckt mirror_analog VDD VDDL VSS RSS VIN OUT RANGE PRE
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11
++ B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11
+
+* range and precharge lines to 5 V
+xrange_shift VDD VDDL VSS RANGE RNG RNGB level_shift
+xpre_shift VDD VDDL VSS PRE PRE5 PRE5B level_shift
+
+* bias and V-I converter
+xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen
+xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
+xset RTOP RSS VSS RNG set_res
+
+* drain regulation of IN, OUT and CAL
+xreg_in VDD VSS NIN NIN RTOP VDREF IB_IN RNG RNGB cascode_reg
+xreg_out VDD VSS NOUT NOUT OUT VDREF IB_OUT RNG RNGB cascode_out
+xreg_cal VDD VSS NCAL NCAL CALH VDREF IB_CAL RNG RNGB cascode_reg
+
+* standard leg reference and park switch
+xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5
++ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11 std_ref
+
+* drawn core
+xarray VDD VSS G NIN NOUT NCAL CALH STDS STDD
++ S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11
++ H0 H1 H2 H3 H4 H5 H6 H7 H8 H9 H10 H11
++ GIN0 GIN1 GIN2 GIN3 GIN4 GIN5 GIN6 GIN7 GIN8 GIN9 GIN10 GIN11
++ GCAL0 GCAL1 GCAL2 GCAL3 GCAL4 GCAL5 GCAL6 GCAL7 GCAL8 GCAL9 GCAL10 GCAL11
++ GOUT0 GOUT1 GOUT2 GOUT3 GOUT4 GOUT5 GOUT6 GOUT7 GOUT8 GOUT9 GOUT10 GOUT11
++ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11
++ GDUM0 GDUM1 GDUM2 GDUM3 GDUM4 GDUM5 GDUM6 GDUM7 GDUM8 GDUM9 GDUM10 GDUM11 leg_array
+
+* leg control and trim
+xleg0 VDD VDDL VSS A0 B0 S0 H0 GIN0 GCAL0 GOUT0 GHOLD0 GDUM0 leg_unit
+xleg1 VDD VDDL VSS A1 B1 S1 H1 GIN1 GCAL1 GOUT1 GHOLD1 GDUM1 leg_unit
+xleg2 VDD VDDL VSS A2 B2 S2 H2 GIN2 GCAL2 GOUT2 GHOLD2 GDUM2 leg_unit
+xleg3 VDD VDDL VSS A3 B3 S3 H3 GIN3 GCAL3 GOUT3 GHOLD3 GDUM3 leg_unit
+xleg4 VDD VDDL VSS A4 B4 S4 H4 GIN4 GCAL4 GOUT4 GHOLD4 GDUM4 leg_unit
+xleg5 VDD VDDL VSS A5 B5 S5 H5 GIN5 GCAL5 GOUT5 GHOLD5 GDUM5 leg_unit
+xleg6 VDD VDDL VSS A6 B6 S6 H6 GIN6 GCAL6 GOUT6 GHOLD6 GDUM6 leg_unit
+xleg7 VDD VDDL VSS A7 B7 S7 H7 GIN7 GCAL7 GOUT7 GHOLD7 GDUM7 leg_unit
+xleg8 VDD VDDL VSS A8 B8 S8 H8 GIN8 GCAL8 GOUT8 GHOLD8 GDUM8 leg_unit
+xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 leg_unit
+xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 leg_unit
+xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 leg_unit
+
+* estimated wire loads
+* Metal over the array is about 0.1 fF/um; the buses run the array's length twice.
+cw_g G VSS 1p
+cw_nin NIN VSS 0.4p
+cw_nout NOUT VSS 0.4p
+cw_ncal NCAL VSS 0.4p
+cw_calh CALH VSS 0.3p
+cw_rtop RTOP VSS 0.1p
+cw_h0 H0 VSS 50f
+cw_h1 H1 VSS 50f
+cw_h2 H2 VSS 50f
+cw_h3 H3 VSS 50f
+cw_h4 H4 VSS 50f
+cw_h5 H5 VSS 50f
+cw_h6 H6 VSS 50f
+cw_h7 H7 VSS 50f
+cw_h8 H8 VSS 50f
+cw_h9 H9 VSS 50f
+cw_h10 H10 VSS 50f
+cw_h11 H11 VSS 50f
+cw_in0 GIN0 VSS 40f
+cw_in1 GIN1 VSS 40f
+cw_in2 GIN2 VSS 40f
+cw_in3 GIN3 VSS 40f
+cw_in4 GIN4 VSS 40f
+cw_in5 GIN5 VSS 40f
+cw_in6 GIN6 VSS 40f
+cw_in7 GIN7 VSS 40f
+cw_in8 GIN8 VSS 40f
+cw_in9 GIN9 VSS 40f
+cw_in10 GIN10 VSS 40f
+cw_in11 GIN11 VSS 40f
+cw_cal0 GCAL0 VSS 40f
+cw_cal1 GCAL1 VSS 40f
+cw_cal2 GCAL2 VSS 40f
+cw_cal3 GCAL3 VSS 40f
+cw_cal4 GCAL4 VSS 40f
+cw_cal5 GCAL5 VSS 40f
+cw_cal6 GCAL6 VSS 40f
+cw_cal7 GCAL7 VSS 40f
+cw_cal8 GCAL8 VSS 40f
+cw_cal9 GCAL9 VSS 40f
+cw_cal10 GCAL10 VSS 40f
+cw_cal11 GCAL11 VSS 40f
+cw_out0 GOUT0 VSS 40f
+cw_out1 GOUT1 VSS 40f
+cw_out2 GOUT2 VSS 40f
+cw_out3 GOUT3 VSS 40f
+cw_out4 GOUT4 VSS 40f
+cw_out5 GOUT5 VSS 40f
+cw_out6 GOUT6 VSS 40f
+cw_out7 GOUT7 VSS 40f
+cw_out8 GOUT8 VSS 40f
+cw_out9 GOUT9 VSS 40f
+cw_out10 GOUT10 VSS 40f
+cw_out11 GOUT11 VSS 40f
+cw_hold0 GHOLD0 VSS 60f
+cw_hold1 GHOLD1 VSS 60f
+cw_hold2 GHOLD2 VSS 60f
+cw_hold3 GHOLD3 VSS 60f
+cw_hold4 GHOLD4 VSS 60f
+cw_hold5 GHOLD5 VSS 60f
+cw_hold6 GHOLD6 VSS 60f
+cw_hold7 GHOLD7 VSS 60f
+cw_hold8 GHOLD8 VSS 60f
+cw_hold9 GHOLD9 VSS 60f
+cw_hold10 GHOLD10 VSS 60f
+cw_hold11 GHOLD11 VSS 60f
+.ends mirror_analog

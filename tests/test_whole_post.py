@@ -1,0 +1,102 @@
+"""Tests of the whole-circuit figures"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import whole_post  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def healthy(iout=1.8e-3, iset=0.18e-3, slots=None):
+    values = {"iout_avg": [iout], "iset_avg": [iset], "ivdd_avg": [-3.0e-3], "ivddl_avg": [-0.1e-3],
+              "vdd_volts": [5.0], "vddl_volts": [1.8]}
+    values["slot_avg"] = [(slots or {}).get((rotation, slot), iout) for rotation in (1, 2, 3) for slot in range(12)]
+    return values
+
+
+def test_transfer_known_answer():
+    result = whole_post.figures(healthy(iout=1.8036e-3, iset=0.18e-3))
+    assert result["transfer"] == pytest.approx(1.002, abs=1e-9)
+    assert result["gain_err_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gain_error_is_unsigned_and_catches_a_factor_of_two():
+    low = whole_post.figures(healthy(iout=1.7964e-3))
+    assert low["gain_err_pct"] == pytest.approx(0.2, abs=1e-6)
+    double = whole_post.figures(healthy(iout=3.6e-3))
+    assert double["gain_err_pct"] == pytest.approx(100, abs=1e-6)
+
+
+def test_ripple_takes_peak_to_peak_in_either_order():
+    first = whole_post.figures(healthy(slots={(3, 2): 1.8009e-3, (3, 7): 1.7991e-3}))
+    second = whole_post.figures(healthy(slots={(3, 2): 1.7991e-3, (3, 7): 1.8009e-3}))
+    assert first["ripple_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert second["ripple_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert first["ripple_rot1_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_ripple_of_rotation_three_only():
+    result = whole_post.figures(healthy(slots={(1, 0): 2.0e-3}))
+    assert result["ripple_rot1_pct"] > 10
+    assert result["ripple_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_supply_current_sign():
+    # 3.1 mA delivered in all, 1.8 mA of it to the output
+    assert whole_post.figures(healthy())["iq_ma"] == pytest.approx(1.3, abs=1e-9)
+    turned = healthy() | {"ivdd_avg": [3.0e-3], "ivddl_avg": [0.1e-3], "vdd_volts": [-5.0], "vddl_volts": [-1.8]}
+    assert whole_post.figures(turned)["iq_ma"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_missing_value_fails():
+    values = healthy()
+    values["slot_avg"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(values)
+    values = healthy()
+    del values["iset_avg"]
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(values)
+
+
+def test_garbled_and_failed_values_fail():
+    values = whole_post.read_values("iout_avg = failed\niset_avg = 1.8e-04\n")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.need(values, "iout_avg")
+    assert whole_post.main(["whole_post.py", str(CASES / "missing.log")]) == 1
+
+
+def test_dead_circuit_fails():
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(healthy(iset=0.0))
+
+
+def test_compliance_shift_known_answer():
+    values = {"iout_rotation": [1.8e-3, 1.8018e-3, 1.7991e-3], "iset_rotation": [0.18e-3] * 3}
+    result = whole_post.compliance_figures(values)
+    assert result["shift_pct"] == pytest.approx(0.15, abs=1e-6)
+    swapped = {"iout_rotation": [1.7991e-3, 1.8018e-3, 1.8e-3], "iset_rotation": [0.18e-3] * 3}
+    assert whole_post.compliance_figures(swapped)["shift_pct"] == pytest.approx(0.15, abs=1e-6)
+    values["iset_rotation"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.compliance_figures(values)
+
+
+@pytest.mark.parametrize("deck", ["iq_forward.sp", "iq_reversed.sp"])
+def test_supply_current_against_ngspice(deck, tmp_path):
+    # 1 mA + 0.1 mA quiescent, 2 mA to OUT, 0.2 mA into the set-resistor return
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    done = subprocess.run([ngspice, "-b", str(CASES / deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert done.returncode == 0, done.stderr
+    values = whole_post.read_values(done.stdout)
+    values["slot_avg"] = values["iout_avg"] * 36
+    result = whole_post.figures(values)
+    assert values["iout_avg"][0] == pytest.approx(2.0e-3, rel=1e-3)
+    assert result["iq_ma"] == pytest.approx(1.1 + 0.2, rel=1e-3)

@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=S}
+C {ipin.sym} -200 0 0 0 {name=p2 lab=H}
+C {iopin.sym} -200 100 0 0 {name=p3 lab=VSS}
+T {trim transconductor} -20 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MT L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=S}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=H}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SRC}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {W/L 4/1.5 with 11k: gate at 0.90 to 1.29 V, g_m 26 to 36 uS at 5 to 10 uA} 40 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RT W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=SRC}
+C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 180 0 0 0 {name=l7 lab=VSS}
+T {11 kohm: loop tau 0.22 to 0.77 us in both ranges} 220 50 0 0 0.2 0.2 {}
+T {hold capacitor} 360 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CH model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l8 lab=H}
+C {lab_pin.sym} 400 30 0 0 {name=l9 lab=VSS}
+T {50 x 50 um: 5 pF} 420 50 0 0 0.2 0.2 {}

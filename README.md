@@ -1,0 +1,105 @@
+# handoff-mirror
+
+handoff-mirror is a precision current-output IP for an industrial analog-output chip on SKY130. An input
+voltage of 0 to 1.0 V sets a current of 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) at the OUT pin.
+Its core is a 5 V 1:10 PMOS mirror of twelve identical degenerated legs and one standard leg. In each 4 us slot
+of the 250 kHz clock one leg carries the set-resistor current (IN), one leg is calibrated against the standard
+leg (CAL), and the other ten sum into the output (OUT). A leg is calibrated just before it becomes the input
+leg and then serves ten slots at the output, so every leg that enters the mirror has just been trimmed to the
+standard. The output holds its ratio to ten times the set-resistor current without the slot-to-slot ripple of
+plain dynamic element matching. The method follows the thesis "Precision Current Mirror" (Delft University of
+Technology, 2010), chapter 3.
+
+```
+ VIN --->[vi_amp]----------- common gate G -----------------------------+
+            ^ SENSE                                                      |
+            |                                      +---------------------+-------------+
+      [set_res] <--[cascode_reg IN] <-- node NIN <-+  leg_array (drawn core)           |
+       RANGE  |                                    |  12 legs + standard leg           +-- NOUT -->[cascode_out]--> OUT
+             RSS                                   |  res_high_po, PMOS, 5 switches/leg|
+                [std_ref] -- sink --> CALH <-------+-- NCAL <--[cascode_reg CAL]       |
+                   ^ park switch                   +---------+-------------------------+
+                   |                                         | S_k, H_k, 5 gates per leg
+                   +-- hold lines, PRE    12 x [leg_unit: leg_trim, 2 x level_shift, 2 x gate_drive, switch_decode]
+ CLK, RST_N, RANGE -->[sequencer]-- 25 lines at 1.8 V (kit buffers) ---------+
+ [bias_gen] --> 5 uA bias currents, VDREF = VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 4.5 to 5.5 V | analog supply |
+| VDDL | supply | 1.62 to 1.98 V | logic supply |
+| VSS | ground | 0 V | ground |
+| RSS | ground | 0 V | ground return of the set resistor, tied to VSS at the pin |
+| VIN | input | 0 to 1.0 V | full scale at 1.0 V |
+| OUT | output | 0 to VDD - 1.5 V | 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) |
+| RANGE | input | VDDL logic, static | 1 selects the 2 mA range |
+| CLK | input | VDDL logic | 250 kHz, 50 % duty, both edges used |
+| RST_N | input | VDDL logic | low holds slot 0; the first rotation after it precharges the hold capacitors |
+
+RSS is a separate pin so that the set-resistor current can be measured on its own. Tie it to VSS.
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads),
+not from a drawn layout, and names the command that made it. Figures with mismatch are the worst of the fixed
+seeds named. Transfer is the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
+
+RESULTS_TABLE
+
+The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
+(right) beside the untrimmed spread of twelve legs against the standard (left). Each bench draws its own
+mismatch, so the two panels show the same population, not the same legs.
+
+![Hold voltages, RANGE = 1](doc/hold_range1.png)
+![Hold voltages, RANGE = 0](doc/hold_range0.png)
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice (with
+d_cosim and Icarus), Icarus Verilog, xschem and the sky130A PDK under $PDK_ROOT. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. On a fresh machine these two commands set
+up and run the design:
+
+```
+make typ          # whole circuit at typical, both ranges, three mismatch seeds
+make test         # tests of the project's own measurement code
+```
+
+`make typ` prints the transfer, gain error, ripple of each rotation and supply current of each run.
+CI runs `bash .ci/run`, which installs its packages, runs `make test`, builds the netlists and the sequencer,
+runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+| Target | What it does |
+|---|---|
+| make typ | whole circuit at tt, full scale, both ranges, three fixed mismatch seeds |
+| make corners | every bench at ss_cold and ff_hot |
+| make mc | whole circuit with the fixed mismatch seeds at every corner |
+| make plots | the hold-voltage plots in doc/ |
+| make test | pytest of the measurement code in benches/ and doc/ |
+| make signoff | the whole sign-off, as CI runs it |
+| make layout, pex, model, logic, datasheet | not built yet; each says so and exits 1 |
+
+## Run time
+
+RUN_TIME
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols (leg_array.sch is generated by xschem/leg_array.py) |
+| spice/ | hand-written levels above the leaves: leg_unit, mirror_analog, handoff_mirror |
+| benches/ | ngspice decks and the post script of the whole-circuit benches |
+| rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
+| signoff/ | sign-off configuration, the specification's locked limits, the pending list |
+| doc/ | design review, design notes, plots and their script |
+| tests/ | pytest of the measurement code; cases/ holds the decks the tests run |
+
+## Not built yet
+
+signoff/pending lists every row, cell and fault of the specification that is not built or not met yet. The
+Python model, the logic bench and reset test, the OpenROAD flow of the sequencer, the drawn and extracted
+leg_array, the four planted faults and the datasheet are not built.
