@@ -38,7 +38,7 @@ typ: all
 
 # every bench at the slow and fast corners
 corners: all
-	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop startup handover trim --corner ss_cold,ff_hot
+	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop startup handover trim legs cal_noise --corner ss_cold,ff_hot
 
 # fixed-seed mismatch of the whole circuit at every corner
 mc: all

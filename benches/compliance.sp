@@ -1,4 +1,4 @@
-whole circuit at full scale with the output forced across its compliance range
+Whole circuit at full scale with the output forced across its compliance range
 .param hirange=1 vddl=1.8
 
 xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror

@@ -16,8 +16,8 @@ vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop 0 0 rng set_res
-* wire load that brings the common gate to about 20 pF with the thirteen legs
-cwire g 0 16p
+* wire load of the common gate, as in mirror_analog
+cwire g 0 1p
 
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11

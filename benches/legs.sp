@@ -1,4 +1,4 @@
-untrimmed leg currents against the standard leg
+Untrimmed leg currents against the standard leg
 .param hirange=1
 
 * bias and V-I converter at full scale

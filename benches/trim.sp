@@ -18,8 +18,8 @@ rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop 0 0 rng set_res
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
-* wire load that brings the common gate to about 20 pF with the thirteen legs
-cwire g 0 16p
+* wire load of the common gate, as in mirror_analog
+cwire g 0 1p
 
 * legs: leg 1 under calibration, leg 0 at the input, the rest at the output, other trims at V_TREF
 xlegs vdd 0 g nin nout ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11

@@ -1,6 +1,6 @@
 V-I converter loop gain
 .param hirange = 1
-.param cwire = 16p
+.param cwire = 1p
 
 * supplies and range
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ rsrc vsrc vin 1k
 xamp vdd 0 vin rtop ga ib_vi rng rngb vi_amp
 vinj g ga dc 0 ac 1
 iinj 0 g dc 0 ac 0
-* wire load that brings the common gate to about 20 pF with the thirteen legs
+* wire load of the common gate, as in mirror_analog
 cwire g 0 {cwire}
 
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output

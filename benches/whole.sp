@@ -1,4 +1,4 @@
-whole circuit from reset, calibrated transfer over rotation 3
+Whole circuit from reset, calibrated transfer over rotation 3
 .param hirange=1 fs_frac=1.0 vddl=1.8
 
 xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror

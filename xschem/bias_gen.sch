@@ -96,12 +96,12 @@ C {lab_pin.sym} 140 810 0 1 {name=l53 lab=NA}
 C {lab_pin.sym} 140 750 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 140 780 0 1 {name=l55 lab=VDD}
 T {Vsg about 1.2 V, nearly flat at PTAT current} 180 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 780 0 0 {name=RD1 W=0.69 L=634 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 780 0 0 {name=RD1 W=0.69 L=678 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 750 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 460 810 0 1 {name=l57 lab=VDREF}
 C {lab_pin.sym} 440 780 0 0 {name=l58 lab=VSS}
-T {tap at 0.72 Vsg, VDD - 0.86 V} 520 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=RD2 W=0.69 L=246 model=res_high_po spiceprefix=X mult=1}
+T {tap at 0.77 Vsg: VDD - 0.87 V at ff_hot, where the legs need most} 520 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=RD2 W=0.69 L=202 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 750 0 1 {name=l59 lab=VDREF}
 C {lab_pin.sym} 800 810 0 1 {name=l60 lab=NA}
 C {lab_pin.sym} 780 780 0 0 {name=l61 lab=VSS}

@@ -104,7 +104,9 @@ def schematic():
             sheet.mos("p", x, -150, LEG, "VDD", "VDD", "VDD", "VDD")
         elif column == "standard":
             sheet.text("standard leg", x - 40, -420)
-            leg(sheet, x, "STDS", "STDD")
+            leg(sheet, x, "STDS", "DSTD")
+            sheet.mos("p", x, 0, DRAIN_SWITCH, "VSS", "DSTD", "STDD", "VDD")
+            sheet.text("always on: the standard leg\nsees the legs' switch drop", x + 40, 30)
         else:
             sheet.text(f"leg {column}", x - 40, -420)
             leg(sheet, x, f"S{column}", f"D{column}")

@@ -1,4 +1,4 @@
-supply-current measure, sources written + to supply
+Supply-current measure, sources written + to supply
 * 5 kohm across VDD draws 1 mA, 18 kohm across VDDL 0.1 mA, and OUT sinks 2 mA from VDD through 2.5 kohm.
 vdd vdd 0 5
 vddl vddl 0 1.8

@@ -1,4 +1,4 @@
-supply-current measure, sources written - to supply
+Supply-current measure, sources written - to supply
 * The same circuit as iq_forward.sp with both supply sources turned round.
 vdd 0 vdd -5
 vddl 0 vddl -1.8

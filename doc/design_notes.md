@@ -54,3 +54,66 @@ pushed the PMOS pair into triode near 0 V input. Fix: the load widened from W = 
 
 The current read through a 0 V source drifted about 1 % over tens of microseconds with trapezoidal
 integration while the device current stayed constant. Fix: Gear integration in that deck.
+
+## Trim transconductor too weak for the low range
+
+With M_T W/L 2/2 and 45 kohm the loop time constant at RANGE = 0 was about 1.5 us, against 0.2 to 0.8 us.
+Fix: M_T W/L 4/1.5 with 11 kohm, g_mT 26 to 36 uS between 5 and 10 uA.
+
+## CALH sink resistance of 1 to 12 Mohm
+
+A plain cascoded NMOS copy left its bottom devices near triode. Fix: wide bottom devices (W/L 160/2) and a boost
+amplifier that holds the copy's drain at the diode's. The boost amplifier first had 7.6 mV of systematic offset,
+a 0.15 % copy error, which a long diode load near the output level and a larger input pair removed.
+
+## Impact ionization in the calibration cascode
+
+At L = 0.5 and a 3.8 V drop (ff_hot) the calibration cascode added current straight into CALH, a residual of
+0.0076 %. The L = 2 bin of pfet_g5v0d10v5 behaved erratically in the same place. Fix: L = 1 and a second stacked
+cascode, gated from the bias diode, that splits the drop.
+
+## Regulator offsets against a leg near triode at ff_hot
+
+At ff_hot and RANGE = 1 the gain error was 0.12 to 0.31 % (two seeds) against 0.2 %. The set-resistor current
+and both cascodes matched within 0.004 %, but node IN sat 9 mV below node OUT. The mismatch offset of the
+regulators' input pairs (W/L 10/1) moved the drain voltage of the input leg against the output legs, and at
+ff_hot the legs run close to triode, so their output resistance is low. Fix, first attempt: input pair,
+folding sources and folded mirror of cascode_reg and cascode_out at four times the area (W/L 20/2, 16/4, 4/4),
+which brought the two seeds to 0.15 and 0.06 %.
+
+## Leg headroom at ff_hot
+
+With VDREF = VDD - 0.81 V at ff_hot the leg PMOS ran at a source-drain voltage of 0.43 V against a saturation
+voltage of 0.56 V. The standard leg has no drain switch and its drain sat lower, so it stayed saturated and
+carried 4 % more than the legs, beyond the trim reach: the trim bench left a leg offset by 6 sigma 1.7 % off.
+Fix, second attempt: an always-on replica of S_in in the standard leg's drain, and the VDREF tap moved from
+0.72 to 0.77 of the PMOS diode's Vsg (VDD - VDREF 0.87 V at ff_hot, 0.92 V at tt, 0.96 V at ss_cold). The
+gain error at ff_hot, RANGE = 1 and 90 % of full scale fell to 0.02 to 0.05 % over three seeds. The trim
+bench's residual fell to 0.027 %, still above 0.005 %, so that row stays open. A wider leg or a VDREF that tracks the
+leg's saturation voltage is the next step.
+
+## Gate-induced drain leakage of the output cascode
+
+At ff_hot and RANGE = 0 the output cascode (W 300) delivers 0.85 uA more at its drain than it takes at its
+source, 0.4 % of full scale, with OUT near 0.1 V. It is absent with OUT near 1 V, so it follows the gate-drain
+voltage, not the current. Not fixed: the gain error at RANGE = 0 stays within its 0.4 % limit (0.30 to 0.33 % at
+ff_hot), and a stacked cascode has no headroom at 4.5 V.
+
+## Calibration-loop noise above its budget
+
+The .noise estimate of the noise that one calibration holds is 0.016 to 0.019 % rms of the leg at RANGE = 0 and
+about 0.007 % at RANGE = 1, against about 0.003 % that the 0.01 % ripple budget allows over twelve slots. The
+NMOS diode and copy of std_ref give 78 to 94 % of the noise power. Not fixed yet; source degeneration of that
+pair, switched with the range, is the next step.
+
+## Switching charge at the low range
+
+Each slot change moves about 0.05 to 0.1 pC onto IN and OUT, which is 0.08 to 0.11 % of the 200 uA full scale
+against the plan's 0.05 %. Cutting the drain switches from W 60 to W 20 brought it down from 0.2 %. It adds
+equally to every slot, so it shows as gain error (within the 0.4 % limit), not as ripple.
+
+## Bias current spread over corners
+
+The constant-gm unit current is 3.3, 5.0 and 7.9 uA at ss_cold, tt and ff_hot, and I_TRIM follows it, so the
+trim reach at ss_cold and RANGE = 1 is 2.4 % against 2.1 %, and tau at ss_cold and RANGE = 0 is 0.77 us against
+0.8 us. A trim current derived from a voltage across res_high_po would track R_T instead.
