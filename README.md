@@ -47,7 +47,53 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 not from a drawn layout, and names the command that made it. Figures with mismatch are the worst of the fixed
 seeds named. Transfer is the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
 
-RESULTS_TABLE
+The binding rows of the specification, and the rows of the project's own configuration, as judged by
+`signoff run signoff/mirror.toml` (all corners, three fixed mismatch seeds where a row asks for them), which
+ended SIGNOFF OPEN because the rows in signoff/pending are not built or not met yet:
+
+| Row | Limit | Worst, schematic | Where |
+|---|---|---|---|
+| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99958 | tt, RANGE = 0, seed 3 |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 1.0026 | ff_hot, RANGE = 0, seed 1 |
+| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.048 % | ff_hot, seed 3 |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.273 % | ff_hot, seed 1 |
+| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.010 % | ss_cold, RANGE = 0, seed 1 |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V (compliance) | at most 0.05 % | 0.016 % | ss_cold, RANGE = 0 |
+| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 76.0 deg | ff_hot, RANGE = 1 |
+| Supply current less the output, 2 mA range (iq) | at most 1.5 mA | 1.058 mA | tt, seed 2 |
+| Stretch: gain error, 2 mA range | at most 0.1 % | 0.048 % | ff_hot, seed 3 |
+| V-I loop phase margin (vi_pm) | at least 45 deg | 77.4 deg | ff_hot, RANGE = 1 |
+| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 69.6 deg | ff_hot, RANGE = 1 |
+| Bias settling after the supply ramp (startup_time) | at most 20 us | 1.82 us | ss_cold, 1 us ramp |
+| Bias current after start-up (startup_current) | at least 1 uA | 3.33 uA | ss_cold |
+| Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.67 to 2.94 ns | ff_hot, ss_cold |
+| Handover error (handover_error) | at most 0.02 % | 0.013 % | ss_cold, RANGE = 1 |
+| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 2.58 and 2.47 ns | ff_hot, RANGE = 0 |
+| Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.084 %, not met | tt, RANGE = 0 |
+| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.41 and 6.93 % | ss_cold |
+| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.027 %, not met | ff_hot, RANGE = 1 |
+| Calibration time constant (trim_tau) | 0.2 to 0.8 us | 0.23 to 0.77 us | ss_cold, RANGE = 0 |
+| Untrimmed mismatch, 1 sigma (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.186 and 0.446 % | tt |
+| Calibration-loop noise per calibration, rms (cal_noise) | at most 0.003 % | 0.018 %, not met, estimate from .noise | ss_cold, RANGE = 0 |
+
+The model (model_match), the logic bench and reset test, and the sequencer's flow rows are not built, so they
+were not measured.
+
+At typical, from the same run, mismatch seed 1 unless said otherwise:
+
+| Figure | RANGE = 1 | RANGE = 0 |
+|---|---|---|
+| transfer at full scale, seeds 1 to 3 | 0.99982 to 0.99993 | 0.99958 to 0.99986 |
+| ripple of rotation 1 (precharge), 2 and 3 | 2.82, 0.0098, 0.0026 % | 7.25, 0.076, 0.0074 % |
+| supply current less the output, seeds 1 to 3 | 0.94 to 1.06 mA | 0.35 to 0.38 mA |
+| untrimmed spread of twelve legs (legs bench), 1 sigma | 0.12 % | 0.45 % |
+| handover overlap, split, error | 1.98 ns, 0.42, 0.0092 % | 1.98 ns, 0.41, 0.011 % |
+| trim reach, worst residual, tau | 3.11 %, 0.0005 %, 0.24 to 0.31 us | 8.82 %, 0.0008 %, 0.49 to 0.65 us |
+| calibration-loop noise per calibration (estimate from .noise) | 0.0074 % | 0.018 % |
+
+Transient runs in ngspice carry no device noise, so the ripple figures above hold no calibration noise. The
+.noise estimate says that at RANGE = 0 the held noise would add roughly 0.06 % peak to peak over twelve
+slots; that is not in any transient figure and is listed as open.
 
 The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
 (right) beside the untrimmed spread of twelve legs against the standard (left). Each bench draws its own
@@ -84,7 +130,11 @@ runs `signoff run` on every configuration in signoff/ and prints signoff/pending
 
 ## Run time
 
-RUN_TIME
+One whole-circuit run (154 us, three rotations after reset, about 950 MOSFETs) takes 245 s of CPU at tt and
+219 s at ss_cold on this machine, with one ngspice thread and the KLU solver, timed with /usr/bin/time on a
+deck that `signoff sim` wrote. That is over the 2 and 3 minutes that the design budgets; doc/design_notes.md
+says why. The full `signoff run signoff/mirror.toml` took 28.4 minutes of wall time and 200 CPU minutes on
+8 cores. CI_WALL
 
 ## Repository
 

@@ -109,7 +109,7 @@ pair, switched with the range, is the next step.
 ## Switching charge at the low range
 
 Each slot change moves about 0.05 to 0.1 pC onto IN and OUT, which is 0.08 to 0.11 % of the 200 uA full scale
-against the plan's 0.05 %. Cutting the drain switches from W 60 to W 20 brought it down from 0.2 %. It adds
+against its 0.05 % share of the error budget. Cutting the drain switches from W 60 to W 20 brought it down from 0.2 %. It adds
 equally to every slot, so it shows as gain error (within the 0.4 % limit), not as ripple.
 
 ## Bias current spread over corners
@@ -117,3 +117,11 @@ equally to every slot, so it shows as gain error (within the 0.4 % limit), not a
 The constant-gm unit current is 3.3, 5.0 and 7.9 uA at ss_cold, tt and ff_hot, and I_TRIM follows it, so the
 trim reach at ss_cold and RANGE = 1 is 2.4 % against 2.1 %, and tau at ss_cold and RANGE = 0 is 0.77 us against
 0.8 us. A trim current derived from a voltage across res_high_po would track R_T instead.
+
+## Whole-circuit run time above its budget
+
+One whole run of 154 us took 245 s of CPU at tt and 219 s at ss_cold on this machine (one ngspice thread, KLU),
+against 2 and 3 minutes, so tt is 2.0 times and ss_cold 1.2 times over. The circuit has about 950 BSIM4
+devices, 612 of them in the twelve leg_units (level shifters, gate drivers and decode), and the step is bounded
+at 50 ns for the slot averages. KLU instead of Sparse cut the time by 1.7 times. Fewer devices in the gate
+drivers are the next lever.
