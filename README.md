@@ -22,7 +22,7 @@ Technology, 2010), chapter 3.
                    |                                         | S_k, H_k, 5 gates per leg
                    +-- hold lines, PRE    12 x [leg_unit: leg_trim, 2 x level_shift, 2 x gate_drive, switch_decode]
  CLK, RST_N, RANGE -->[sequencer]-- 25 lines at 1.8 V (kit buffers) ---------+
- [bias_gen] --> 5 uA bias currents, VDREF = VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
+ [bias_gen] --> 5 uA bias currents, VDREF about VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
 ```
 
 ## Pins
@@ -102,6 +102,12 @@ mismatch, so the two panels show the same population, not the same legs.
 ![Hold voltages, RANGE = 1](doc/hold_range1.png)
 ![Hold voltages, RANGE = 0](doc/hold_range0.png)
 
+The set-resistor current itself is not trimmed. Over the three seeds at tt it lies 2.6 % below to 2.8 %
+above VIN / 5 kohm. The offset of vi_amp's degenerated input pair is the likely cause, not yet separated
+from the set resistor's own mismatch. The specification takes every
+error against ten times the current in the set resistor, so this offset lies outside its rows, but a system
+that needs an absolute current must calibrate it.
+
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice (with
@@ -134,7 +140,9 @@ One whole-circuit run (154 us, three rotations after reset, about 950 MOSFETs) t
 219 s at ss_cold on this machine, with one ngspice thread and the KLU solver, timed with /usr/bin/time on a
 deck that `signoff sim` wrote. That is over the 2 and 3 minutes that the design budgets; doc/design_notes.md
 says why. The full `signoff run signoff/mirror.toml` took 28.4 minutes of wall time and 200 CPU minutes on
-8 cores. CI_WALL
+8 cores. The whole of `.ci/run` on a clean clone, with that sign-off run in it, took 28.9 minutes of wall
+time and 203 CPU minutes on the same 8 cores. On a 2-core machine those CPU minutes alone would take about
+100 minutes, close to the 120 minutes that CI allows.
 
 ## Repository
 
