@@ -115,7 +115,7 @@ def schematic():
     # Size reasons, beside the first leg
     x = PITCH + 60
     sheet.text("5.73/24: 1.4 kohm, 0.28 V at 200 uA.\nWide, because the contact head's\nmismatch falls as W^-1.5", x, -330)
-    sheet.text("W/L 200/4 nf 10: 800 um2 for 0.4%\nat 20 uA. VDSsat 0.36 V at ss cold\nleaves 0.17 V of 0.53 V", x, -180)
+    sheet.text("W/L 200/4 nf 10: 800 um2 for 0.4%\nat 20 uA. VDSsat about 0.56 V at\nff_hot, the tightest corner", x, -180)
     sheet.text("W/L 20/0.5: 60 mV at 200 uA. Kept\nsmall, because its channel charge\nat each handover shows at 20 uA", x, -20)
     sheet.text("same as S_in, so IN, CAL and\nOUT see equal switches", x, 100)
     sheet.text("same as S_in", x, 230)
