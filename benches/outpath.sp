@@ -1,0 +1,66 @@
+Output path transfer with the output forced across its range
+.param hirange = 1 fs_frac = 0.9
+
+* supplies and range
+vdd vdd 0 {vdd}
+vrng rng_src 0 {hirange * vdd}
+rrng rng_src rng 1k
+vrngb rngb_src 0 {(1 - hirange) * vdd}
+rrngb rngb_src rngb 1k
+
+* bias
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+
+* V-I converter, input through its source resistance
+vvin vin_src 0 {fs_frac}
+rvin vin_src vin 1k
+xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xrset rtop rss 0 rng set_res
+vrss rss 0 0
+
+* legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
+xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0
++ 0 vdd 0 0 0 0 0 0 0 0 0 0
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ leg_array
+xtrim0 s0 vtref 0 leg_trim
+xtrim1 s1 h1 0 leg_trim
+xtrim2 s2 vtref 0 leg_trim
+xtrim3 s3 vtref 0 leg_trim
+xtrim4 s4 vtref 0 leg_trim
+xtrim5 s5 vtref 0 leg_trim
+xtrim6 s6 vtref 0 leg_trim
+xtrim7 s7 vtref 0 leg_trim
+xtrim8 s8 vtref 0 leg_trim
+xtrim9 s9 vtref 0 leg_trim
+xtrim10 s10 vtref 0 leg_trim
+xtrim11 s11 vtref 0 leg_trim
+
+* input and calibration regulators, the calibration loop closed on leg 1
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+
+* output cascode, OUT forced through 10 ohm from 0 V to VDD - 1.5 V
+xcas vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+vload out out_m 0
+rforce out_m out_f 10
+vsweep sweep 0 0
+eforce out_f 0 sweep 0 {vdd - 1.5}
+
+.control
+dc vsweep 0 1 0.125
+let transfer = i(vload) / (10 * i(vrss))
+let transfer_low = transfer[0]
+let transfer_high = transfer[length(transfer) - 1]
+let err_low_pct = abs(transfer_low - 1) * 100
+let err_high_pct = abs(transfer_high - 1) * 100
+let shift_pct = (vecmax(transfer) - vecmin(transfer)) * 100
+print transfer_low transfer_high
+print err_low_pct err_high_pct shift_pct
+.endc
+.end
