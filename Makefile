@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists rtl typ corners mc plots test signoff layout pex model logic datasheet clean
+.PHONY: all deps netlists rtl typ corners mc plots test signoff layout pex model logic datasheet clean
 
 all: netlists rtl
 
@@ -46,7 +46,7 @@ mc: all
 
 # hold-voltage plots of one seed at typical
 PLOTS := build/signoff/plots
-plots: all
+plots: all deps
 	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0 --samples 2 --out $(PLOTS)/whole
 	$(SIM) legs --corner tt --at hirange=1,0 --samples 2 --out $(PLOTS)/legs
 	for range in 1 0; do \
@@ -55,8 +55,12 @@ plots: all
 	        --title "tt, 5.0 V, 27 C, RANGE = $$range, mismatch sample 1 of make plots; each bench draws its own mismatch"; \
 	done
 
+# Python packages of the scripts and tests
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # measurement tests
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # full sign-off

@@ -92,12 +92,20 @@ gain error at ff_hot, RANGE = 1 and 90 % of full scale fell to 0.02 to 0.05 % ov
 bench's residual fell to 0.027 %, still above 0.005 %, so that row stays open. A wider leg or a VDREF that tracks the
 leg's saturation voltage is the next step.
 
-## Gate-induced drain leakage of the output cascode
+## Impact ionization in the output cascode
 
-At ff_hot and RANGE = 0 the output cascode (W 300) delivers 0.85 uA more at its drain than it takes at its
-source, 0.4 % of full scale, with OUT near 0.1 V. It is absent with OUT near 1 V, so it follows the gate-drain
-voltage, not the current. Not fixed: the gain error at RANGE = 0 stays within its 0.4 % limit (0.30 to 0.33 % at
-ff_hot), and a stacked cascode has no headroom at 4.5 V.
+At 5.5 V with OUT near 0 V, cascode_out's MC (W 300, L 0.5) holds about 4.6 V from source to drain, and its
+impact-ionisation current (isub; igidl stays below 1 pA) leaves through the body. With the body on VDD that
+current came from VDD and added to OUT: the output path at 90 % of full scale (benches/outpath.sp) gave a
+transfer of 1.0030 (RANGE = 1) and 1.0052 (RANGE = 0) at tt, 5.5 V, and the shift over the output range was
+0.25 to 0.55 % at every corner. At 4.5 V it stayed within 0.013 %. The compliance row missed it because it runs
+at 4.5 V only. An earlier note took it for gate-induced drain leakage, which was wrong.
+
+Fix: MC sits in its own n-well tied to its source, so the substrate current returns into NOUT, which the legs
+feed, and OUT still carries exactly the legs' sum. The well's junction to the substrate is drawn as a kit diode
+(630 um2), which leaks 0.3 nA at 125 C and 4.1 V. The worst transfer error at OUT = 0 V is now 0.0013 % and the
+worst shift 0.0012 % (outpath at every corner, both ranges, 4.5 and 5.5 V). The output-loop phase margin fell
+from 76.0 to 69.6 deg at ff_hot, RANGE = 1.
 
 ## Calibration-loop noise above its budget
 
