@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps netlists rtl typ corners mc plots test signoff layout pex model logic datasheet clean
+.PHONY: all deps netlists rtl typ corners mc crossings plots test signoff layout pex model logic datasheet clean
 
 all: netlists rtl
 
@@ -38,11 +38,29 @@ typ: all
 
 # every bench at the slow and fast corners
 corners: all
-	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop startup handover trim legs cal_noise --corner ss_cold,ff_hot
+	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise --corner ss_cold,ff_hot
 
-# fixed-seed mismatch of the whole circuit at every corner
+# ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple
+MC_SAMPLES := 10
+MC_GAIN_HIGH_CORNER := ff_hot
+MC_GAIN_LOW_CORNER := ff_hot
+MC_RIPPLE_HIGH_CORNER := ss_cold
+MC_RIPPLE_LOW_CORNER := ss_cold
 mc: all
-	$(SIM) whole --corner tt,ss_cold,ff_hot
+	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=0.9 --out build/mc/gain_high
+	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=0.9 --out build/mc/gain_low
+	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=1.0 --out build/mc/ripple_high
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=1.0 --out build/mc/ripple_low
+
+# block benches at the crossings of process, supply, temperature and passives
+CROSS_SIM := signoff sim signoff/crossings/crossings.toml
+CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise
+crossings: all
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at temp=-40 --out build/crossings/ff_cold_5v5
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_passive_high,ss_passive_low --out build/crossings/passives
+	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0
+	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5
 
 # hold-voltage plots of one seed at typical
 PLOTS := build/signoff/plots
