@@ -1,0 +1,379 @@
+# leg_array layout
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+snap internal
+
+# Geometry, in um
+set legs 12
+set pitch 23.74
+set half_height 22.97
+set res_pitch 7.6
+set track 1.2
+set row_a 0.0
+set row_b [expr {$row_a - $half_height}]
+set res_y 60.4
+set switch_y -74.5
+set nmos_y -85.5
+set lane_x0 -14.0
+set mid_x [expr {7 * $pitch}]
+set right_x [expr {14 * $pitch}]
+set vss_lane_x [expr {$right_x + 14.0}]
+
+# Track heights: channel T above row A, channel B below row B
+proc top_d {j} {return [expr {13.0 + 1.2 * $j}]}
+proc top_s {j} {return [expr {29.0 + 1.2 * $j}]}
+proc bot_s {j} {return [expr {-36.0 - 1.2 * $j}]}
+proc bot_d {j} {return [expr {-52.0 - 1.2 * $j}]}
+array set bus {VDD -90.0 VSS -91.5 NIN -93.0 NCAL -94.5 NOUT -96.0 CALH -97.5 STDD -99.0}
+
+# Drawing helpers
+proc um {value} {return [format "%.3fum" $value]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via between two metals, with pads on both
+proc via {kind x y} {
+    switch $kind {
+        mcon {pad locali $x $y 0.3; pad metal1 $x $y 0.4; pad mcon $x $y 0.2}
+        via1 {pad metal1 $x $y 0.5; pad metal2 $x $y 0.5; pad via1 $x $y 0.26}
+        via2 {pad metal2 $x $y 0.6; pad metal3 $x $y 0.6; pad via2 $x $y 0.3}
+        via3 {pad metal3 $x $y 0.7; pad metal4 $x $y 0.7; pad via3 $x $y 0.34}
+    }
+}
+
+# Stack from metal1 up to metal3 (via1 and via2 side by side, never stacked)
+proc stack13 {x y {dx 0.6}} {
+    via via1 $x $y
+    rect metal2 $x [expr {$y - 0.3}] [expr {$x + $dx}] [expr {$y + 0.3}]
+    via via2 [expr {$x + $dx}] $y
+}
+
+proc wire {layer x1 y1 x2 y2 {width 0.6}} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    }
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# Kit devices
+set leg_half [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 w 20 l 4 nf 5 guard 1]
+set drain_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 w 10 l 0.5 nf 2 guard 1]
+set hold_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 1]
+set dummy_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 0.5 l 0.5 nf 1 guard 1]
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w 5.73 l 24 guard 1]
+
+cellname create leg_array
+load leg_array -silent
+snap internal
+
+# Column order of the two leg rows. Each leg is split into two nf 5 halves
+# placed point-symmetric about the array centre, so every leg and the
+# standard leg (both halves in the centre column) share one centroid and a
+# linear gradient in x or y cancels. Dummy halves close both row ends.
+set order_a {D 0 1 2 3 4 5 S 6 7 8 9 10 11 D}
+set order_b {D 11 10 9 8 7 6 S 5 4 3 2 1 0 D}
+
+# Track index of a leg name, the standard leg last
+proc index {name} {return [expr {$name eq "S" ? 12 : $name}]}
+proc source_net {name} {return [expr {$name eq "S" ? "STDS" : "S$name"}]}
+
+# Stripe x of a leg half, 0 to 5 from the left
+proc stripe {i} {return [expr {-10.725 + 4.29 * $i}]}
+
+# Leg rows
+set risers {}
+foreach row {a b} {
+    set y [set row_$row]
+    set order [set order_$row]
+    for {set c 0} {$c < 15} {incr c} {
+        set name [lindex $order $c]
+        set x [expr {$c * $pitch}]
+        place $leg_half $x $y
+
+        # tie the guard ring to its neighbour and to the row below
+        if {$c < 14} {
+            rect locali [expr {$x + 11.35}] [expr {$y - 0.5}] [expr {$x + 12.39}] [expr {$y + 0.5}]
+        }
+        if {$row eq "a"} {
+            rect locali [expr {$x + 5.0}] [expr {$y - 12.0}] [expr {$x + 6.0}] [expr {$y - 10.97}]
+        }
+
+        if {$name eq "D"} {
+            # dummy half: every terminal on its own guard ring (VDD)
+            rect metal2 [expr {$x - 11.0}] [expr {$y + 2.6}] [expr {$x + 11.0}] [expr {$y + 3.4}]
+            for {set i 0} {$i < 6} {incr i} {via via1 [expr {$x + [stripe $i]}] [expr {$y + 3.0}]}
+            rect metal1 [expr {$x - 10.56}] [expr {$y + 10.205}] [expr {$x + 10.56}] [expr {$y + 10.435}]
+            via via1 $x [expr {$y + 10.32}]
+            wire metal2 $x [expr {$y + 3.0}] $x [expr {$y + 10.32}] 0.5
+            via mcon [expr {$x - 11.395}] $y
+            rect metal1 [expr {$x - 11.55}] [expr {$y - 0.15}] [expr {$x - 10.61}] [expr {$y + 0.15}]
+            continue
+        }
+
+        # join the gate contacts of all fingers (G)
+        foreach side {1 -1} {
+            set gy [expr {$y + $side * 10.32}]
+            set x1 [expr {$c == 1 ? $x - 10.56 : $x - $pitch / 2.0}]
+            set x2 [expr {$c == 13 ? $x + 10.56 : $x + $pitch / 2.0}]
+            rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.115}]
+        }
+        if {$row eq "a"} {
+            rect metal1 [expr {$x - 0.25}] [expr {$y - 12.765}] [expr {$x + 0.25}] [expr {$y - 10.205}]
+        }
+
+        # source strap on even stripes, drain strap on odd stripes
+        rect metal2 [expr {$x - 11.0}] [expr {$y + 2.6}] [expr {$x + 11.0}] [expr {$y + 3.4}]
+        rect metal2 [expr {$x - 11.0}] [expr {$y - 3.4}] [expr {$x + 11.0}] [expr {$y - 2.6}]
+        for {set i 0} {$i < 6} {incr i} {
+            via via1 [expr {$x + [stripe $i]}] [expr {$y + ($i % 2 == 0 ? 3.0 : -3.0)}]
+        }
+        set sx [expr {$x - 4.29}]
+        set dx [expr {$x + 4.29}]
+        via via2 $sx [expr {$y + 3.0}]
+        via via2 $dx [expr {$y - 3.0}]
+
+        # risers to the channel: row A upward, row B downward
+        set j [index $name]
+        if {$row eq "a"} {
+            wire metal3 $sx [expr {$y + 3.0}] $sx [top_s $j]
+            wire metal3 $dx [expr {$y - 3.0}] $dx [top_d $j]
+            via via3 $sx [top_s $j]
+            via via3 $dx [top_d $j]
+            lappend risers $sx
+        } else {
+            wire metal3 $sx [expr {$y + 3.0}] $sx [bot_s $j]
+            wire metal3 $dx [expr {$y - 3.0}] $dx [bot_d $j]
+            via via3 $sx [bot_s $j]
+            via via3 $dx [bot_d $j]
+        }
+    }
+}
+
+# Gate port on the upper gate rail of row A
+pin G metal1 [expr {$pitch - 10.0}] [expr {$row_a + 10.32}]
+
+# Degeneration resistors: one tight row with the standard resistor in the
+# centre and a dummy at each end, so every active resistor has the same
+# neighbours on both sides.
+set order_r {D 0 1 2 3 4 5 S 6 7 8 9 10 11 D}
+for {set p 0} {$p < 15} {incr p} {
+    set name [lindex $order_r $p]
+    set x [expr {$mid_x + ($p - 7) * $res_pitch}]
+    place $resistor $x $res_y
+    if {$p < 14} {
+        rect locali [expr {$x + 3.4}] [expr {$res_y - 0.5}] [expr {$x + $res_pitch - 3.4}] [expr {$res_y + 0.5}]
+    }
+    set bottom [expr {$res_y - 13.0}]
+    set top [expr {$res_y + 13.0}]
+    if {$name eq "D"} {
+        # dummy: lower end up to the VDD rail over its own body
+        via via1 $x $bottom
+        via via2 $x $bottom
+        wire metal3 $x $bottom $x $top
+        via via2 $x $top
+        via via1 $x $top
+        continue
+    }
+
+    # Move the drop clear of the row A source risers below.
+    set j [index $name]
+    set drop $x
+    foreach shift {0 1.6 -1.6 2.2 -2.2} {
+        set clear 1
+        foreach r $risers {
+            if {abs($x + $shift - $r) < 1.5} {set clear 0}
+        }
+        if {$clear} {set drop [expr {$x + $shift}]; break}
+    }
+    via via1 $drop [expr {$bottom + 0.4}]
+    via via2 $drop [expr {$bottom - 0.4}]
+    rect metal2 [expr {$drop - 0.3}] [expr {$bottom - 0.7}] [expr {$drop + 0.3}] [expr {$bottom + 0.7}]
+    wire metal3 $drop [expr {$bottom - 0.4}] $drop [top_s $j]
+    via via3 $drop [top_s $j]
+}
+
+# VDD rail over the upper resistor ends
+set res_left [expr {$mid_x - 7 * $res_pitch - 3.0}]
+set res_right [expr {$mid_x + 7 * $res_pitch + 3.0}]
+set vdd_lane_x [expr {$lane_x0 - 26 * $track - 1.5}]
+rect metal1 $vdd_lane_x [expr {$res_y + 12.5}] $res_right [expr {$res_y + 13.5}]
+via via1 $vdd_lane_x [expr {$res_y + 13.0}]
+via via2 $vdd_lane_x [expr {$res_y + 13.0}]
+pin VDD metal1 [expr {$vdd_lane_x + 2.0}] [expr {$res_y + 13.0}]
+
+# Resistor guard rings to the VSS lane on the right
+set ring_x [expr {$res_right - 3.0 + 3.395}]
+via mcon $ring_x $res_y
+rect metal1 [expr {$ring_x - 0.2}] [expr {$res_y - 0.3}] [expr {$ring_x + 1.2}] [expr {$res_y + 0.3}]
+via via1 [expr {$ring_x + 1.0}] $res_y
+via via2 [expr {$ring_x + 1.0}] $res_y
+wire metal3 [expr {$ring_x + 1.0}] $res_y $vss_lane_x $res_y
+wire metal3 $vss_lane_x [expr {$res_y + 0.3}] $vss_lane_x $bus(VSS)
+via via3 $vss_lane_x $bus(VSS)
+
+# Leg guard rings to the VDD lane on the left
+foreach y [list $row_a $row_b] {
+    set gx [expr {-11.395}]
+    via mcon $gx $y
+    rect metal1 [expr {$gx - 1.0}] [expr {$y - 0.3}] [expr {$gx + 0.15}] [expr {$y + 0.3}]
+    via via1 [expr {$gx - 0.8}] $y
+    wire metal2 $vdd_lane_x $y [expr {$gx - 0.8}] $y
+    via via2 $vdd_lane_x $y
+}
+wire metal3 $vdd_lane_x [expr {$res_y + 13.3}] $vdd_lane_x $bus(VDD)
+via via3 $vdd_lane_x $bus(VDD)
+
+# Channel tracks and the side lanes that join channel T to channel B
+for {set j 0} {$j < 13} {incr j} {
+    foreach {kind upper lower} [list s [top_s $j] [bot_s $j] d [top_d $j] [bot_d $j]] {
+        set lane [expr {$lane_x0 - $track * ($kind eq "s" ? $j : 13 + $j)}]
+        wire metal4 [expr {$lane - 0.35}] $upper $right_x $upper
+        wire metal4 [expr {$lane - 0.35}] $lower $right_x $lower
+        wire metal3 $lane $upper $lane $lower
+        via via3 $lane $upper
+        via via3 $lane $lower
+    }
+    set name [expr {$j == 12 ? "S" : $j}]
+    pin [source_net $name] metal4 [expr {$lane_x0 + 1.0}] [top_s $j]
+}
+
+# Bus tracks
+foreach net {VDD VSS NIN NCAL NOUT CALH} {
+    wire metal4 [expr {$vdd_lane_x - 0.35}] $bus($net) [expr {$vss_lane_x + 0.35}] $bus($net)
+}
+foreach net {VSS NIN NCAL NOUT CALH} {
+    pin $net metal4 [expr {$vdd_lane_x + 2.0}] $bus($net)
+}
+
+# Switches, under the column of each leg's row B half
+for {set c 1} {$c < 14} {incr c} {
+    set name [lindex $order_b $c]
+    set x [expr {$c * $pitch}]
+    set j [index $name]
+    set y $switch_y
+
+    if {$name eq "S"} {
+        # standard leg: one switch, always on, gate on VSS
+        place $drain_switch $x $y
+        rect metal2 [expr {$x - 1.0}] [expr {$y + 1.6}] [expr {$x + 6.3}] [expr {$y + 2.4}]
+        via via1 [expr {$x - 0.79}] [expr {$y + 2.0}]
+        via via1 [expr {$x + 0.79}] [expr {$y + 2.0}]
+        via via2 [expr {$x + 6.0}] [expr {$y + 2.0}]
+        wire metal3 [expr {$x + 6.0}] [expr {$y + 2.0}] [expr {$x + 6.0}] [bot_d $j]
+        via via3 [expr {$x + 6.0}] [bot_d $j]
+        rect metal1 [expr {$x - 0.625}] [expr {$y + 5.205}] [expr {$x + 0.625}] [expr {$y + 5.435}]
+        rect metal1 [expr {$x - 0.25}] [expr {$y + 5.205}] [expr {$x + 0.25}] [expr {$y + 5.7}]
+        via via1 $x [expr {$y + 5.45}]
+        rect metal2 [expr {$x - 2.3}] [expr {$y + 5.15}] $x [expr {$y + 5.75}]
+        via via2 [expr {$x - 2.0}] [expr {$y + 5.45}]
+        wire metal3 [expr {$x - 2.0}] [expr {$y + 5.45}] [expr {$x - 2.0}] $bus(VSS)
+        via via3 [expr {$x - 2.0}] $bus(VSS)
+        via via1 $x [expr {$y - 2.0}]
+        via via2 $x [expr {$y - 2.0}]
+        wire metal3 $x [expr {$y - 2.0}] $x $bus(STDD)
+        pin STDD metal3 $x $bus(STDD)
+        set ring_x [expr {$x - 1.46}]
+        via mcon $ring_x $y
+        rect metal1 [expr {$x - 3.2}] [expr {$y - 0.3}] [expr {$ring_x + 0.15}] [expr {$y + 0.3}]
+        via via1 [expr {$x - 3.0}] $y
+        via via2 [expr {$x - 3.6}] $y
+        rect metal2 [expr {$x - 3.9}] [expr {$y - 0.3}] [expr {$x - 3.0}] [expr {$y + 0.3}]
+        wire metal3 [expr {$x - 3.6}] $y [expr {$x - 3.6}] $bus(VDD)
+        via via3 [expr {$x - 3.6}] $bus(VDD)
+        continue
+    }
+
+    # S_in, S_cal, S_out side by side, wells abutted
+    set slots [list [list GIN NIN -3.87] [list GCAL NCAL 0.0] [list GOUT NOUT 3.87]]
+    rect metal2 [expr {$x - 4.9}] [expr {$y + 1.6}] [expr {$x + 6.3}] [expr {$y + 2.4}]
+    foreach slot $slots {
+        lassign $slot gate node offset
+        set sx [expr {$x + $offset}]
+        place $drain_switch $sx $y
+        via via1 [expr {$sx - 0.79}] [expr {$y + 2.0}]
+        via via1 [expr {$sx + 0.79}] [expr {$y + 2.0}]
+        via via1 $sx [expr {$y - 2.0}]
+        via via2 $sx [expr {$y - 2.0}]
+        wire metal3 $sx [expr {$y - 2.0}] $sx $bus($node)
+        via via3 $sx $bus($node)
+        rect metal1 [expr {$sx - 0.625}] [expr {$y + 5.205}] [expr {$sx + 0.625}] [expr {$y + 5.435}]
+        pin $gate$name metal1 $sx [expr {$y + 5.32}]
+        if {$offset < 3.0} {
+            rect locali [expr {$sx + 1.45}] [expr {$y - 3.5}] [expr {$sx + 2.42}] [expr {$y - 3.0}]
+        }
+    }
+    via via2 [expr {$x + 6.0}] [expr {$y + 2.0}]
+    wire metal3 [expr {$x + 6.0}] [expr {$y + 2.0}] [expr {$x + 6.0}] [bot_d $j]
+    via via3 [expr {$x + 6.0}] [bot_d $j]
+
+    # switch wells to VDD
+    set ring_x [expr {$x - 3.87 - 1.46}]
+    via mcon $ring_x $y
+    rect metal1 [expr {$x - 7.0}] [expr {$y - 0.3}] [expr {$ring_x + 0.15}] [expr {$y + 0.3}]
+    via via1 [expr {$x - 6.8}] $y
+    rect metal2 [expr {$x - 7.4}] [expr {$y - 0.3}] [expr {$x - 6.6}] [expr {$y + 0.3}]
+    via via2 [expr {$x - 7.4}] $y
+    wire metal3 [expr {$x - 7.4}] $y [expr {$x - 7.4}] $bus(VDD)
+    via via3 [expr {$x - 7.4}] $bus(VDD)
+
+    # S_hold and its half-size dummy
+    set hx [expr {$x + 7.0}]
+    set mx [expr {$x + 10.0}]
+    set y $nmos_y
+    place $hold_switch $hx $y
+    place $dummy_switch $mx $y
+    rect locali [expr {$hx + 1.0}] [expr {$y - 0.8}] [expr {$mx - 1.0}] [expr {$y - 0.5}]
+    rect metal1 [expr {$hx + 0.28}] [expr {$y - 0.125}] [expr {$mx + 0.51}] [expr {$y + 0.125}]
+    pin H$name metal1 [expr {$hx + 1.5}] $y
+    rect metal1 [expr {$hx - 0.23}] [expr {$y + 0.66}] [expr {$hx + 0.23}] [expr {$y + 0.89}]
+    pin GHOLD$name metal1 $hx [expr {$y + 0.775}]
+    rect metal1 [expr {$mx - 0.23}] [expr {$y + 0.41}] [expr {$mx + 0.23}] [expr {$y + 0.64}]
+    pin GDUM$name metal1 $mx [expr {$y + 0.525}]
+
+    # CALH from the hold switch
+    via via1 [expr {$hx - 0.395}] $y
+    rect metal2 [expr {$hx - 0.645}] [expr {$y - 2.0}] [expr {$hx - 0.145}] $y
+    via via2 [expr {$hx - 0.395}] [expr {$y - 2.0}]
+    wire metal3 [expr {$hx - 0.395}] [expr {$y - 2.0}] [expr {$hx - 0.395}] $bus(CALH)
+    via via3 [expr {$hx - 0.395}] $bus(CALH)
+
+    # NMOS rings to VSS
+    set ring_x [expr {$mx + 1.065}]
+    via mcon $ring_x $y
+    rect metal1 [expr {$ring_x - 0.15}] [expr {$y - 0.3}] [expr {$mx + 2.3}] [expr {$y + 0.3}]
+    via via1 [expr {$mx + 2.1}] $y
+    rect metal2 [expr {$mx + 2.1}] [expr {$y - 0.3}] [expr {$mx + 2.9}] [expr {$y + 0.3}]
+    via via2 [expr {$mx + 2.7}] $y
+    wire metal3 [expr {$mx + 2.7}] $y [expr {$mx + 2.7}] $bus(VSS)
+    via via3 [expr {$mx + 2.7}] $bus(VSS)
+}
+
+# Write
+select top cell
+puts "leg_array: [box width] x [box height] (internal units)"
+gds write $out/leg_array.gds
+puts "leg_array: wrote $out/leg_array.gds"
+quit -noprompt
