@@ -372,8 +372,6 @@ for {set c 1} {$c < 14} {incr c} {
 }
 
 # Write
-select top cell
-puts "leg_array: [box width] x [box height] (internal units)"
 gds write $out/leg_array.gds
 puts "leg_array: wrote $out/leg_array.gds"
 quit -noprompt
