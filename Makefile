@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mirror.toml
 CELLS := bias_gen vi_amp set_res cascode_reg cascode_out leg_array leg_trim \
          level_shift gate_drive switch_decode std_ref
@@ -10,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists rtl typ corners mc plots test signoff layout pex model logic datasheet clean
+.PHONY: all netlists rtl typ corners mc plots test signoff gds layout layout-plot pex model logic datasheet clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 # schematics to SPICE
 netlists: $(NETLISTS)
@@ -63,7 +64,25 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-layout pex model logic datasheet:
+# leg_array drawn by Magic; Magic's log goes to build/layout/draw.log
+gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/leg_array.gds
+	@echo "drawing leg_array"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/leg_array.tcl < /dev/null > build/layout/draw.log 2>&1 \
+	    || { tail -20 build/layout/draw.log; exit 1; }
+	@grep '^leg_array:' build/layout/draw.log
+	@test -s build/layout/leg_array.gds
+
+# DRC, LVS and the extracted row of leg_array
+layout: netlists gds
+	signoff run signoff/leg_array.toml
+
+# picture of the drawn array
+layout-plot: gds
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/leg_array.gds doc/leg_array.png
+
+pex model logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
