@@ -9,23 +9,33 @@ set legs 12
 set pitch 23.74
 set half_height 22.97
 set res_pitch 7.6
-set track 1.2
 set row_a 0.0
 set row_b [expr {$row_a - $half_height}]
-set res_y 60.4
-set switch_y -74.5
-set nmos_y -85.5
-set lane_x0 -14.0
+set res_y 75.5
+set switch_y -90.0
+set nmos_y [expr {$switch_y - 11.0}]
 set mid_x [expr {7 * $pitch}]
 set right_x [expr {14 * $pitch}]
-set vss_lane_x [expr {$right_x + 14.0}]
 
-# Track heights: channel T above row A, channel B below row B
+# Source nets carry the leg current, so their tracks and lanes are wide
+# (1.6 um at a 2.4 um pitch); drain nets carry it only through one
+# switch into a regulated node and keep 0.6 um at a 1.2 um pitch.
+set source_width 1.6
+set source_pitch 2.4
 proc top_d {j} {return [expr {13.0 + 1.2 * $j}]}
-proc top_s {j} {return [expr {29.0 + 1.2 * $j}]}
-proc bot_s {j} {return [expr {-36.0 - 1.2 * $j}]}
-proc bot_d {j} {return [expr {-52.0 - 1.2 * $j}]}
-array set bus {VDD -90.0 VSS -91.5 NIN -93.0 NCAL -94.5 NOUT -96.0 CALH -97.5 STDD -99.0}
+proc top_s {j} {return [expr {29.5 + 2.4 * $j}]}
+proc bot_s {j} {return [expr {-36.5 - 2.4 * $j}]}
+proc bot_d {j} {return [expr {-67.5 - 1.2 * $j}]}
+proc left_s {j} {return [expr {-14.0 - 2.4 * $j}]}
+proc right_s {j} {return [expr {14 * 23.74 + 14.0 + 2.4 * $j}]}
+proc left_d {j} {return [expr {-45.4 - 1.2 * $j}]}
+set vdd_lane_x -62.5
+set vss_lane_x [expr {[right_s 12] + 3.0}]
+set index 0
+foreach net {VDD VSS NIN NCAL NOUT CALH STDD} {
+    set bus($net) [expr {$nmos_y - 4.5 - 1.5 * $index}]
+    incr index
+}
 
 # Drawing helpers
 proc um {value} {return [format "%.3fum" $value]}
@@ -56,6 +66,17 @@ proc stack13 {x y {dx 0.6}} {
     via via1 $x $y
     rect metal2 $x [expr {$y - 0.3}] [expr {$x + $dx}] [expr {$y + 0.3}]
     via via2 [expr {$x + $dx}] $y
+}
+
+# Via array over a w by h area, metals 0.1 um larger on every side
+proc via_array {kind x y w h} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $kind]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $kind]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $w / 2.0 - 0.1}] [expr {$y - $h / 2.0 - 0.1}] \
+            [expr {$x + $w / 2.0 + 0.1}] [expr {$y + $h / 2.0 + 0.1}]
+    }
+    rect $kind [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
 proc wire {layer x1 y1 x2 y2 {width 0.6}} {
@@ -152,23 +173,18 @@ foreach row {a b} {
         }
         set sx [expr {$x - 4.29}]
         set dx [expr {$x + 4.29}]
-        via via2 $sx [expr {$y + 3.0}]
+        via_array via2 $sx [expr {$y + 3.0}] 1.0 0.6
         via via2 $dx [expr {$y - 3.0}]
 
         # risers to the channel: row A upward, row B downward
         set j [index $name]
-        if {$row eq "a"} {
-            wire metal3 $sx [expr {$y + 3.0}] $sx [top_s $j]
-            wire metal3 $dx [expr {$y - 3.0}] $dx [top_d $j]
-            via via3 $sx [top_s $j]
-            via via3 $dx [top_d $j]
-            lappend risers $sx
-        } else {
-            wire metal3 $sx [expr {$y + 3.0}] $sx [bot_s $j]
-            wire metal3 $dx [expr {$y - 3.0}] $dx [bot_d $j]
-            via via3 $sx [bot_s $j]
-            via via3 $dx [bot_d $j]
-        }
+        set s_track [expr {$row eq "a" ? [top_s $j] : [bot_s $j]}]
+        set d_track [expr {$row eq "a" ? [top_d $j] : [bot_d $j]}]
+        wire metal3 $sx [expr {$y + 3.0}] $sx $s_track 1.2
+        wire metal3 $dx [expr {$y - 3.0}] $dx $d_track
+        via_array via3 $sx $s_track 1.0 1.0
+        via via3 $dx $d_track
+        if {$row eq "a"} {lappend risers $sx}
     }
 }
 
@@ -188,6 +204,7 @@ for {set p 0} {$p < 15} {incr p} {
     }
     set bottom [expr {$res_y - 13.0}]
     set top [expr {$res_y + 13.0}]
+    foreach kind {via1 via2 via3} {via_array $kind $x $top 4.4 1.2}
     if {$name eq "D"} {
         # dummy: lower end up to the VDD rail over its own body
         via via1 $x $bottom
@@ -200,29 +217,35 @@ for {set p 0} {$p < 15} {incr p} {
 
     # Move the drop clear of the row A source risers below.
     set j [index $name]
-    set drop $x
-    foreach shift {0 1.6 -1.6 2.2 -2.2} {
+    set drop ""
+    foreach shift {0 2.0 -2.0 2.2 -2.2} {
         set clear 1
         foreach r $risers {
-            if {abs($x + $shift - $r) < 1.5} {set clear 0}
+            if {abs($x + $shift - $r) < 1.8} {set clear 0}
         }
         if {$clear} {set drop [expr {$x + $shift}]; break}
     }
-    via via1 $drop [expr {$bottom + 0.4}]
-    via via2 $drop [expr {$bottom - 0.4}]
-    rect metal2 [expr {$drop - 0.3}] [expr {$bottom - 0.7}] [expr {$drop + 0.3}] [expr {$bottom + 0.7}]
-    wire metal3 $drop [expr {$bottom - 0.4}] $drop [top_s $j]
-    via via3 $drop [top_s $j]
+    if {$drop eq ""} {error "no clear drop for resistor $name"}
+    via_array via1 $x $bottom 4.4 1.2
+    via_array via2 $x $bottom 4.4 1.2
+    wire metal3 $drop $bottom $drop [top_s $j] 1.2
+    via_array via3 $drop [top_s $j] 1.0 1.0
 }
 
 # VDD rail over the upper resistor ends
 set res_left [expr {$mid_x - 7 * $res_pitch - 3.0}]
 set res_right [expr {$mid_x + 7 * $res_pitch + 3.0}]
-set vdd_lane_x [expr {$lane_x0 - 26 * $track - 1.5}]
 rect metal1 $vdd_lane_x [expr {$res_y + 12.5}] $res_right [expr {$res_y + 13.5}]
 via via1 $vdd_lane_x [expr {$res_y + 13.0}]
 via via2 $vdd_lane_x [expr {$res_y + 13.0}]
-pin VDD metal1 [expr {$vdd_lane_x + 2.0}] [expr {$res_y + 13.0}]
+
+# The legs' supply current runs along this rail, so it is wide on three
+# metals and the VDD pin sits at its centre: the drop from the pin to
+# the outermost resistor stays near 0.1 mV.
+foreach layer {metal2 metal3 metal4} {
+    rect $layer $res_left [expr {$res_y + 12.2}] $res_right [expr {$res_y + 20.0}]
+}
+pin VDD metal4 $mid_x [expr {$res_y + 17.0}]
 
 # Resistor guard rings to the VSS lane on the right
 set ring_x [expr {$res_right - 3.0 + 3.395}]
@@ -246,18 +269,28 @@ foreach y [list $row_a $row_b] {
 wire metal3 $vdd_lane_x [expr {$res_y + 13.3}] $vdd_lane_x $bus(VDD)
 via via3 $vdd_lane_x $bus(VDD)
 
-# Channel tracks and the side lanes that join channel T to channel B
+# Channel tracks and the side lanes that join channel T to channel B.
+# Source lanes stand on both sides, so the far half of every leg is fed
+# from both ends of its track and the source wiring of the legs differs
+# little.
 for {set j 0} {$j < 13} {incr j} {
-    foreach {kind upper lower} [list s [top_s $j] [bot_s $j] d [top_d $j] [bot_d $j]] {
-        set lane [expr {$lane_x0 - $track * ($kind eq "s" ? $j : 13 + $j)}]
-        wire metal4 [expr {$lane - 0.35}] $upper $right_x $upper
-        wire metal4 [expr {$lane - 0.35}] $lower $right_x $lower
-        wire metal3 $lane $upper $lane $lower
-        via via3 $lane $upper
-        via via3 $lane $lower
+    set w $source_width
+    foreach y [list [top_s $j] [bot_s $j]] {
+        wire metal4 [expr {[left_s $j] - $w / 2}] $y [expr {[right_s $j] + $w / 2}] $y $w
     }
+    foreach lane [list [left_s $j] [right_s $j]] {
+        wire metal3 $lane [expr {[top_s $j] + $w / 2}] $lane [expr {[bot_s $j] - $w / 2}] $w
+        via_array via3 $lane [top_s $j] 1.2 1.2
+        via_array via3 $lane [bot_s $j] 1.2 1.2
+    }
+    set lane [left_d $j]
+    wire metal4 [expr {$lane - 0.35}] [top_d $j] $right_x [top_d $j]
+    wire metal4 [expr {$lane - 0.35}] [bot_d $j] $right_x [bot_d $j]
+    wire metal3 $lane [top_d $j] $lane [bot_d $j]
+    via via3 $lane [top_d $j]
+    via via3 $lane [bot_d $j]
     set name [expr {$j == 12 ? "S" : $j}]
-    pin [source_net $name] metal4 [expr {$lane_x0 + 1.0}] [top_s $j]
+    pin [source_net $name] metal4 -13.0 [top_s $j]
 }
 
 # Bus tracks
