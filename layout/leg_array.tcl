@@ -210,8 +210,6 @@ for {set p 0} {$p < 15} {incr p} {
         via via1 $x $bottom
         via via2 $x $bottom
         wire metal3 $x $bottom $x $top
-        via via2 $x $top
-        via via1 $x $top
         continue
     }
 
