@@ -1,11 +1,10 @@
 # leg_array layout
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 snap internal
 
 # Geometry, in um
-set legs 12
 set pitch 23.74
 set half_height 22.97
 set res_pitch 7.6
@@ -21,13 +20,12 @@ set right_x [expr {14 * $pitch}]
 # (1.6 um at a 2.4 um pitch); drain nets carry it only through one
 # switch into a regulated node and keep 0.6 um at a 1.2 um pitch.
 set source_width 1.6
-set source_pitch 2.4
 proc top_d {j} {return [expr {13.0 + 1.2 * $j}]}
 proc top_s {j} {return [expr {29.5 + 2.4 * $j}]}
 proc bot_s {j} {return [expr {-36.5 - 2.4 * $j}]}
 proc bot_d {j} {return [expr {-67.5 - 1.2 * $j}]}
 proc left_s {j} {return [expr {-14.0 - 2.4 * $j}]}
-proc right_s {j} {return [expr {14 * 23.74 + 14.0 + 2.4 * $j}]}
+proc right_s {j} {global right_x; return [expr {$right_x + 14.0 + 2.4 * $j}]}
 proc left_d {j} {return [expr {-45.4 - 1.2 * $j}]}
 set vdd_lane_x -62.5
 set vss_lane_x [expr {[right_s 12] + 3.0}]
@@ -59,13 +57,6 @@ proc via {kind x y} {
         via2 {pad metal2 $x $y 0.6; pad metal3 $x $y 0.6; pad via2 $x $y 0.3}
         via3 {pad metal3 $x $y 0.7; pad metal4 $x $y 0.7; pad via3 $x $y 0.34}
     }
-}
-
-# Stack from metal1 up to metal3 (via1 and via2 side by side, never stacked)
-proc stack13 {x y {dx 0.6}} {
-    via via1 $x $y
-    rect metal2 $x [expr {$y - 0.3}] [expr {$x + $dx}] [expr {$y + 0.3}]
-    via via2 [expr {$x + $dx}] $y
 }
 
 # Via array over a w by h area, metals 0.1 um larger on every side
@@ -125,6 +116,7 @@ proc source_net {name} {return [expr {$name eq "S" ? "STDS" : "S$name"}]}
 proc stripe {i} {return [expr {-10.725 + 4.29 * $i}]}
 
 # Leg rows
+puts "leg_array: leg rows"
 set risers {}
 foreach row {a b} {
     set y [set row_$row]
@@ -195,6 +187,7 @@ pin G metal1 [expr {$pitch - 10.0}] [expr {$row_a + 10.32}]
 # centre and a dummy at each end, so every active resistor has the same
 # neighbours on both sides.
 set order_r {D 0 1 2 3 4 5 S 6 7 8 9 10 11 D}
+puts "leg_array: resistors"
 for {set p 0} {$p < 15} {incr p} {
     set name [lindex $order_r $p]
     set x [expr {$mid_x + ($p - 7) * $res_pitch}]
@@ -237,9 +230,9 @@ rect metal1 $vdd_lane_x [expr {$res_y + 12.5}] $res_right [expr {$res_y + 13.5}]
 via via1 $vdd_lane_x [expr {$res_y + 13.0}]
 via via2 $vdd_lane_x [expr {$res_y + 13.0}]
 
-# The legs' supply current runs along this rail, so it is wide on three
-# metals and the VDD pin sits at its centre: the drop from the pin to
-# the outermost resistor stays near 0.1 mV.
+# The legs' supply current runs along this rail, and any drop along it
+# shifts the outer legs against the standard, so the rail is wide on
+# three metals and the VDD pin sits at its centre.
 foreach layer {metal2 metal3 metal4} {
     rect $layer $res_left [expr {$res_y + 12.2}] $res_right [expr {$res_y + 20.0}]
 }
@@ -266,6 +259,8 @@ foreach y [list $row_a $row_b] {
 }
 wire metal3 $vdd_lane_x [expr {$res_y + 13.3}] $vdd_lane_x $bus(VDD)
 via via3 $vdd_lane_x $bus(VDD)
+
+puts "leg_array: channels"
 
 # Channel tracks and the side lanes that join channel T to channel B.
 # Source lanes stand on both sides, so the far half of every leg is fed
@@ -300,6 +295,7 @@ foreach net {VSS NIN NCAL NOUT CALH} {
 }
 
 # Switches, under the column of each leg's row B half
+puts "leg_array: switches"
 for {set c 1} {$c < 14} {incr c} {
     set name [lindex $order_b $c]
     set x [expr {$c * $pitch}]
