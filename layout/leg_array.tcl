@@ -29,10 +29,16 @@ proc right_s {j} {global right_x; return [expr {$right_x + 14.0 + 2.4 * $j}]}
 proc left_d {j} {return [expr {-45.4 - 1.2 * $j}]}
 set vdd_lane_x -62.5
 set vss_lane_x [expr {[right_s 12] + 3.0}]
-set index 0
-foreach net {VDD VSS NIN NCAL NOUT CALH STDD} {
-    set bus($net) [expr {$nmos_y - 4.5 - 1.5 * $index}]
-    incr index
+
+# Bus tracks under the switches. NIN, NCAL and NOUT carry leg current to
+# their regulators, and a drop along them would move the drains of the
+# outer legs, so they are 2.4 um wide and their pins sit at the centre.
+set y [expr {$nmos_y - 4.5}]
+foreach {net width} {VDD 0.6 VSS 0.6 NIN 2.4 NCAL 2.4 NOUT 2.4 CALH 0.6 STDD 0.6} {
+    set y [expr {$y - $width / 2.0}]
+    set bus($net) $y
+    set bus_width($net) $width
+    set y [expr {$y - $width / 2.0 - 0.9}]
 }
 
 # Drawing helpers
@@ -288,10 +294,13 @@ for {set j 0} {$j < 13} {incr j} {
 
 # Bus tracks
 foreach net {VDD VSS NIN NCAL NOUT CALH} {
-    wire metal4 [expr {$vdd_lane_x - 0.35}] $bus($net) [expr {$vss_lane_x + 0.35}] $bus($net)
+    wire metal4 [expr {$vdd_lane_x - 0.35}] $bus($net) [expr {$vss_lane_x + 0.35}] $bus($net) $bus_width($net)
 }
-foreach net {VSS NIN NCAL NOUT CALH} {
+foreach net {VSS CALH} {
     pin $net metal4 [expr {$vdd_lane_x + 2.0}] $bus($net)
+}
+foreach net {NIN NCAL NOUT} {
+    pin $net metal4 [expr {$mid_x + 4.0}] $bus($net)
 }
 
 # Switches, under the column of each leg's row B half
