@@ -104,7 +104,12 @@ layout: netlists gds
 layout-plot: gds
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/leg_array.gds doc/leg_array.png
 
-pex model logic datasheet:
+# extraction of leg_array, then the whole circuit at typical on it
+pex: all
+	signoff extract signoff/leg_array.toml leg_array
+	$(SIM) whole --corner tt --at fs_frac=0.9 --at hirange=1,0 --out build/pex/whole
+
+model logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -46,72 +46,72 @@ xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 leg_unit
 xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 leg_unit
 xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 leg_unit
 
-* estimated wire loads
-* Metal over the array is about 0.1 fF/um; the buses run the array's length twice.
-cw_g G VSS 1p
-cw_nin NIN VSS 0.4p
-cw_nout NOUT VSS 0.4p
-cw_ncal NCAL VSS 0.4p
-cw_calh CALH VSS 0.3p
+* estimated wire loads outside the drawn array
+* The array's own wiring comes from its extraction; these are the routes from the array to the blocks around it.
+cw_g G VSS 0.2p
+cw_nin NIN VSS 0.1p
+cw_nout NOUT VSS 0.1p
+cw_ncal NCAL VSS 0.1p
+cw_calh CALH VSS 0.1p
 cw_rtop RTOP VSS 0.1p
-cw_h0 H0 VSS 50f
-cw_h1 H1 VSS 50f
-cw_h2 H2 VSS 50f
-cw_h3 H3 VSS 50f
-cw_h4 H4 VSS 50f
-cw_h5 H5 VSS 50f
-cw_h6 H6 VSS 50f
-cw_h7 H7 VSS 50f
-cw_h8 H8 VSS 50f
-cw_h9 H9 VSS 50f
-cw_h10 H10 VSS 50f
-cw_h11 H11 VSS 50f
-cw_in0 GIN0 VSS 40f
-cw_in1 GIN1 VSS 40f
-cw_in2 GIN2 VSS 40f
-cw_in3 GIN3 VSS 40f
-cw_in4 GIN4 VSS 40f
-cw_in5 GIN5 VSS 40f
-cw_in6 GIN6 VSS 40f
-cw_in7 GIN7 VSS 40f
-cw_in8 GIN8 VSS 40f
-cw_in9 GIN9 VSS 40f
-cw_in10 GIN10 VSS 40f
-cw_in11 GIN11 VSS 40f
-cw_cal0 GCAL0 VSS 40f
-cw_cal1 GCAL1 VSS 40f
-cw_cal2 GCAL2 VSS 40f
-cw_cal3 GCAL3 VSS 40f
-cw_cal4 GCAL4 VSS 40f
-cw_cal5 GCAL5 VSS 40f
-cw_cal6 GCAL6 VSS 40f
-cw_cal7 GCAL7 VSS 40f
-cw_cal8 GCAL8 VSS 40f
-cw_cal9 GCAL9 VSS 40f
-cw_cal10 GCAL10 VSS 40f
-cw_cal11 GCAL11 VSS 40f
-cw_out0 GOUT0 VSS 40f
-cw_out1 GOUT1 VSS 40f
-cw_out2 GOUT2 VSS 40f
-cw_out3 GOUT3 VSS 40f
-cw_out4 GOUT4 VSS 40f
-cw_out5 GOUT5 VSS 40f
-cw_out6 GOUT6 VSS 40f
-cw_out7 GOUT7 VSS 40f
-cw_out8 GOUT8 VSS 40f
-cw_out9 GOUT9 VSS 40f
-cw_out10 GOUT10 VSS 40f
-cw_out11 GOUT11 VSS 40f
-cw_hold0 GHOLD0 VSS 60f
-cw_hold1 GHOLD1 VSS 60f
-cw_hold2 GHOLD2 VSS 60f
-cw_hold3 GHOLD3 VSS 60f
-cw_hold4 GHOLD4 VSS 60f
-cw_hold5 GHOLD5 VSS 60f
-cw_hold6 GHOLD6 VSS 60f
-cw_hold7 GHOLD7 VSS 60f
-cw_hold8 GHOLD8 VSS 60f
-cw_hold9 GHOLD9 VSS 60f
-cw_hold10 GHOLD10 VSS 60f
-cw_hold11 GHOLD11 VSS 60f
+cw_h0 H0 VSS 30f
+cw_h1 H1 VSS 30f
+cw_h2 H2 VSS 30f
+cw_h3 H3 VSS 30f
+cw_h4 H4 VSS 30f
+cw_h5 H5 VSS 30f
+cw_h6 H6 VSS 30f
+cw_h7 H7 VSS 30f
+cw_h8 H8 VSS 30f
+cw_h9 H9 VSS 30f
+cw_h10 H10 VSS 30f
+cw_h11 H11 VSS 30f
+cw_in0 GIN0 VSS 20f
+cw_in1 GIN1 VSS 20f
+cw_in2 GIN2 VSS 20f
+cw_in3 GIN3 VSS 20f
+cw_in4 GIN4 VSS 20f
+cw_in5 GIN5 VSS 20f
+cw_in6 GIN6 VSS 20f
+cw_in7 GIN7 VSS 20f
+cw_in8 GIN8 VSS 20f
+cw_in9 GIN9 VSS 20f
+cw_in10 GIN10 VSS 20f
+cw_in11 GIN11 VSS 20f
+cw_cal0 GCAL0 VSS 20f
+cw_cal1 GCAL1 VSS 20f
+cw_cal2 GCAL2 VSS 20f
+cw_cal3 GCAL3 VSS 20f
+cw_cal4 GCAL4 VSS 20f
+cw_cal5 GCAL5 VSS 20f
+cw_cal6 GCAL6 VSS 20f
+cw_cal7 GCAL7 VSS 20f
+cw_cal8 GCAL8 VSS 20f
+cw_cal9 GCAL9 VSS 20f
+cw_cal10 GCAL10 VSS 20f
+cw_cal11 GCAL11 VSS 20f
+cw_out0 GOUT0 VSS 20f
+cw_out1 GOUT1 VSS 20f
+cw_out2 GOUT2 VSS 20f
+cw_out3 GOUT3 VSS 20f
+cw_out4 GOUT4 VSS 20f
+cw_out5 GOUT5 VSS 20f
+cw_out6 GOUT6 VSS 20f
+cw_out7 GOUT7 VSS 20f
+cw_out8 GOUT8 VSS 20f
+cw_out9 GOUT9 VSS 20f
+cw_out10 GOUT10 VSS 20f
+cw_out11 GOUT11 VSS 20f
+cw_hold0 GHOLD0 VSS 20f
+cw_hold1 GHOLD1 VSS 20f
+cw_hold2 GHOLD2 VSS 20f
+cw_hold3 GHOLD3 VSS 20f
+cw_hold4 GHOLD4 VSS 20f
+cw_hold5 GHOLD5 VSS 20f
+cw_hold6 GHOLD6 VSS 20f
+cw_hold7 GHOLD7 VSS 20f
+cw_hold8 GHOLD8 VSS 20f
+cw_hold9 GHOLD9 VSS 20f
+cw_hold10 GHOLD10 VSS 20f
+cw_hold11 GHOLD11 VSS 20f
 .ends mirror_analog
