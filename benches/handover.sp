@@ -25,8 +25,25 @@ vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xset rtop 0 0 rng set_res
-* wire load of the common gate, as in mirror_analog
+* wire loads as in mirror_analog
 cwire g 0 1p
+cw_nin nin 0 0.4p
+cw_nout nout 0 0.4p
+cw_ncal ncal 0 0.4p
+cw_calh calh 0 0.3p
+cw_rtop rtop 0 0.1p
+cw_in0 gin0 0 40f
+cw_in1 gin1 0 40f
+cw_in2 gin2 0 40f
+cw_cal0 gcal0 0 40f
+cw_cal1 gcal1 0 40f
+cw_cal2 gcal2 0 40f
+cw_out0 gout0 0 40f
+cw_out1 gout1 0 40f
+cw_out2 gout2 0 40f
+cw_hold0 ghold0 0 60f
+cw_hold1 ghold1 0 60f
+cw_hold2 ghold2 0 60f
 
 * leg array, legs 3 to 11 parked on OUT with their trims at V_TREF
 xarr vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 h0 h1 h2
@@ -59,8 +76,9 @@ vmcal ncal_arr ncal 0
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
-rload out 0 500
-cload out 0 100p
+vload out out_m 0
+rload out_m 0 500
+cload out_m 0 100p
 
 * leg lines through kit buffers: slot changes at 200 ns and 1200 ns, leg 1's sel_cal falls at 700 ns
 va0 a0_src 0 pwl(0 {1*vddl} 200n {1*vddl} 201n {0*vddl})
@@ -82,14 +100,17 @@ vb2 b2_src 0 pwl(0 {0*vddl} 200n {0*vddl} 201n {1*vddl})
 rb2 b2_src b2_buf 1k
 xb2 b2_buf 0 0 vddl vddl b2 sky130_fd_sc_hd__buf_1
 
+* Gear integration, because the glitch is read from an instantaneous current, which trapezoidal integration makes ring.
+.option method=gear
+
 .control
 op
 let vtrim = v(vtref)
 alterparam htrim = $&vtrim
 reset
-save v(vdd) v(vddl) v(a1) v(xleg1.a0b) v(xleg1.a1) v(xleg1.a2) v(xleg1.a3) v(gin0) v(gcal0) v(gout0)
+save v(vdd) v(vddl) v(a1) v(xleg1.a0b) v(xleg1.a1) v(xleg1.a2b) v(xleg1.a3) v(gin0) v(gcal0) v(gout0)
 + v(ghold0) v(gin1) v(gcal1) v(gout1) v(ghold1) v(gin2) v(gcal2) v(gout2) v(ghold2) i(vmin) i(vmout)
-+ i(vmcal) @m.xarr.xm3.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(vmcal) i(vload) @m.xarr.xm3.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xarr.xm4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xarr.xm9.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm10.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xarr.xm11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm15.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -103,7 +124,7 @@ let halfl = v(vddl)[0]/2
 meas tran line_e1 WHEN v(a1)=$&halfl RISE=1 TD=150n
 meas tran tap_a0b WHEN v(xleg1.a0b)=$&half FALL=1 TD=150n
 meas tran tap_a1 WHEN v(xleg1.a1)=$&half RISE=1 TD=150n
-meas tran tap_a2 WHEN v(xleg1.a2)=$&half RISE=1 TD=150n
+meas tran tap_a2 WHEN v(xleg1.a2b)=$&half FALL=1 TD=150n
 meas tran tap_a3 WHEN v(xleg1.a3)=$&half RISE=1 TD=150n
 let tap0_ns = (tap_a0b - line_e1)*1e9
 let tap1_ns = (tap_a1 - line_e1)*1e9
@@ -308,7 +329,27 @@ if charge_e2 > charge_err_pct
   let charge_err_pct = charge_e2
 end
 
-print overlap_ns overlap_max_ns split error_pct hold_lead_ns hold_lag_ns charge_err_pct
+* largest output glitch of the two slot changes
+meas tran load_before_e1 AVG i(vload) FROM=140n TO=190n
+meas tran load_max_e1 MAX i(vload) FROM=190n TO=260n
+meas tran load_min_e1 MIN i(vload) FROM=190n TO=260n
+meas tran load_before_e2 AVG i(vload) FROM=1140n TO=1190n
+meas tran load_max_e2 MAX i(vload) FROM=1190n TO=1260n
+meas tran load_min_e2 MIN i(vload) FROM=1190n TO=1260n
+let glitch_ua = (load_max_e1 - load_before_e1)*1e6
+if (load_before_e1 - load_min_e1)*1e6 > glitch_ua
+  let glitch_ua = (load_before_e1 - load_min_e1)*1e6
+end
+if (load_max_e2 - load_before_e2)*1e6 > glitch_ua
+  let glitch_ua = (load_max_e2 - load_before_e2)*1e6
+end
+if (load_before_e2 - load_min_e2)*1e6 > glitch_ua
+  let glitch_ua = (load_before_e2 - load_min_e2)*1e6
+end
+
+print overlap_ns overlap_max_ns split error_pct hold_lead_ns hold_lag_ns charge_err_pct glitch_ua
+print charge_e1 charge_e2 dq_in_e1 dq_out_e1 dq_in_e2 dq_out_e2
+print f_e1_leg1 f_e1_leg2 f_e1_leg0 f_e2_leg2 f_e2_leg0 f_e2_leg1
 print ov_leg_in_e1 ov_leg_cal_e1 ov_leg_out_e1 ov_node_in_e1 ov_node_cal_e1 ov_node_out_e1 ov_leg_in_e2 ov_leg_cal_e2 ov_leg_out_e2 ov_node_in_e2 ov_node_cal_e2 ov_node_out_e2
 print tap0_ns tap1_ns tap2_ns tap3_ns
 .endc

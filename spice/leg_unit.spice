@@ -7,11 +7,11 @@ xshift_a VDD VDDL VSS A LINEA LINEAB level_shift
 xshift_b VDD VDDL VSS B LINEB LINEBB level_shift
 
 * tap chains
-xdrive_a VDD VSS LINEA A0B A1 A1B A2 A2B A3 gate_drive
-xdrive_b VDD VSS LINEB B0B B1 B1B B2 B2B B3 gate_drive
+xdrive_a VDD VSS LINEA A0B A1 A2B A3 gate_drive
+xdrive_b VDD VSS LINEB B0B B1 B2B B3 gate_drive
 
 * switch gates
-xdecode VDD VSS A0B A1 A1B A2 A2B B1 B2B B3 GIN GCAL GOUT GHOLD GDUM switch_decode
+xdecode VDD VSS A0B A1 A2B B1 B2B B3 GIN GCAL GOUT GHOLD GDUM switch_decode
 
 * trim transconductor and hold capacitor
 xtrim S H VSS leg_trim

@@ -10,10 +10,8 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=IN}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=T0B}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=T1}
-C {opin.sym} -400 -150 0 0 {name=p6 lab=T1B}
-C {opin.sym} -400 -120 0 0 {name=p7 lab=T2}
-C {opin.sym} -400 -90 0 0 {name=p8 lab=T2B}
-C {opin.sym} -400 -60 0 0 {name=p9 lab=T3}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=T2B}
+C {opin.sym} -400 -120 0 0 {name=p9 lab=T3}
 T {input tap} -20 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -70 0 0 {name=M1 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 -70 0 0 {name=l1 lab=IN}
@@ -46,22 +44,12 @@ C {lab_pin.sym} 980 70 0 0 {name=l18 lab=R1}
 C {lab_pin.sym} 1020 40 0 0 {name=l19 lab=T1}
 C {lab_pin.sym} 1020 100 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 1020 70 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -70 0 0 {name=M5 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 -70 0 0 {name=l22 lab=T1}
-C {lab_pin.sym} 1320 -100 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 1320 -40 0 0 {name=l24 lab=T1B}
-C {lab_pin.sym} 1320 -70 0 0 {name=l25 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 70 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 70 0 0 {name=l26 lab=T1}
-C {lab_pin.sym} 1320 40 0 0 {name=l27 lab=T1B}
-C {lab_pin.sym} 1320 100 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 1320 70 0 0 {name=l29 lab=VSS}
 T {second delay} 1600 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R2 W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R2 W=0.69 L=18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l30 lab=T1}
 C {lab_pin.sym} 1600 30 0 0 {name=l31 lab=R2}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=VSS}
-T {0.69/30: 14 kohm, t2 - t1 of 2.3 ns\nis the make-before-break overlap} 1630 -20 0 0 0.2 0.2 {}
+T {0.69/18: 8.6 kohm. t2 - t1 sets the\nmake-before-break overlap, shortened\nbecause the decode's edge shaping\ndelays an opening switch more than a\nclosing one} 1630 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l33 lab=R2}
 C {lab_pin.sym} 1800 30 0 0 {name=l34 lab=VSS}
@@ -75,22 +63,12 @@ C {lab_pin.sym} 1980 70 0 0 {name=l39 lab=R2}
 C {lab_pin.sym} 2020 40 0 0 {name=l40 lab=T2B}
 C {lab_pin.sym} 2020 100 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 2020 70 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -70 0 0 {name=M9 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2280 -70 0 0 {name=l43 lab=T2B}
-C {lab_pin.sym} 2320 -100 0 0 {name=l44 lab=VDD}
-C {lab_pin.sym} 2320 -40 0 0 {name=l45 lab=T2}
-C {lab_pin.sym} 2320 -70 0 0 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 70 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2280 70 0 0 {name=l47 lab=T2B}
-C {lab_pin.sym} 2320 40 0 0 {name=l48 lab=T2}
-C {lab_pin.sym} 2320 100 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 2320 70 0 0 {name=l50 lab=VSS}
 T {third delay} 2600 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R3 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R3 W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l51 lab=T2B}
 C {lab_pin.sym} 2600 30 0 0 {name=l52 lab=R3}
 C {lab_pin.sym} 2580 0 0 0 {name=l53 lab=VSS}
-T {0.69/60: 28 kohm, t3 - t2 of 3 ns\nfor the hold lag} 2630 -20 0 0 0.2 0.2 {}
+T {0.69/110: 52 kohm, t3 - t2 for the\nhold lag, which must also cover the\nslow S_cal edge} 2630 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l54 lab=R3}
 C {lab_pin.sym} 2800 30 0 0 {name=l55 lab=VSS}

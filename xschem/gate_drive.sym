@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 180 -80 180 -80 -20 {}
-T {@symname} -60 190 0 0 0.3 0.3 {}
+P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
+T {@symname} -60 130 0 0 0.3 0.3 {}
 T {@name} -60 -50 0 0 0.3 0.3 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
 L 4 100 0 80 0 {}
@@ -25,15 +25,9 @@ T {T0B} 75 34 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=T1 dir=out}
 L 4 100 60 80 60 {}
 T {T1} 75 54 0 1 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=T1B dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=T2B dir=out}
 L 4 100 80 80 80 {}
-T {T1B} 75 74 0 1 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=T2 dir=out}
+T {T2B} 75 74 0 1 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=T3 dir=out}
 L 4 100 100 80 100 {}
-T {T2} 75 94 0 1 0.15 0.15 {}
-B 5 97.5 117.5 102.5 122.5 {name=T2B dir=out}
-L 4 100 120 80 120 {}
-T {T2B} 75 114 0 1 0.15 0.15 {}
-B 5 97.5 137.5 102.5 142.5 {name=T3 dir=out}
-L 4 100 140 80 140 {}
-T {T3} 75 134 0 1 0.15 0.15 {}
+T {T3} 75 94 0 1 0.15 0.15 {}
