@@ -6,27 +6,7 @@ xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
 .include $ROOT/spice/mirror_analog.spice
 .include $ROOT/spice/leg_unit.spice
 
-* supplies and set-resistor return
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vbench vbench 0 {vddl}
-vrss rss 0 0
-
-* input voltage through 1 kohm
-vvin vin_src 0 {fs_frac*1.0}
-rvin vin_src vin 1k
-
-* clock, reset and range through kit buffers
-* The clock rises at 2 us and every 4 us after; reset is released at 1 us, so the first slot starts at 10 us.
-vclk clk_src 0 pulse(0 {vddl} 2u 2n 2n 1.998u 4u)
-rclk clk_src clk_a 1k
-xclk clk_a 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-vrst rst_src 0 pwl(0 0 1u 0 1.002u {vddl})
-rrst rst_src rst_a 1k
-xrst rst_a 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
-vrange range_src 0 {hirange*vddl}
-rrange range_src range_a 1k
-xrange range_a 0 0 vbench vbench range sky130_fd_sc_hd__buf_2
+.include $ROOT/benches/stimulus.spice
 
 * load: 500 ohm and 100 pF
 vload out out_m 0
@@ -37,6 +17,9 @@ cload out_m 0 100p
 save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
+* Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
+* which doubled the time points of the slot edges without moving a figure.
+set xtrtol=7
 tran 20n 154.2u 0 50n
 
 * windows
@@ -82,6 +65,30 @@ while rotation < 3
     let leg = leg + 1
   end
   let rotation = rotation + 1
+end
+
+* net charge and glitch of each slot change in rotation 3, against a step 10 ns after the clock edge
+* The windows stop short of the mid-slot edges, and the tail of the V-I loop has settled within 1.2 us.
+let slot = 0
+while slot < 12
+  let tedge = t3a + slot*tslot
+  let tbefore = tedge - 0.9u
+  let tstart = tedge - 0.1u
+  let tstop = tedge + 1.2u
+  let tafter = tedge + 1.9u
+  let tglitch = tedge + 50n
+  meas tran load_before avg i(vload) from=$&tbefore to=$&tstart
+  meas tran load_after avg i(vload) from=$&tstop to=$&tafter
+  meas tran load_charge integ i(vload) from=$&tstart to=$&tstop
+  meas tran load_max max i(vload) from=$&tedge to=$&tglitch
+  meas tran load_min min i(vload) from=$&tedge to=$&tglitch
+  let slot_charge = load_charge - load_before*0.11u - load_after*1.19u
+  let slot_glitch = load_max - load_before
+  if load_before - load_min > slot_glitch
+    let slot_glitch = load_before - load_min
+  end
+  print slot_charge slot_glitch
+  let slot = slot + 1
 end
 .endc
 .end

@@ -76,6 +76,21 @@ def figures(values):
     return result
 
 
+def charge_figures(values):
+    """Net charge of the slot changes of rotation 3 into the load, its spread over the slots, and the largest glitch."""
+    charges = need_all(values, "slot_charge", LEGS)
+    glitches = need_all(values, "slot_glitch", LEGS)
+    if min(glitches) < 0:
+        raise MeasureError("a glitch reads below zero, so its window missed the slot change")
+    return {"charge_pc": sum(charges) / LEGS * 1e12,
+            "charge_spread_pc": (max(charges) - min(charges)) * 1e12,
+            "glitch_ua": max(glitches) * 1e6}
+
+
+def whole_figures(values):
+    return figures(values) | charge_figures(values)
+
+
 def compliance_figures(values):
     """Gain-error shift over the rotations at 0 V, mid-range and the top of the output range."""
     outputs = need_all(values, "iout_rotation", len(COMPLIANCE_ROTATIONS))
@@ -92,7 +107,7 @@ def compliance_figures(values):
 
 def main(argv):
     words = argv[1:]
-    measure = compliance_figures if words[:1] == ["compliance"] else figures
+    measure = compliance_figures if words[:1] == ["compliance"] else whole_figures
     words = words[1:] if words[:1] == ["compliance"] else words
     log = Path(words[0]) if words else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:

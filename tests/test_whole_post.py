@@ -77,6 +77,51 @@ def test_dead_circuit_fails():
         whole_post.figures(healthy(iset=0.0))
 
 
+def charged(charges=None, glitches=None):
+    values = healthy()
+    values["slot_charge"] = list(charges or [-0.2e-12] * 12)
+    values["slot_glitch"] = list(glitches or [20e-6] * 12)
+    return values
+
+
+def test_slot_charge_known_answer():
+    charges = [-0.2e-12] * 12
+    charges[3], charges[8] = -0.05e-12, -0.35e-12
+    result = whole_post.whole_figures(charged(charges))
+    assert result["charge_pc"] == pytest.approx(-0.2, abs=1e-9)
+    assert result["charge_spread_pc"] == pytest.approx(0.3, abs=1e-9)
+    assert result["glitch_ua"] == pytest.approx(20, abs=1e-9)
+    assert whole_post.whole_figures(charged([0.2e-12] * 12))["charge_pc"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_slot_charge_spread_and_glitch_in_either_order():
+    charges = [-0.1e-12] * 12
+    charges[0], charges[11] = 0.1e-12, -0.3e-12
+    glitches = [10e-6] * 12
+    glitches[2] = 45e-6
+    first = whole_post.whole_figures(charged(charges, glitches))
+    second = whole_post.whole_figures(charged(charges[::-1], glitches[::-1]))
+    assert first["charge_spread_pc"] == pytest.approx(0.4, abs=1e-9)
+    assert second["charge_spread_pc"] == pytest.approx(0.4, abs=1e-9)
+    assert first["glitch_ua"] == pytest.approx(45, abs=1e-9)
+    assert second["glitch_ua"] == pytest.approx(45, abs=1e-9)
+
+
+def test_slot_charge_missing_or_garbled_fails():
+    values = charged()
+    values["slot_charge"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = charged()
+    values["slot_glitch"][4] = float("nan")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = charged()
+    values["slot_glitch"][4] = -1e-6
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+
+
 def test_compliance_shift_known_answer():
     values = {"iout_rotation": [1.8e-3, 1.8018e-3, 1.7991e-3], "iset_rotation": [0.18e-3] * 3}
     result = whole_post.compliance_figures(values)

@@ -1,0 +1,23 @@
+* Stimulus of the whole-circuit benches
+
+* supplies and set-resistor return
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vbench vbench 0 {vddl}
+vrss rss 0 0
+
+* input voltage through 1 kohm
+vvin vin_src 0 {fs_frac*1.0}
+rvin vin_src vin 1k
+
+* clock, reset and range through kit buffers
+* The clock rises at 2 us and every 4 us after; reset is released at 1 us, so the first slot starts at 10 us.
+vclk clk_src 0 pulse(0 {vddl} 2u 2n 2n 1.998u 4u)
+rclk clk_src clk_a 1k
+xclk clk_a 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 0 1u 0 1.002u {vddl})
+rrst rst_src rst_a 1k
+xrst rst_a 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+vrange range_src 0 {hirange*vddl}
+rrange range_src range_a 1k
+xrange range_a 0 0 vbench vbench range sky130_fd_sc_hd__buf_2
