@@ -17,7 +17,7 @@ rforce out_m out_f 10
 .control
 save i(vload) i(vrss)
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
-* which doubled the time points of the slot edges without moving a figure.
+* which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
 tran 20n 250.2u 0 50n
 let tfirst = 10u

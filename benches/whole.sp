@@ -18,7 +18,7 @@ save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
-* which doubled the time points of the slot edges without moving a figure.
+* which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
 tran 20n 154.2u 0 50n
 
