@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/mirror.toml
 CELLS := bias_gen vi_amp set_res cascode_reg cascode_out leg_array leg_trim \
-         level_shift gate_drive switch_decode std_ref
+         level_shift gate_drive switch_decode std_ref slow_hold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)

@@ -46,7 +46,7 @@ xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * calibration cascode, loop broken at its sense line, draining into CALH
 xcas vdd 0 ncal nsense calh vdref ib_cal rng rngb cascode_reg

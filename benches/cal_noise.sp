@@ -1,5 +1,5 @@
 Calibration loop noise on the hold capacitor
-.param hirange = 1
+.param hirange = 1 slow = 1
 
 * KLU breaks .noise, so this deck selects the Sparse solver.
 .option sparse
@@ -49,6 +49,11 @@ xtrim9 s9 vtref 0 leg_trim
 xtrim10 s10 vtref 0 leg_trim
 xtrim11 s11 vtref 0 leg_trim
 
+* slow-mode capacitor of leg 1, its copy path open
+xslow1 calh 0 fast fastb 0 trk slow_hold
+vfast fast 0 {(1 - slow) * vdd}
+vfastb fastb 0 {slow * vdd}
+
 * output regulator and its load
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 rload out 0 500
@@ -56,7 +61,7 @@ cload out 0 100p
 
 * standard leg, CALH sink, park switch open
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0

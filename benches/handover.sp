@@ -45,12 +45,12 @@ xtrim10 s10 vtref 0 leg_trim
 xtrim11 s11 vtref 0 leg_trim
 
 * leg units of legs 0 to 2
-xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 leg_unit
-xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 leg_unit
-xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 leg_unit
+xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 vdd 0 trk leg_unit
+xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 vdd 0 trk leg_unit
+xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 vdd 0 trk leg_unit
 
 * standard leg, CALH sink and park switch
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * drain regulators with ammeters on their nodes
 vmin nin_arr nin 0

@@ -46,7 +46,7 @@ xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
 xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * input cascode, loop broken at its sense line, into the set resistor
 xcas vdd 0 nin nsense rtop vdref ib_in rng rngb cascode_reg

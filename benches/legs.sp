@@ -33,7 +33,7 @@ xtrim11 s11 vtref 0 leg_trim
 
 * standard leg, its sink and the park switch
 * Hold line 0 is held high so that the park switch stays open and CALH follows the bench source.
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 vstd std_meter stdd 0
 vcalh calh_src 0 1.2
 rcalh calh_src calh 1k

@@ -1,5 +1,5 @@
 Calibration loop trim reach and residual
-.param hirange = 1
+.param hirange = 1 slow = 0
 .param sigma6 = {0.042 - hirange * 0.021}
 
 * supplies and range
@@ -43,6 +43,11 @@ xtrim9 s9 vtref 0 leg_trim
 xtrim10 s10 vtref 0 leg_trim
 xtrim11 s11 vtref 0 leg_trim
 
+* slow-mode capacitor of leg 1: on H1 in the slow mode, following TRK in the fast mode
+xslow1 h1 0 fast fastb ghold trk slow_hold
+vfast fast 0 {(1 - slow) * vdd}
+vfastb fastb 0 {slow * vdd}
+
 * output regulator and its load
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 rload out 0 500
@@ -63,12 +68,13 @@ rpre pre_src pre 1k
 vforce force 0 dc 0
 rforce force h1 1e12
 
-* six sigma of the leg-to-standard spread, as a node for the control script
+* six sigma of the leg-to-standard spread and the mode, as nodes for the control script
 vsigma sigma 0 {sigma6}
+vslow slowflag 0 {slow}
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
@@ -78,6 +84,10 @@ xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
 * reach: leg current with the hold node at VTREF and with M_T off
 op
 set sigma = $&v(sigma)
+let tstop = 2.4u + 45.6u * v(slowflag)
+let tstep = 2n + 18n * v(slowflag)
+set tstop = $&tstop
+set tstep = $&tstep
 set vt = $&v(vtref)
 alter rforce = 1
 alter vforce dc = $vt
@@ -110,7 +120,7 @@ foreach sign 1 -1
   let residual_pct = abs(100 * (i(vmcal) - $isettled) / $isettled)
   set vfinal = $&v(calh)
   print residual_pct
-  tran 2n 2.4u
+  tran $tstep $tstop
   let err = (v(calh) - $vfinal) / ($vt - $vfinal)
   meas tran t70 when err = 0.7 td = 1.001u fall = 1
   meas tran t30 when err = 0.3 td = 1.001u fall = 1

@@ -1,5 +1,7 @@
 Whole circuit from reset, calibrated transfer over rotation 3
-.param hirange=1 fs_frac=1.0 vddl=1.8
+.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3
+.csparam rotations = {rotations}
+.csparam tstop = {10u + rotations*48u + 0.2u}
 
 xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
@@ -37,7 +39,7 @@ cload out_m 0 100p
 save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
-tran 20n 154.2u 0 50n
+tran 20n $&tstop 0 50n
 
 * windows
 let tfirst = 10u
@@ -54,9 +56,9 @@ meas tran ivddl_avg avg i(vddl) from=$&t3a to=$&t3b
 meas tran vdd_volts avg v(vdd) from=$&t3a to=$&t3b
 meas tran vddl_volts avg v(vddl) from=$&t3a to=$&t3b
 
-* slot averages of three rotations, in order
+* slot averages of every rotation, in order
 let rotation = 0
-while rotation < 3
+while rotation < rotations
   let slot = 0
   while slot < 12
     let ta = tfirst + rotation*trot + slot*tslot
@@ -70,7 +72,7 @@ end
 * hold voltage of each leg at the end of each calibration, in order
 * Leg k calibrates in slot k - 1, the slot (k - 2) mod 12 of a rotation.
 let rotation = 0
-while rotation < 3
+while rotation < rotations
   let leg = 0
   while leg < 12
     let place = leg - 2

@@ -1,11 +1,13 @@
 // Slot sequencer
+`timescale 1ns / 1ps
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        range_hi,
     output logic [11:0] sel_in,
     output logic [11:0] sel_cal,
-    output logic        pre
+    output logic        pre,
+    output logic        fast
 );
 
     localparam int LEGS = 12;
@@ -17,6 +19,9 @@ module sequencer (
     logic [3:0] precharge_left;
     logic       precharge_slot;
     logic       precharge_late;
+    logic [4:0] fast_left;
+    logic       fast_slot;
+    logic       fast_late;
     logic       toggle_rise;
     logic       toggle_fall;
     logic [LEGS-1:0] cal_next;
@@ -48,10 +53,12 @@ module sequencer (
             cal_late       <= LEGS'(2);
             toggle_fall    <= 1'b0;
             precharge_late <= 1'b1;
+            fast_late      <= 1'b1;
         end else begin
             cal_late       <= cal_next;
             toggle_fall    <= toggle_rise;
             precharge_late <= precharge_slot;
+            fast_late      <= fast_slot;
         end
 
     // Precharge rotation after reset or a range change
@@ -61,15 +68,25 @@ module sequencer (
             range_last     <= 1'b0;
             precharge_left <= 4'(LEGS);
             precharge_slot <= 1'b1;
+            fast_left      <= 5'(2 * LEGS);
+            fast_slot      <= 1'b1;
         end else begin
             range_sync <= {range_sync[0], range_hi};
             range_last <= running ? range_sync[1] : range_sync[0];
             if (running && range_sync[1] != range_last) begin
                 precharge_left <= 4'(LEGS);
                 precharge_slot <= 1'b1;
-            end else if (running && precharge_left != 0) begin
-                precharge_left <= precharge_left - 4'd1;
-                precharge_slot <= precharge_left != 4'd1;
+                fast_left      <= 5'(2 * LEGS);
+                fast_slot      <= 1'b1;
+            end else if (running) begin
+                if (precharge_left != 0) begin
+                    precharge_left <= precharge_left - 4'd1;
+                    precharge_slot <= precharge_left != 4'd1;
+                end
+                if (fast_left != 0) begin
+                    fast_left <= fast_left - 5'd1;
+                    fast_slot <= fast_left != 5'd1;
+                end
             end
         end
 
@@ -78,5 +95,9 @@ module sequencer (
     assign first_half = toggle_rise ^ toggle_fall;
     assign sel_cal    = cal_next | cal_late;
     assign pre        = ~running | (first_half & (precharge_slot | precharge_late));
+
+    // Fast calibration through the precharge rotation and the one after it
+    // The mode ends at a falling edge, away from every hold-switch edge.
+    assign fast       = ~running | fast_slot | fast_late;
 
 endmodule

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module sequencer_cosim (
     input  logic [2:0]  din,
-    output logic [24:0] dout
+    output logic [25:0] dout
 );
 
     sequencer core (
@@ -11,7 +11,8 @@ module sequencer_cosim (
         .range_hi (din[2]),
         .sel_in   (dout[11:0]),
         .sel_cal  (dout[23:12]),
-        .pre      (dout[24])
+        .pre      (dout[24]),
+        .fast     (dout[25])
     );
 
 endmodule

@@ -1,6 +1,6 @@
 * Leg unit control
 
-.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM
+.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM FAST FASTB TRK
 
 * line shifters
 xshift_a VDD VDDL VSS A LINEA LINEAB level_shift
@@ -15,5 +15,8 @@ xdecode VDD VSS A0B A1 A1B A2 A2B B1 B2B B3 GIN GCAL GOUT GHOLD GDUM switch_deco
 
 * trim transconductor and hold capacitor
 xtrim S H VSS leg_trim
+
+* slow-mode capacitor
+xslow H VSS FAST FASTB GHOLD TRK slow_hold
 
 .ends leg_unit

@@ -72,8 +72,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN1 L=2 W=160 nf=16 mult=1
 C {lab_pin.sym} 780 200 0 0 {name=l28 lab=NDIO}
 C {lab_pin.sym} 820 200 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 170 0 0 {name=l30 lab=N1}
-C {lab_pin.sym} 820 230 0 0 {name=l31 lab=VSS}
-T {W/L 160/2: VDSsat 0.17 V at 200 uA, drains near 0.5 V} 840 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 230 0 0 {name=l31 lab=DG1}
+T {W/L 160/2: VDSsat 0.17 V at 200 uA} 840 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=MN4 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=NG4}
 C {lab_pin.sym} 1120 0 0 0 {name=l33 lab=VSS}
@@ -84,7 +84,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=MN2 L=2 W=160 nf=16 mult=
 C {lab_pin.sym} 1080 200 0 0 {name=l36 lab=NDIO}
 C {lab_pin.sym} 1120 200 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1120 170 0 0 {name=l38 lab=N2}
-C {lab_pin.sym} 1120 230 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1120 230 0 0 {name=l39 lab=DG2}
 T {boost amplifier} 1500 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=MBP L=5.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l40 lab=IB}
@@ -270,3 +270,68 @@ C {lab_pin.sym} 1320 800 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 770 0 0 {name=l178 lab=CALH}
 C {lab_pin.sym} 1320 830 0 0 {name=l179 lab=VTREF}
 T {closed while PRE is high} 1340 780 0 0 0.2 0.2 {}
+C {ipin.sym} -1200 -120 0 0 {name=p22 lab=RNG}
+C {iopin.sym} -1200 -80 0 0 {name=p23 lab=TRK}
+T {degeneration of the NMOS pair, shorted in part at RANGE = 1} 800 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 420 0 0 {name=l1001 lab=DG1}
+C {lab_pin.sym} 800 480 0 0 {name=l1002 lab=DL1}
+C {lab_pin.sym} 780 450 0 0 {name=l1003 lab=VSS}
+T {16.5 kohm: 0.35 V at 20 uA} 820 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RDL1 W=4 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 570 0 0 {name=l1004 lab=DL1}
+C {lab_pin.sym} 800 630 0 0 {name=l1005 lab=VSS}
+C {lab_pin.sym} 780 600 0 0 {name=l1006 lab=VSS}
+T {600 ohm with its switch: 0.12 V at 200 uA, MN1 keeps VDSsat + 0.15 V} 820 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 450 0 0 {name=MDS1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 930 450 0 0 {name=l1007 lab=RNG}
+C {lab_pin.sym} 970 450 0 0 {name=l1008 lab=VSS}
+C {lab_pin.sym} 970 420 0 0 {name=l1009 lab=DG1}
+C {lab_pin.sym} 970 480 0 0 {name=l1010 lab=DL1}
+T {W/L 20/0.5: about 60 ohm in series with RDL} 990 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RDH2 W=2 L=72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 420 0 0 {name=l1011 lab=DG2}
+C {lab_pin.sym} 1100 480 0 0 {name=l1012 lab=DL2}
+C {lab_pin.sym} 1080 450 0 0 {name=l1013 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 600 0 0 {name=RDL2 W=4 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 570 0 0 {name=l1014 lab=DL2}
+C {lab_pin.sym} 1100 630 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 1080 600 0 0 {name=l1016 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1250 450 0 0 {name=MDS2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1230 450 0 0 {name=l1017 lab=RNG}
+C {lab_pin.sym} 1270 450 0 0 {name=l1018 lab=VSS}
+C {lab_pin.sym} 1270 420 0 0 {name=l1019 lab=DG2}
+C {lab_pin.sym} 1270 480 0 0 {name=l1020 lab=DL2}
+T {hold-voltage copy for the slow-mode capacitors} 2400 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=MBT L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l1021 lab=PB}
+C {lab_pin.sym} 2420 0 0 0 {name=l1022 lab=VDD}
+C {lab_pin.sym} 2420 -30 0 0 {name=l1023 lab=VDD}
+C {lab_pin.sym} 2420 30 0 0 {name=l1024 lab=BT}
+T {W/L 32/2: 40 uA tail, X slews 0.8 V/us} 2440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 200 0 0 {name=MB1 L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 200 0 0 {name=l1025 lab=CALH}
+C {lab_pin.sym} 2420 200 0 0 {name=l1026 lab=BT}
+C {lab_pin.sym} 2420 170 0 0 {name=l1027 lab=BT}
+C {lab_pin.sym} 2420 230 0 0 {name=l1028 lab=BD1}
+T {W/L 40/2: weak inversion, g_m near 0.6 mS, so 50 pF settles in 0.1 us} 2440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 200 0 0 {name=MB2 L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 200 0 0 {name=l1029 lab=TRK}
+C {lab_pin.sym} 2720 200 0 0 {name=l1030 lab=BT}
+C {lab_pin.sym} 2720 170 0 0 {name=l1031 lab=BT}
+C {lab_pin.sym} 2720 230 0 0 {name=l1032 lab=TRK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 400 0 0 {name=MB3 L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2380 400 0 0 {name=l1033 lab=BD1}
+C {lab_pin.sym} 2420 400 0 0 {name=l1034 lab=VSS}
+C {lab_pin.sym} 2420 370 0 0 {name=l1035 lab=BD1}
+C {lab_pin.sym} 2420 430 0 0 {name=l1036 lab=VSS}
+T {W/L 16/4: diode near the output level, low systematic offset} 2440 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 400 0 0 {name=MB4 L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2680 400 0 0 {name=l1037 lab=BD1}
+C {lab_pin.sym} 2720 400 0 0 {name=l1038 lab=VSS}
+C {lab_pin.sym} 2720 370 0 0 {name=l1039 lab=TRK}
+C {lab_pin.sym} 2720 430 0 0 {name=l1040 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 0 {name=l1041 lab=TRK}
+C {lab_pin.sym} 3000 430 0 0 {name=l1042 lab=VSS}
+T {2 pF: keeps the follower stable with no capacitor on TRK} 3020 430 0 0 0.2 0.2 {}

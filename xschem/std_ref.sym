@@ -74,5 +74,11 @@ T {GH10} 75 174 0 1 0.2 0.2 {}
 L 4 80 200 100 200 {}
 B 5 97.5 197.5 102.5 202.5 {name=GH11 dir=in}
 T {GH11} 75 194 0 1 0.2 0.2 {}
+L 4 80 220 100 220 {}
+B 5 97.5 217.5 102.5 222.5 {name=RNG dir=in}
+T {RNG} 75 214 0 1 0.2 0.2 {}
+L 4 80 240 100 240 {}
+B 5 97.5 237.5 102.5 242.5 {name=TRK dir=inout}
+T {TRK} 75 234 0 1 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} -40 245 0 0 0.2 0.2 {}
