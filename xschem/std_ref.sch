@@ -31,7 +31,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
-T {W/L 1/5.5: IB node is the NMOS cascode gate, 1.3 to 1.6 V} 40 -20 0 0 0.2 0.2 {}
+T {W/L 1/5.5: bias diode of MFS and MBP, 1.5 to 1.9 V} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MFS L=5.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=IB}
 C {lab_pin.sym} 20 200 0 0 {name=l6 lab=VSS}
@@ -63,11 +63,11 @@ C {lab_pin.sym} 400 530 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 380 500 0 0 {name=l23 lab=VSS}
 T {CALH sink, cascoded 1:1} 800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MN3 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l24 lab=IB}
+C {lab_pin.sym} 780 0 0 0 {name=l24 lab=IBC}
 C {lab_pin.sym} 820 0 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 820 -30 0 0 {name=l26 lab=NDIO}
 C {lab_pin.sym} 820 30 0 0 {name=l27 lab=N1}
-T {W/L 80/1: sink holds its current down to CALH = 0.6 V} 840 -20 0 0 0.2 0.2 {}
+T {W/L 80/1: sink holds its current down to CALH = N1 + 0.15 V} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN1 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l28 lab=NDIO}
 C {lab_pin.sym} 820 200 0 0 {name=l29 lab=VSS}
@@ -273,23 +273,23 @@ T {closed while PRE is high} 1340 780 0 0 0.2 0.2 {}
 C {ipin.sym} -1200 -120 0 0 {name=p22 lab=RNG}
 C {iopin.sym} -1200 -80 0 0 {name=p23 lab=TRK}
 T {degeneration of the NMOS pair, shorted in part at RANGE = 1} 800 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 420 0 0 {name=l1001 lab=DG1}
 C {lab_pin.sym} 800 480 0 0 {name=l1002 lab=DL1}
 C {lab_pin.sym} 780 450 0 0 {name=l1003 lab=VSS}
-T {16.5 kohm: 0.35 V at 20 uA} 820 480 0 0 0.2 0.2 {}
+T {20 kohm: 0.40 V at 20 uA} 820 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RDL1 W=4 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 0 {name=l1004 lab=DL1}
 C {lab_pin.sym} 800 630 0 0 {name=l1005 lab=VSS}
 C {lab_pin.sym} 780 600 0 0 {name=l1006 lab=VSS}
-T {600 ohm with its switch: 0.12 V at 200 uA, MN1 keeps VDSsat + 0.15 V} 820 630 0 0 0.2 0.2 {}
+T {600 ohm with its switch: 0.12 V at 200 uA, MN1 keeps 0.29 V at ff_hot} 820 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 450 0 0 {name=MDS1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 930 450 0 0 {name=l1007 lab=RNG}
 C {lab_pin.sym} 970 450 0 0 {name=l1008 lab=VSS}
 C {lab_pin.sym} 970 420 0 0 {name=l1009 lab=DG1}
 C {lab_pin.sym} 970 480 0 0 {name=l1010 lab=DL1}
 T {W/L 20/0.5: about 60 ohm in series with RDL} 990 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RDH2 W=2 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RDH2 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 420 0 0 {name=l1011 lab=DG2}
 C {lab_pin.sym} 1100 480 0 0 {name=l1012 lab=DL2}
 C {lab_pin.sym} 1080 450 0 0 {name=l1013 lab=VSS}
@@ -335,3 +335,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=CT model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 3000 370 0 0 {name=l1041 lab=TRK}
 C {lab_pin.sym} 3000 430 0 0 {name=l1042 lab=VSS}
 T {2 pF: keeps the follower stable with no capacitor on TRK} 3020 430 0 0 0.2 0.2 {}
+T {gate of the diode cascode MN3} 0 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=MPC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l2001 lab=PB}
+C {lab_pin.sym} 20 1400 0 0 {name=l2002 lab=VDD}
+C {lab_pin.sym} 20 1370 0 0 {name=l2003 lab=VDD}
+C {lab_pin.sym} 20 1430 0 0 {name=l2004 lab=IBC}
+T {W/L 4/2: unit current, as MPT} 40 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=RC W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1420 0 0 {name=l2005 lab=IBC}
+C {lab_pin.sym} 300 1480 0 0 {name=l2006 lab=IBR}
+C {lab_pin.sym} 280 1450 0 0 {name=l2007 lab=VSS}
+T {10 kohm: trims the level by 50 mV} 320 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1500 0 0 {name=MCD L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 1500 0 0 {name=l2008 lab=IBR}
+C {lab_pin.sym} 620 1500 0 0 {name=l2009 lab=VSS}
+C {lab_pin.sym} 620 1470 0 0 {name=l2010 lab=IBR}
+C {lab_pin.sym} 620 1530 0 0 {name=l2011 lab=IBM}
+T {W/L 100/0.5: weak inversion, so IBC falls with temperature (2.0 V at ss_cold, 1.46 V at ff_hot) and N1 stays 0.42 to 0.80 V} 640 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1470 0 0 {name=l2012 lab=IBC}
+C {lab_pin.sym} 900 1530 0 0 {name=l2013 lab=VSS}
+T {2 pF: filters the cascode gate} 920 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1700 0 0 {name=MCE L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 1700 0 0 {name=l2201 lab=IBM}
+C {lab_pin.sym} 620 1700 0 0 {name=l2202 lab=VSS}
+C {lab_pin.sym} 620 1670 0 0 {name=l2203 lab=IBM}
+C {lab_pin.sym} 620 1730 0 0 {name=l2204 lab=VSS}
+T {W/L 16/1: sets the level of IBC} 640 1680 0 0 0.2 0.2 {}
