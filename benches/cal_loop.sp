@@ -16,8 +16,8 @@ vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop 0 0 rng set_res
-* wire load of the common gate, as in mirror_analog
-cwire g 0 1p
+* wire load of the common gate outside the array, as in mirror_analog
+cwire g 0 0.2p
 
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -46,7 +46,7 @@ xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * calibration cascode, loop broken at its sense line, draining into CALH
 xcas vdd 0 ncal nsense calh vdref ib_cal rng rngb cascode_reg

@@ -25,25 +25,25 @@ vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xset rtop 0 0 rng set_res
-* wire loads as in mirror_analog
-cwire g 0 1p
-cw_nin nin 0 0.4p
-cw_nout nout 0 0.4p
-cw_ncal ncal 0 0.4p
-cw_calh calh 0 0.3p
+* wire loads outside the array, as in mirror_analog
+cwire g 0 0.2p
+cw_nin nin 0 0.1p
+cw_nout nout 0 0.1p
+cw_ncal ncal 0 0.1p
+cw_calh calh 0 0.1p
 cw_rtop rtop 0 0.1p
-cw_in0 gin0 0 40f
-cw_in1 gin1 0 40f
-cw_in2 gin2 0 40f
-cw_cal0 gcal0 0 40f
-cw_cal1 gcal1 0 40f
-cw_cal2 gcal2 0 40f
-cw_out0 gout0 0 40f
-cw_out1 gout1 0 40f
-cw_out2 gout2 0 40f
-cw_hold0 ghold0 0 60f
-cw_hold1 ghold1 0 60f
-cw_hold2 ghold2 0 60f
+cw_in0 gin0 0 20f
+cw_in1 gin1 0 20f
+cw_in2 gin2 0 20f
+cw_cal0 gcal0 0 20f
+cw_cal1 gcal1 0 20f
+cw_cal2 gcal2 0 20f
+cw_out0 gout0 0 20f
+cw_out1 gout1 0 20f
+cw_out2 gout2 0 20f
+cw_hold0 ghold0 0 20f
+cw_hold1 ghold1 0 20f
+cw_hold2 ghold2 0 20f
 
 * leg array, legs 3 to 11 parked on OUT with their trims at V_TREF
 xarr vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 h0 h1 h2
@@ -62,12 +62,12 @@ xtrim10 s10 vtref 0 leg_trim
 xtrim11 s11 vtref 0 leg_trim
 
 * leg units of legs 0 to 2
-xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 leg_unit
-xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 leg_unit
-xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 leg_unit
+xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 vdd 0 trk leg_unit
+xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 vdd 0 trk leg_unit
+xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 vdd 0 trk leg_unit
 
 * standard leg, CALH sink and park switch
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * drain regulators with ammeters on their nodes
 vmin nin_arr nin 0

@@ -16,8 +16,8 @@ vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop 0 0 rng set_res
-* wire load of the common gate, as in mirror_analog
-cwire g 0 1p
+* wire load of the common gate outside the array, as in mirror_analog
+cwire g 0 0.2p
 
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -44,7 +44,7 @@ xtrim11 s11 vtref 0 leg_trim
 * input and calibration regulators, the calibration loop closed on leg 1
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
 
 * output cascode, loop broken at its sense line, and the load on OUT
 xcas vdd 0 nout nsense out vdref ib_out rng rngb cascode_out

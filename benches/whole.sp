@@ -1,5 +1,7 @@
 Whole circuit from reset, calibrated transfer over rotation 3
-.param hirange=1 fs_frac=1.0 vddl=1.8
+.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3
+.csparam rotations = {rotations}
+.csparam tstop = {10u + rotations*48u + 0.2u}
 
 xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
@@ -20,7 +22,7 @@ save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
 * which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
-tran 20n 154.2u 0 50n
+tran 20n $&tstop 0 50n
 
 * windows
 let tfirst = 10u
@@ -37,9 +39,9 @@ meas tran ivddl_avg avg i(vddl) from=$&t3a to=$&t3b
 meas tran vdd_volts avg v(vdd) from=$&t3a to=$&t3b
 meas tran vddl_volts avg v(vddl) from=$&t3a to=$&t3b
 
-* slot averages of three rotations, in order
+* slot averages of every rotation, in order
 let rotation = 0
-while rotation < 3
+while rotation < rotations
   let slot = 0
   while slot < 12
     let ta = tfirst + rotation*trot + slot*tslot
@@ -53,7 +55,7 @@ end
 * hold voltage of each leg at the end of each calibration, in order
 * Leg k calibrates in slot k - 1, the slot (k - 2) mod 12 of a rotation.
 let rotation = 0
-while rotation < 3
+while rotation < rotations
   let leg = 0
   while leg < 12
     let place = leg - 2
@@ -74,12 +76,12 @@ while slot < 12
   let tedge = t3a + slot*tslot
   let tbefore = tedge - 0.9u
   let tstart = tedge - 0.1u
-  let tstop = tedge + 1.2u
+  let tend_charge = tedge + 1.2u
   let tafter = tedge + 1.9u
   let tglitch = tedge + 50n
   meas tran load_before avg i(vload) from=$&tbefore to=$&tstart
-  meas tran load_after avg i(vload) from=$&tstop to=$&tafter
-  meas tran load_charge integ i(vload) from=$&tstart to=$&tstop
+  meas tran load_after avg i(vload) from=$&tend_charge to=$&tafter
+  meas tran load_charge integ i(vload) from=$&tstart to=$&tend_charge
   meas tran load_max max i(vload) from=$&tedge to=$&tglitch
   meas tran load_min min i(vload) from=$&tedge to=$&tglitch
   let slot_charge = load_charge - load_before*0.11u - load_after*1.19u
