@@ -110,12 +110,10 @@ alterparam htrim = $&vtrim
 reset
 save v(vdd) v(vddl) v(a1) v(xleg1.a0b) v(xleg1.a1) v(xleg1.a2b) v(xleg1.a3) v(gin0) v(gcal0) v(gout0)
 + v(ghold0) v(gin1) v(gcal1) v(gout1) v(ghold1) v(gin2) v(gcal2) v(gout2) v(ghold2) i(vmin) i(vmout)
-+ i(vmcal) i(vload) @m.xarr.xm3.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xarr.xm4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xarr.xm9.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm10.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xarr.xm11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm15.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xarr.xm16.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarr.xm17.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(vmcal) i(vload)
+* SWITCH SAVES
 tran 0.02n 1500n 0 0.2n
+* SWITCH CURRENTS
 let half = v(vdd)[0]/2
 
 let halfl = v(vddl)[0]/2
@@ -234,28 +232,28 @@ if ov_node_out_e2 > overlap_max_ns
 end
 
 * split of each moving leg over its own overlap
-meas tran qnew_e1_leg1 INTEG @m.xarr.xm9.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&in_c_e1 TO=$&cal_o_e1
-meas tran qold_e1_leg1 INTEG @m.xarr.xm10.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&in_c_e1 TO=$&cal_o_e1
+meas tran qnew_e1_leg1 INTEG i_sw_in1 FROM=$&in_c_e1 TO=$&cal_o_e1
+meas tran qold_e1_leg1 INTEG i_sw_cal1 FROM=$&in_c_e1 TO=$&cal_o_e1
 let f_e1_leg1 = qnew_e1_leg1/(qnew_e1_leg1 + qold_e1_leg1)
 let err_e1_leg1 = 1.1*abs(2*f_e1_leg1 - 1)*(cal_o_e1 - in_c_e1)/4u*100
-meas tran qnew_e1_leg2 INTEG @m.xarr.xm16.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&cal_c_e1 TO=$&out_o_e1
-meas tran qold_e1_leg2 INTEG @m.xarr.xm17.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&cal_c_e1 TO=$&out_o_e1
+meas tran qnew_e1_leg2 INTEG i_sw_cal2 FROM=$&cal_c_e1 TO=$&out_o_e1
+meas tran qold_e1_leg2 INTEG i_sw_out2 FROM=$&cal_c_e1 TO=$&out_o_e1
 let f_e1_leg2 = qnew_e1_leg2/(qnew_e1_leg2 + qold_e1_leg2)
 let err_e1_leg2 = 1.1*abs(2*f_e1_leg2 - 1)*(out_o_e1 - cal_c_e1)/4u*100
-meas tran qnew_e1_leg0 INTEG @m.xarr.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&out_c_e1 TO=$&in_o_e1
-meas tran qold_e1_leg0 INTEG @m.xarr.xm3.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&out_c_e1 TO=$&in_o_e1
+meas tran qnew_e1_leg0 INTEG i_sw_out0 FROM=$&out_c_e1 TO=$&in_o_e1
+meas tran qold_e1_leg0 INTEG i_sw_in0 FROM=$&out_c_e1 TO=$&in_o_e1
 let f_e1_leg0 = qnew_e1_leg0/(qnew_e1_leg0 + qold_e1_leg0)
 let err_e1_leg0 = 1.1*abs(2*f_e1_leg0 - 1)*(in_o_e1 - out_c_e1)/4u*100
-meas tran qnew_e2_leg2 INTEG @m.xarr.xm15.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&in_c_e2 TO=$&cal_o_e2
-meas tran qold_e2_leg2 INTEG @m.xarr.xm16.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&in_c_e2 TO=$&cal_o_e2
+meas tran qnew_e2_leg2 INTEG i_sw_in2 FROM=$&in_c_e2 TO=$&cal_o_e2
+meas tran qold_e2_leg2 INTEG i_sw_cal2 FROM=$&in_c_e2 TO=$&cal_o_e2
 let f_e2_leg2 = qnew_e2_leg2/(qnew_e2_leg2 + qold_e2_leg2)
 let err_e2_leg2 = 1.1*abs(2*f_e2_leg2 - 1)*(cal_o_e2 - in_c_e2)/4u*100
-meas tran qnew_e2_leg0 INTEG @m.xarr.xm4.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&cal_c_e2 TO=$&out_o_e2
-meas tran qold_e2_leg0 INTEG @m.xarr.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&cal_c_e2 TO=$&out_o_e2
+meas tran qnew_e2_leg0 INTEG i_sw_cal0 FROM=$&cal_c_e2 TO=$&out_o_e2
+meas tran qold_e2_leg0 INTEG i_sw_out0 FROM=$&cal_c_e2 TO=$&out_o_e2
 let f_e2_leg0 = qnew_e2_leg0/(qnew_e2_leg0 + qold_e2_leg0)
 let err_e2_leg0 = 1.1*abs(2*f_e2_leg0 - 1)*(out_o_e2 - cal_c_e2)/4u*100
-meas tran qnew_e2_leg1 INTEG @m.xarr.xm11.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&out_c_e2 TO=$&in_o_e2
-meas tran qold_e2_leg1 INTEG @m.xarr.xm9.msky130_fd_pr__pfet_g5v0d10v5[id] FROM=$&out_c_e2 TO=$&in_o_e2
+meas tran qnew_e2_leg1 INTEG i_sw_out1 FROM=$&out_c_e2 TO=$&in_o_e2
+meas tran qold_e2_leg1 INTEG i_sw_in1 FROM=$&out_c_e2 TO=$&in_o_e2
 let f_e2_leg1 = qnew_e2_leg1/(qnew_e2_leg1 + qold_e2_leg1)
 let err_e2_leg1 = 1.1*abs(2*f_e2_leg1 - 1)*(in_o_e2 - out_c_e2)/4u*100
 
