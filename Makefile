@@ -57,11 +57,13 @@ mc: all
 CROSS_SIM := signoff sim signoff/crossings/crossings.toml
 CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise
 crossings: all
-	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5
-	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at temp=-40 --out build/crossings/ff_cold_5v5
-	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_passive_high,ss_passive_low --out build/crossings/passives
-	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0
-	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5
+	@status=0; \
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5 || status=1; \
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at temp=-40 --out build/crossings/ff_cold_5v5 || status=1; \
+	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_passive_high,ss_passive_low --out build/crossings/passives || status=1; \
+	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0 || status=1; \
+	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5 || status=1; \
+	exit $$status
 
 # hold-voltage plots of one seed at typical
 PLOTS := build/signoff/plots
