@@ -41,17 +41,19 @@ typ: all
 corners: all
 	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise --corner ss_cold,ff_hot
 
-# ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple
+# ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run
 MC_SAMPLES := 10
 MC_GAIN_HIGH_CORNER := ff_hot
-MC_GAIN_LOW_CORNER := ff_hot
-MC_RIPPLE_HIGH_CORNER := ss_cold
-MC_RIPPLE_LOW_CORNER := ss_cold
+MC_GAIN_LOW_CORNER := ss_cold
+MC_RIPPLE_HIGH_CORNER := ff_hot
+MC_RIPPLE_LOW_CORNER := ff_hot
 mc: all
-	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=0.9 --out build/mc/gain_high
-	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=0.9 --out build/mc/gain_low
-	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=1.0 --out build/mc/ripple_high
-	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=1.0 --out build/mc/ripple_low
+	@status=0; \
+	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=0.9 --out build/mc/gain_high || status=1; \
+	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=0.9 --out build/mc/gain_low || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=1.0 --out build/mc/ripple_high || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=1.0 --out build/mc/ripple_low || status=1; \
+	exit $$status
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSS_SIM := signoff sim signoff/crossings/crossings.toml

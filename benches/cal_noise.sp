@@ -3,6 +3,9 @@ Calibration loop noise on the hold capacitor
 
 * KLU breaks .noise, so this deck selects the Sparse solver.
 .option sparse
+* More operating-point iterations: with the extracted array the default 100 fall back to a transient op
+* at ss_cold, which settles at the wrong leg current.
+.option itl1=2000
 
 * supplies and range
 vdd vdd 0 {vdd}

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of handoff-mirror was reviewed before any design work by reading and hand calculation. Each
-finding below names a case that fails, its severity, the fix folded into the design, and the bench or run
-that covers it. A row whose test is not built yet says so.
+The plan of handoff-mirror was reviewed before any design work by reading and hand calculation. Rows 17
+to 24 come from a later review of the built circuit (its netlists, waveforms over six rotations and noise
+estimate) and from the crossing runs. Each finding below names a case that fails, its severity, the fix
+folded into the design, and the bench or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +96,8 @@ that covers it. A row whose test is not built yet says so.
        twelve slots, against 0.01 % in the ripple budget. Transient runs are silent, so the ripple row
        cannot show it.
      - serious
-     - Not fixed. The .noise estimate confirms the case and finds it larger: 0.016 to 0.019 % rms at
-       RANGE = 0 and about 0.007 % at RANGE = 1, mostly from the NMOS diode and copy of std_ref. Degenerating
-       that pair and a budget for each range are the next steps; the row stays open.
+     - The .noise estimate confirms the case and finds it larger: 0.016 to 0.019 % rms at RANGE = 0 and
+       about 0.007 % at RANGE = 1, mostly from the NMOS diode and copy of std_ref. Row 18 gives the fix.
      - cal_noise bench (cal_noise_pct, estimate from .noise), listed in signoff/pending
    * - 16
      - Loop phase margins taken at full scale only hide the low-current case: at 2 uA the output
@@ -108,3 +108,63 @@ that covers it. A row whose test is not built yet says so.
        predicts, and still meet the limits, because the regulators' tail current, and so their crossover,
        switches with RANGE.
      - out_loop, in_loop, cal_loop and vi_loop benches
+   * - 17
+     - At 5.5 V with OUT near 0 V, cascode_out's MC holds about 4.6 V, and its impact-ionisation current flows
+       from VDD into OUT: transfer 1.0030 (RANGE = 1) and 1.0052 (RANGE = 0) at tt, a shift of 0.25 to 0.55 %
+       over the output range. Compliance runs only at 4.5 V, so CI missed it.
+     - serious
+     - MC in its own n-well tied to its source, so the current returns into NOUT. The well junction is drawn
+       as a kit diode (0.3 nA at 125 C). Worst transfer error at OUT = 0 V is now 0.0013 %.
+     - outpath bench at every corner, 4.5 and 5.5 V, both ranges (outpath_err_high, outpath_err_low,
+       outpath_shift); planted fault out_cascode_body; compliance at 5.5 V by make crossings
+   * - 18
+     - The calibration loop holds 0.0176 % rms of noise per calibration at RANGE = 0, so in silicon the ripple
+       would be about 0.065 % of full scale, over 0.05 %. Transient runs carry no device noise.
+     - serious
+     - std_ref's NMOS pair degenerated with a drop switched by RANGE, and a slow mode after the first two
+       rotations: a 55 pF capacitor per leg, brought to the hold voltage by a shared follower before it
+       joins, makes tau eleven times longer at the same trim current. 0.0019 to 0.0043 % remain, so the row
+       stays open.
+     - cal_noise (slow mode, estimate from .noise), trim_tau_slow, whole bench over five rotations at
+       RANGE = 0; cal_noise is listed in signoff/pending
+   * - 19
+     - One whole run took 245 s of CPU at tt against 120 s, and CI 203 CPU minutes, near the 120 minutes of a
+       2-core machine before the extraction is added.
+     - serious
+     - trtol kept at 7 with XSPICE in the deck, four-inverter gate drivers, 48 fewer MOSFETs. Figures move by
+       at most 0.0014 % of full scale.
+     - timed whole runs at tt and ss_cold with the extracted array, and the CPU time of .ci/run, in the README
+   * - 20
+     - A leg offset by 6 sigma settles 0.027 % off at ff_hot, RANGE = 1, against 0.005 %.
+     - serious
+     - The CALH sink's cascode gate comes from a weak-inversion diode stack, so the cascode keeps its
+       headroom when CALH falls. Third attempt; the row is met (0.0020 %).
+     - trim bench (trim_residual) at every corner, both ranges, both loop modes
+   * - 21
+     - Each slot change puts -0.23 pC (RANGE = 1) and -0.58 pC (RANGE = 0) into the load with a 240 uA spike,
+       and the charge differs by 0.15 pC from slot to slot, which shows as ripple.
+     - serious
+     - 33 kohm in series with each drain-switch gate, so the closing and opening switches share the channel
+       charge while it moves. Second attempt; the row is met.
+     - handover bench (charge_err_pct, glitch_ua) on the extracted array; whole bench prints the charge and
+       glitch of every slot change of rotation 3
+   * - 22
+     - On a fresh machine make test stopped with "No module named pytest", because only .ci/run installed the
+       Python packages.
+     - minor
+     - requirements.txt, which make test installs first.
+     - .ci/run on a clean clone with an empty HOME
+   * - 23
+     - whole.sp and compliance.sp repeated 25 lines of stimulus, and sequencer.sv inherited its timescale.
+     - minor
+     - One stimulus include for both decks, and a timescale line in sequencer.sv. The OTA of cascode_reg and
+       cascode_out is still drawn twice, because a shared OTA cell would make both non-leaf cells.
+     - whole and compliance benches
+   * - 24
+     - At the crossings the fast tau leaves its 0.2 to 0.8 us range (0.167 us at ff, -40 C; 0.17 and 0.87 us
+       with the passives against the transistors), the slow tau reaches 10.4 us, and the slow-mode noise is
+       0.0040 to 0.0042 %.
+     - minor
+     - Not fixed. The trim transconductor's degeneration follows the resistor corner and its g_m the
+       temperature; a trim current that tracks R_T is the next step.
+     - make crossings; each case is listed in signoff/pending

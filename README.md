@@ -20,8 +20,9 @@ Technology, 2010), chapter 3.
                 [std_ref] -- sink --> CALH <-------+-- NCAL <--[cascode_reg CAL]       |
                    ^ park switch                   +---------+-------------------------+
                    |                                         | S_k, H_k, 5 gates per leg
-                   +-- hold lines, PRE    12 x [leg_unit: leg_trim, 2 x level_shift, 2 x gate_drive, switch_decode]
- CLK, RST_N, RANGE -->[sequencer]-- 25 lines at 1.8 V (kit buffers) ---------+
+                   +-- hold lines, PRE    12 x [leg_unit: leg_trim, slow_hold, 2 x level_shift, 2 x gate_drive, switch_decode]
+                   +-- TRK (hold-voltage follower) ----------^          FAST (fast or slow calibration)
+ CLK, RST_N, RANGE -->[sequencer]-- 26 lines at 1.8 V (kit buffers) ---------+
  [bias_gen] --> 5 uA bias currents, VDREF about VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
 ```
 
@@ -41,108 +42,185 @@ Technology, 2010), chapter 3.
 
 RSS is a separate pin so that the set-resistor current can be measured on its own. Tie it to VSS.
 
+## Calibration modes
+
+Each leg is calibrated against the standard leg once per rotation (48 us). The loop runs fast (tau 0.24 to
+0.80 us) for the first two rotations after reset or a RANGE change, so that every leg settles from its
+precharge, and slow (tau 2.9 to 9.5 us) afterwards. In the slow mode a 55 pF capacitor in slow_hold joins each
+leg's 5 pF hold node, so the held noise of each calibration falls by about the square root of eleven at the
+same trim current. Before it joins, that capacitor has followed the hold voltage through one buffer shared by
+all legs, so the mode change moves every leg by the same small step, which cancels in the output's ratio.
+The sequencer's FAST line selects the mode. It falls at a falling clock edge, where no hold switch moves.
+
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads),
-not from a drawn layout, and names the command that made it. Figures with mismatch are the worst of the fixed
-seeds named. Transfer is the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
+Every figure below names the run that made it. "Extracted" means the schematic of every block with the drawn
+leg_array taken from its capacitance-only extraction, as `signoff run` simulates it; "schematic" means the
+xschem netlists with junction areas and estimated wire loads; "estimate" means a .noise estimate, because
+ngspice has no periodic noise analysis and its devices are silent in transient. Figures with mismatch are
+the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 divided by ten times the mean
+set-resistor current.
 
-The binding rows of the specification, and the rows of the project's own configuration, as judged by
-`signoff run signoff/mirror.toml` (all corners, three fixed mismatch seeds where a row asks for them), which
-ended SIGNOFF OPEN because the rows in signoff/pending are not built or not met yet:
+The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
+`.ci/run` on a clean clone at commit [[CI_COMMIT]] (three corners, three fixed seeds where a row asks for them).
+Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
 
-| Row | Limit | Worst, schematic | Where |
-|---|---|---|---|
-| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99958 | tt, RANGE = 0, seed 3 |
-| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 1.0026 | ff_hot, RANGE = 0, seed 1 |
-| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.048 % | ff_hot, seed 3 |
-| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.273 % | ff_hot, seed 1 |
-| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.010 % | ss_cold, RANGE = 0, seed 1 |
-| Gain-error shift, OUT from 0 V to VDD - 1.5 V (compliance) | at most 0.05 % | 0.016 % | ss_cold, RANGE = 0 |
-| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 76.0 deg | ff_hot, RANGE = 1 |
-| Supply current less the output, 2 mA range (iq) | at most 1.5 mA | 1.058 mA | tt, seed 2 |
-| Stretch: gain error, 2 mA range | at most 0.1 % | 0.048 % | ff_hot, seed 3 |
-| V-I loop phase margin (vi_pm) | at least 45 deg | 77.4 deg | ff_hot, RANGE = 1 |
-| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 69.6 deg | ff_hot, RANGE = 1 |
-| Bias settling after the supply ramp (startup_time) | at most 20 us | 1.82 us | ss_cold, 1 us ramp |
-| Bias current after start-up (startup_current) | at least 1 uA | 3.33 uA | ss_cold |
-| Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.67 to 2.94 ns | ff_hot, ss_cold |
-| Handover error (handover_error) | at most 0.02 % | 0.013 % | ss_cold, RANGE = 1 |
-| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 2.58 and 2.47 ns | ff_hot, RANGE = 0 |
-| Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.084 %, not met | tt, RANGE = 0 |
-| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.41 and 6.93 % | ss_cold |
-| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.027 %, not met | ff_hot, RANGE = 1 |
-| Calibration time constant (trim_tau) | 0.2 to 0.8 us | 0.23 to 0.77 us | ss_cold, RANGE = 0 |
-| Untrimmed mismatch, 1 sigma (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.186 and 0.446 % | tt |
-| Calibration-loop noise per calibration, rms (cal_noise) | at most 0.003 % | 0.018 %, not met, estimate from .noise | ss_cold, RANGE = 0 |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99906 | tt, RANGE = 0, seed 2 | extracted |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.9988 | ss_cold, RANGE = 0, seed 2 | extracted |
+| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.060 % | ff_hot, seed 2 | extracted |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.128 % | ss_cold, seed 2 | extracted |
+| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.027 % | ff_hot, RANGE = 0, seed 3 | extracted |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.00077 % | RANGE = 0 | extracted |
+| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 63.2 deg | ff_hot, RANGE = 0 | extracted |
+| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.067 mA | seed 3 | extracted |
+| Stretch: gain error, 2 mA range | at most 0.1 % | 0.060 % | ff_hot, seed 2 | extracted |
+| V-I loop phase margin (vi_pm) | at least 45 deg | 77.4 deg | ff_hot, RANGE = 1 | extracted |
+| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 58.4 and 58.1 deg | ff_hot | extracted |
+| Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.82 us, 3.33 uA | ss_cold | schematic |
+| Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.00039 and 0.0013 % | ff_hot | extracted |
+| Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.00044 % | ff_hot, RANGE = 0, 5.5 V | extracted |
+| Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.34 to 2.50 ns | ff_hot, ss_cold | extracted |
+| Handover error (handover_error) | at most 0.02 % | 0.011 % | ss_cold, RANGE = 1 | extracted |
+| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.55 and 3.24 ns | ff_hot | extracted |
+| Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.012 % | tt, RANGE = 0 | extracted |
+| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.41 and 6.93 % | ss_cold | extracted |
+| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.0018 % | ff_hot, RANGE = 1 | extracted |
+| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.24 to 0.80 us | ff_hot, ss_cold | extracted |
+| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 9.51 us | ss_cold, RANGE = 0 | extracted |
+| Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.165 and 0.470 % | seed 3 | extracted |
+| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | [[CAL_NOISE]] | ff_hot, RANGE = 0 | extracted, estimate |
 
 The model (model_match), the logic bench and reset test, and the sequencer's flow rows are not built, so they
 were not measured.
 
-At typical, from the same run, mismatch seed 1 unless said otherwise:
+`signoff run signoff/leg_array.toml` in the same CI run judged the drawn array alone and ended SIGNOFF PASS:
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the planted layout fault
+caught by LVS, and the untrimmed spread of the twelve drawn legs at 0.80 of its budget at worst (ss_cold,
+RANGE = 0, seed 1). The array takes 441 x 216 um (95,200 um2) and adds 6.6 pF of wiring capacitance in all,
+of which the common gate G carries 0.86 pF and NIN, NCAL and NOUT about 0.14 pF each.
 
-| Figure | RANGE = 1 | RANGE = 0 |
-|---|---|---|
-| transfer at full scale, seeds 1 to 3 | 0.99982 to 0.99993 | 0.99958 to 0.99986 |
-| ripple of rotation 1 (precharge), 2 and 3 | 2.82, 0.0098, 0.0026 % | 7.25, 0.076, 0.0074 % |
-| supply current less the output, seeds 1 to 3 | 0.94 to 1.06 mA | 0.35 to 0.38 mA |
-| untrimmed spread of twelve legs (legs bench), 1 sigma | 0.12 % | 0.45 % |
-| handover overlap, split, error | 1.98 ns, 0.42, 0.0092 % | 1.98 ns, 0.41, 0.011 % |
-| trim reach, worst residual, tau | 3.11 %, 0.0005 %, 0.24 to 0.31 us | 8.82 %, 0.0008 %, 0.49 to 0.65 us |
-| calibration-loop noise per calibration (estimate from .noise) | 0.0074 % | 0.018 % |
+![leg_array layout](doc/leg_array.png)
 
-Transient runs in ngspice carry no device noise, so the ripple figures above hold no calibration noise. The
-.noise estimate says that at RANGE = 0 the held noise would add roughly 0.06 % peak to peak over twelve
-slots; that is not in any transient figure and is listed as open.
+The legs are split into halves placed point-symmetric about the standard leg, with dummy halves at both row
+ends. The degeneration resistors stand in one row with dummies, the standard resistor in the middle; they are
+not in common centroid, so a linear gradient along that 106 um row is not cancelled.
+
+### Output cascode at 5.5 V
+
+The output cascode sits in its own n-well on its source, so its impact-ionisation current at 5.5 V with OUT
+near 0 V returns into NOUT instead of adding to OUT. The output-path bench (benches/outpath.sp, nominal devices,
+90 % of full scale, OUT forced through 10 ohm) gives this transfer before and after that change:
+
+| Corner | RANGE | VDD | Before, OUT = 0 V | Before, OUT = VDD - 1.5 V | After, OUT = 0 V | After, OUT = VDD - 1.5 V |
+|---|---|---|---|---|---|---|
+[[OUTPATH_ROWS]]
+
+"Before" comes from `signoff sim signoff/mirror.toml outpath --corner tt,ss_cold,ff_hot --at vdd=4.5,5.5 --at
+hirange=1,0` on the schematic with the cascode's body on VDD. "After" comes from the outpath bench in the
+CI run above, on the final circuit. The compliance bench run once at 5.5 V (`make crossings`, the final circuit
+with mismatch off) gave a shift of 0.0008 and 0.0011 % at tt and 0.0027 and 0.0021 % at ff_hot (RANGE = 1
+and 0).
+
+### Calibration noise and convergence
+
+| cal_noise, slow mode, rms of the leg (estimate) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| RANGE = 1 | 0.0020 % | 0.0019 % | 0.0030 % |
+| RANGE = 0 | 0.0036 % | 0.0030 % | 0.0043 % |
+
+Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit [[CN_COMMIT]], extracted
+array. The row is met at RANGE = 1 and missed at RANGE = 0 at tt and ff_hot, so it stays in signoff/pending.
+In the fast mode the same estimate is 0.0030 to 0.0060 % at RANGE = 1 and 0.0092 to 0.0107 % at RANGE = 0. In
+silicon, the ripple at RANGE = 0 would grow by roughly 3.3 times the slow-mode figure, 0.012 to 0.014 %, which
+no transient run shows.
+
+[[ROTATIONS]]
+
+At 125 C the hold node leaks about 50 pA, which moves a leg by 0.0056 % per rotation at RANGE = 0 and 0.0007 %
+at RANGE = 1 in the slow mode. With 45 % corrected per calibration, the slow loop leaves about 0.0068 % at
+RANGE = 0, over the 0.005 % that the design budgets for droop, and 0.0009 % at RANGE = 1. This figure comes from a
+one-off leakage run of the trim bench at ff_hot, not from a committed bench, and it is listed in
+signoff/pending.
+
+### Crossings
+
+`make crossings` runs the short block benches once, outside CI, at the crossings of the specification's ranges.
+The slow-and-cold crossing (ss, -40 C, 4.5 V) is the ss_cold corner of CI. Figures are from one run at
+commit [[CROSS_COMMIT]], extracted array, nominal devices.
+
+| Crossing | Phase margins out, in, cal, vi (deg) | Handover overlap (ns), error, charge (%) | Trim tau fast, slow (us) | cal_noise, slow (%) | Other | Misses |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 4.5 V | 62.9, 58.5, 58.0, 76.6 | 1.32 to 2.01, 0.0080, 0.0086 | 0.24 to 0.69, 8.34 | 0.0027 to 0.0042 | outpath 0.0012 %, start-up 1.76 us | cal_noise at RANGE = 0 |
+| ff, -40 C, 5.5 V | 66.7, 62.3, 61.6, 77.1 | 1.22 to 1.65, 0.011, 0.0076 | 0.167 to 0.44, 5.21 | 0.0014 at RANGE = 1, not measured at RANGE = 0 | outpath 0.00046 %, start-up 1.19 us | trim_tau 0.167 us; cal_noise gives nan at RANGE = 0 |
+| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.35 to 0.87, 10.4 | 0.0024 to 0.0040 | outpath 0.0014 % | trim_tau 0.873 us, trim_tau_slow 10.4 us, cal_noise |
+| ss devices, low res and cap, 4.5 V, -40 C | 66.6, 62.5, 61.8, 76.5 | 1.21 to 1.74, 0.0082, 0.0051 | 0.172 to 0.54, 6.46 | 0.0022 to 0.0033 | outpath 0.00069 % | trim_tau 0.172 us, cal_noise |
+| tt, 5.5 V, OUT at 0 V | | | | | outpath 0.00062 %, compliance 0.0011 % | none |
+
+Each miss is listed in signoff/pending. The fast tau follows the resistor corner through M_T's degeneration
+and the temperature through its g_m.
+
+### Mismatch: ten seeds
+
+`make mc` ran the whole circuit with ten fixed seeds (1 to 10) at the worst corner of each row in the CI run,
+outside CI, at commit [[MC_COMMIT]], extracted array.
+
+| Row | Corner | Worst | Mean | Sigma | Limit | Misses |
+|---|---|---|---|---|---|---|
+[[MC_ROWS]]
+
+### Figures at typical
+
+[[TYP_ROWS]]
 
 The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
-(right) beside the untrimmed spread of twelve legs against the standard (left). Each bench draws its own
-mismatch, so the two panels show the same population, not the same legs.
+(right) beside the untrimmed spread of twelve legs against the standard (left), from `make plots` at commit
+[[PLOT_COMMIT]]. Each bench draws its own mismatch, so the two panels show the same population, not the same
+legs.
 
 ![Hold voltages, RANGE = 1](doc/hold_range1.png)
 ![Hold voltages, RANGE = 0](doc/hold_range0.png)
 
-The set-resistor current itself is not trimmed. Over the three seeds at tt it lies 2.6 % below to 2.8 %
-above VIN / 5 kohm. The offset of vi_amp's degenerated input pair is the likely cause, not yet separated
-from the set resistor's own mismatch. The specification takes every
-error against ten times the current in the set resistor, so this offset lies outside its rows, but a system
-that needs an absolute current must calibrate it.
+The set-resistor current itself is not trimmed. The offset of vi_amp's degenerated input pair and the set
+resistor's own mismatch move it by a few percent from VIN / 5 kohm (2.6 % below to 2.8 % above over three
+seeds at tt in an earlier run). The specification takes every error against ten times the current in the set
+resistor, so this lies outside its rows, but a system that needs an absolute current must calibrate it.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice (with
-d_cosim and Icarus), Icarus Verilog, xschem and the sky130A PDK under $PDK_ROOT. The last line of
+d_cosim and Icarus), Icarus Verilog, xschem, Magic, KLayout's Python module and the sky130A PDK under
+$PDK_ROOT. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. On a fresh machine these two commands set
 up and run the design:
 
 ```
 make typ          # whole circuit at typical, both ranges, three mismatch seeds
-make test         # tests of the project's own measurement code
+make test         # installs requirements.txt, then tests the project's own measurement code
 ```
 
 `make typ` prints the transfer, gain error, ripple of each rotation and supply current of each run.
-CI runs `bash .ci/run`, which installs its packages, runs `make test`, builds the netlists and the sequencer,
-runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+CI runs `bash .ci/run`, which installs its packages, runs `make test`, builds the netlists, the sequencer and
+the layout, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
 | make typ | whole circuit at tt, full scale, both ranges, three fixed mismatch seeds |
 | make corners | every bench at ss_cold and ff_hot |
-| make mc | whole circuit with the fixed mismatch seeds at every corner |
+| make mc | whole circuit with ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple |
+| make crossings | the short block benches at the crossings of process, supply, temperature and passives |
+| make layout | draws leg_array with Magic and runs its DRC, LVS and row (signoff/leg_array.toml) |
+| make pex | extracts leg_array and runs the whole circuit at tt on the extraction |
+| make layout-plot | the layout picture in doc/ |
 | make plots | the hold-voltage plots in doc/ |
 | make test | pytest of the measurement code in benches/ and doc/ |
-| make signoff | the whole sign-off, as CI runs it |
-| make layout, pex, model, logic, datasheet | not built yet; each says so and exits 1 |
+| make signoff | the sign-off of mirror.toml, as CI runs it |
+| make model, logic, datasheet | not built yet; each says so and exits 1 |
 
 ## Run time
 
-One whole-circuit run (154 us, three rotations after reset, about 950 MOSFETs) takes 245 s of CPU at tt and
-219 s at ss_cold on this machine, with one ngspice thread and the KLU solver, timed with /usr/bin/time on a
-deck that `signoff sim` wrote. That is over the 2 and 3 minutes that the design budgets; doc/design_notes.md
-says why. The full `signoff run signoff/mirror.toml` took 28.4 minutes of wall time and 200 CPU minutes on
-8 cores. The whole of `.ci/run` on a clean clone, with that sign-off run in it, took 28.9 minutes of wall
-time and 203 CPU minutes on the same 8 cores. On a 2-core machine those CPU minutes alone would take about
-100 minutes, close to the 120 minutes that CI allows.
+[[RUNTIME]]
 
 ## Repository
 
@@ -150,14 +228,15 @@ time and 203 CPU minutes on the same 8 cores. On a 2-core machine those CPU minu
 |---|---|
 | xschem/ | leaf schematics and symbols (leg_array.sch is generated by xschem/leg_array.py) |
 | spice/ | hand-written levels above the leaves: leg_unit, mirror_analog, handoff_mirror |
-| benches/ | ngspice decks and the post script of the whole-circuit benches |
+| layout/ | Magic script that draws leg_array |
+| benches/ | ngspice decks, the shared stimulus, the post script of the whole-circuit benches and the handover command |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| signoff/ | sign-off configuration, the specification's locked limits, the pending list |
-| doc/ | design review, design notes, plots and their script |
-| tests/ | pytest of the measurement code; cases/ holds the decks the tests run |
+| signoff/ | sign-off configurations, the specification's locked limits, the crossing corners, the pending list |
+| doc/ | design review, design notes, plots and their scripts |
+| tests/ | pytest of the measurement code; cases/ holds the decks the tests run, faults/ the planted faults |
 
 ## Not built yet
 
 signoff/pending lists every row, cell and fault of the specification that is not built or not met yet. The
-Python model, the logic bench and reset test, the OpenROAD flow of the sequencer, the drawn and extracted
-leg_array, the four planted faults and the datasheet are not built.
+Python model, the logic bench and reset test, the OpenROAD flow of the sequencer, the planted faults of the
+model and the sequencer, and the datasheet are not built.
