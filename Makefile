@@ -71,7 +71,7 @@ crossings: all
 PLOTS := build/signoff/plots
 plots: all deps
 	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0 --samples 2 --out $(PLOTS)/whole
-	$(SIM) legs --corner tt --at hirange=1,0 --samples 2 --out $(PLOTS)/legs
+	$(SIM) legs --corner tt --samples 2 --out $(PLOTS)/legs
 	for range in 1 0; do \
 	    python3 doc/plot_hold.py $(PLOTS)/whole/spec/whole/tt_fs_frac_1.0_hirange_$$range.0_sample_1/run.log \
 	        $(PLOTS)/legs/spec/legs/tt_hirange_$${range}_sample_1/run.log doc/hold_range$$range.png \

@@ -90,7 +90,7 @@ Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
 | Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.24 to 0.80 us | ff_hot, ss_cold | extracted |
 | Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 9.51 us | ss_cold, RANGE = 0 | extracted |
 | Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.165 and 0.470 % | seed 3 | extracted |
-| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | [[CAL_NOISE]] | ff_hot, RANGE = 0 | extracted, estimate |
+| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0043 %, not met | ff_hot, RANGE = 0 | extracted, estimate |
 
 The model (model_match), the logic bench and reset test, and the sequencer's flow rows are not built, so they
 were not measured.
@@ -115,7 +115,18 @@ near 0 V returns into NOUT instead of adding to OUT. The output-path bench (benc
 
 | Corner | RANGE | VDD | Before, OUT = 0 V | Before, OUT = VDD - 1.5 V | After, OUT = 0 V | After, OUT = VDD - 1.5 V |
 |---|---|---|---|---|---|---|
-[[OUTPATH_ROWS]]
+| tt | 1 | 4.5 V | 1.00005 | 1.00000 | 1.00000 | 1.00000 |
+| tt | 1 | 5.5 V | 1.00303 | 1.00000 | 1.00000 | 1.00000 |
+| tt | 0 | 4.5 V | 1.00013 | 1.00000 | 1.00001 | 1.00000 |
+| tt | 0 | 5.5 V | 1.00524 | 1.00000 | 1.00001 | 1.00000 |
+| ss_cold | 1 | 4.5 V | 1.00007 | 1.00000 | 1.00000 | 1.00000 |
+| ss_cold | 1 | 5.5 V | 1.00352 | 1.00000 | 1.00000 | 1.00000 |
+| ss_cold | 0 | 4.5 V | 1.00014 | 1.00000 | 1.00001 | 1.00000 |
+| ss_cold | 0 | 5.5 V | 1.00551 | 1.00000 | 1.00001 | 1.00000 |
+| ff_hot | 1 | 4.5 V | 1.00004 | 1.00000 | 1.00000 | 1.00000 |
+| ff_hot | 1 | 5.5 V | 1.00251 | 1.00000 | 1.00000 | 1.00000 |
+| ff_hot | 0 | 4.5 V | 1.00012 | 1.00001 | 1.00001 | 1.00001 |
+| ff_hot | 0 | 5.5 V | 1.00491 | 1.00000 | 1.00001 | 1.00001 |
 
 "Before" comes from `signoff sim signoff/mirror.toml outpath --corner tt,ss_cold,ff_hot --at vdd=4.5,5.5 --at
 hirange=1,0` on the schematic with the cascode's body on VDD. "After" comes from the outpath bench in the
@@ -130,13 +141,26 @@ and 0).
 | RANGE = 1 | 0.0020 % | 0.0019 % | 0.0030 % |
 | RANGE = 0 | 0.0036 % | 0.0030 % | 0.0043 % |
 
-Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit [[CN_COMMIT]], extracted
+Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit 2459c06, extracted
 array. The row is met at RANGE = 1 and missed at RANGE = 0 at tt and ff_hot, so it stays in signoff/pending.
 In the fast mode the same estimate is 0.0030 to 0.0060 % at RANGE = 1 and 0.0092 to 0.0107 % at RANGE = 0. In
 silicon, the ripple at RANGE = 0 would grow by roughly 3.3 times the slow-mode figure, 0.012 to 0.014 %, which
 no transient run shows.
 
-[[ROTATIONS]]
+The whole circuit from reset over five rotations at RANGE = 0, tt, full scale (`signoff sim
+signoff/mirror.toml whole --corner tt --at hirange=0 --at fs_frac=1.0 --at rotations=5 --samples 2` at commit
+2459c06, extracted array; whole_post.py takes three rotations only, so these figures were read from the run's
+slot averages and hold voltages) shows the slow loop converging after the mode change at the start of
+rotation 3:
+
+| Seed | Ripple of rotation 1 (precharge, fast) | 2 (fast) | 3 (slow) | 4 (slow) | 5 (slow) |
+|---|---|---|---|---|---|
+| 1 | 9.05 % | 0.023 % | 0.018 % | 0.015 % | 0.012 % |
+| 2 | 9.45 % | 0.050 % | 0.023 % | 0.020 % | 0.018 % |
+
+From rotation 3 to 4 the hold voltages moved by -0.08 to +0.02 mV (seed 1) and from rotation 4 to 5 by -0.05
+to +0.03 mV, so each slow calibration corrects a part of what the fast rotations left, as its tau of 6 to
+8 us predicts. Seed 2 moves all legs up together by 0.07 to 0.23 mV, a common step that cancels in the ratio.
 
 At 125 C the hold node leaks about 50 pA, which moves a leg by 0.0056 % per rotation at RANGE = 0 and 0.0007 %
 at RANGE = 1 in the slow mode. With 45 % corrected per calibration, the slow loop leaves about 0.0068 % at
@@ -148,13 +172,14 @@ signoff/pending.
 
 `make crossings` runs the short block benches once, outside CI, at the crossings of the specification's ranges.
 The slow-and-cold crossing (ss, -40 C, 4.5 V) is the ss_cold corner of CI. Figures are from one run at
-commit [[CROSS_COMMIT]], extracted array, nominal devices.
+commit 8e96a01, extracted array, nominal devices, except cal_noise, which was run again at commit 2459c06 after
+its operating point was mended (`signoff sim signoff/crossings/crossings.toml cal_noise` at each crossing).
 
 | Crossing | Phase margins out, in, cal, vi (deg) | Handover overlap (ns), error, charge (%) | Trim tau fast, slow (us) | cal_noise, slow (%) | Other | Misses |
 |---|---|---|---|---|---|---|
-| ff, 125 C, 4.5 V | 62.9, 58.5, 58.0, 76.6 | 1.32 to 2.01, 0.0080, 0.0086 | 0.24 to 0.69, 8.34 | 0.0027 to 0.0042 | outpath 0.0012 %, start-up 1.76 us | cal_noise at RANGE = 0 |
+| ff, 125 C, 4.5 V | 62.9, 58.5, 58.0, 76.6 | 1.32 to 2.01, 0.0080, 0.0086 | 0.24 to 0.69, 8.34 | 0.0027 to 0.0044 | outpath 0.0012 %, start-up 1.76 us | cal_noise at RANGE = 0 |
 | ff, -40 C, 5.5 V | 66.7, 62.3, 61.6, 77.1 | 1.22 to 1.65, 0.011, 0.0076 | 0.167 to 0.44, 5.21 | 0.0014 at RANGE = 1, not measured at RANGE = 0 | outpath 0.00046 %, start-up 1.19 us | trim_tau 0.167 us; cal_noise gives nan at RANGE = 0 |
-| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.35 to 0.87, 10.4 | 0.0024 to 0.0040 | outpath 0.0014 % | trim_tau 0.873 us, trim_tau_slow 10.4 us, cal_noise |
+| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.35 to 0.87, 10.4 | 0.0023 to 0.0041 | outpath 0.0014 % | trim_tau 0.873 us, trim_tau_slow 10.4 us, cal_noise |
 | ss devices, low res and cap, 4.5 V, -40 C | 66.6, 62.5, 61.8, 76.5 | 1.21 to 1.74, 0.0082, 0.0051 | 0.172 to 0.54, 6.46 | 0.0022 to 0.0033 | outpath 0.00069 % | trim_tau 0.172 us, cal_noise |
 | tt, 5.5 V, OUT at 0 V | | | | | outpath 0.00062 %, compliance 0.0011 % | none |
 
@@ -164,19 +189,37 @@ and the temperature through its g_m.
 ### Mismatch: ten seeds
 
 `make mc` ran the whole circuit with ten fixed seeds (1 to 10) at the worst corner of each row in the CI run,
-outside CI, at commit [[MC_COMMIT]], extracted array.
+outside CI, extracted array: the gain rows at commit 8e96a01 and the ripple at commit 2459c06, whose circuit and
+whole bench are the same.
 
 | Row | Corner | Worst | Mean | Sigma | Limit | Misses |
 |---|---|---|---|---|---|---|
-[[MC_ROWS]]
+| gain_high (and its stretch row) | ff_hot, RANGE = 1, 90 % of full scale | 0.060 % (seed 2) | 0.032 % | 0.014 % | 0.2 % (stretch 0.1 %) | none |
+| gain_low | ss_cold, RANGE = 0, 90 % of full scale | 0.382 % (seed 6) | 0.101 % | 0.109 % | 0.4 % | none, but seed 6 lies near the limit with a low ripple (0.019 %), so its error is common to the output legs against the input leg; its cause is not yet analysed |
+| ripple, RANGE = 1 | ff_hot, full scale | 0.0143 % (seed 5) | 0.0095 % | 0.0029 % | 0.05 % | none |
+| ripple, RANGE = 0 | ff_hot, full scale | 0.0359 % (seed 5) | 0.0234 % | 0.0070 % | 0.05 % | none |
 
 ### Figures at typical
 
-[[TYP_ROWS]]
+At typical, from the same CI run, mismatch seeds 1 to 3 (extracted array):
+
+| Figure | RANGE = 1 | RANGE = 0 |
+|---|---|---|
+| transfer at full scale | 0.99988 to 1.00008 | 0.99906 to 1.00060 |
+| ripple of rotation 1 (precharge), 2 and 3, seed 1 | 2.73, 0.0087, 0.0036 % | 9.05, 0.023, 0.018 % |
+| ripple of rotation 3, seeds 1 to 3 | 0.0036 to 0.0094 % | 0.018 to 0.023 % |
+| supply current less the output | 1.003 to 1.067 mA | 0.386 to 0.404 mA |
+| net charge into the load per slot change, mean and spread over twelve slots, seed 1 | 0.20 pC, 0.16 pC | 0.17 pC, 0.029 pC |
+| glitch peak at a slot change, seeds 1 to 3 | 59 to 61 uA | 38 to 54 uA |
+| untrimmed spread of twelve legs (legs bench), 1 sigma | 0.090 to 0.165 % | 0.39 to 0.47 % |
+| handover overlap, split, error (handover bench) | 1.63 ns, 0.43, 0.0080 % | 1.64 ns, 0.61, 0.011 % |
+| trim reach, worst residual, tau fast and slow | 3.11 %, 0.0002 %, 0.25 to 0.32 and 2.9 to 3.8 us | 8.83 %, 0.0001 %, 0.51 to 0.67 and 6.1 to 8.1 us |
+
+Transient runs in ngspice carry no device noise, so no ripple figure above holds calibration noise.
 
 The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
 (right) beside the untrimmed spread of twelve legs against the standard (left), from `make plots` at commit
-[[PLOT_COMMIT]]. Each bench draws its own mismatch, so the two panels show the same population, not the same
+2459c06. Each bench draws its own mismatch, so the two panels show the same population, not the same
 legs.
 
 ![Hold voltages, RANGE = 1](doc/hold_range1.png)
