@@ -51,6 +51,8 @@ leg's 5 pF hold node, so the held noise of each calibration falls by about the s
 same trim current. Before it joins, that capacitor has followed the hold voltage through one buffer shared by
 all legs, so the mode change moves every leg by the same small step, which cancels in the output's ratio.
 The sequencer's FAST line selects the mode. It falls at a falling clock edge, where no hold switch moves.
+The twelve 55 pF capacitors take about 0.33 mm2 of MIM beside the drawn array, so plan for them in the
+floorplan.
 
 ## Results
 
@@ -62,7 +64,7 @@ the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 
 set-resistor current.
 
 The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
-`.ci/run` on a clean clone at commit [[CI_COMMIT]] (three corners, three fixed seeds where a row asks for them).
+`.ci/run` on a clean clone at commit 0c67cab (three corners, three fixed seeds where a row asks for them).
 Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist |
@@ -263,7 +265,18 @@ the layout, runs `signoff run` on every configuration in signoff/ and prints sig
 
 ## Run time
 
-[[RUNTIME]]
+One whole-circuit run (154 us, three rotations after reset, extracted leg_array, one ngspice thread, KLU)
+takes 161 s of CPU at tt and 166 s at ss_cold (RANGE = 1, 90 % of full scale, seed 1), timed with
+/usr/bin/time on the decks that the CI run at commit 0c67cab wrote, with SPICE_USERINIT_DIR set to its spice/
+folder. The tt run was alone on the machine; the ss_cold run shared it with one other run. The budget is 120 s
+at tt and 180 s at ss_cold, so tt is over and stays in signoff/pending. On the schematic array, before the slow
+mode was added, the same run took 92 s at tt.
+
+`.ci/run` on a clean clone at commit 0c67cab, with a copy of shared/ beside it and an empty HOME, took 19.8
+minutes of wall time and 149.8 CPU minutes (user and system, from /usr/bin/time) on 8 cores, and exited 0. An
+earlier clean-clone run of the same circuit at commit 8e96a01 took 17.2 minutes and 130.5 CPU minutes. Both are
+within the 150 CPU minutes that a 2-core machine allows in 120 minutes, the later one with almost no margin:
+on 2 cores it would take about 75 minutes.
 
 ## Repository
 

@@ -181,6 +181,11 @@ into the decode, 48 fewer MOSFETs in all. The option moves the ripple at RANGE =
 and the other figures by less. bypass=1 saved 22 % more but moved the ripple by 0.005 %, and Gear was 40 %
 slower.
 
+That brought one run on the schematic array to 92 s at tt and 105 s at ss_cold. With the drawn array, whose
+extraction has 263 devices (each leg finger apart) where the schematic has 91, and with the slow-mode
+switches, capacitors and follower, one run takes 161 s at tt and 166 s at ss_cold, so the tt budget of 120 s
+is still missed and stays open.
+
 ## Set-resistor current off by up to 2.8 %
 
 With mismatch, the set-resistor current at tt and full scale was 194.8 to 205.6 uA against 200 uA over three
