@@ -190,9 +190,10 @@ and the temperature through its g_m.
 
 ### Mismatch: ten seeds
 
-`make mc` ran the whole circuit with ten fixed seeds (1 to 10) at the worst corner of each row in the CI run,
-outside CI, extracted array: the gain rows at commit 8e96a01 and the ripple at commit 2459c06, whose circuit and
-whole bench are the same.
+`make mc` runs the whole circuit with ten fixed seeds (1 to 10) at the worst corner of each row in the CI run,
+outside CI, extracted array. The gain rows below come from `make mc` at commit 8e96a01. Its ripple batches
+were run as the one equivalent command `signoff sim signoff/mirror.toml whole --corner ff_hot --samples 10 --at
+hirange=1,0 --at fs_frac=1.0` at commit 2459c06, whose circuit and whole bench are the same.
 
 | Row | Corner | Worst | Mean | Sigma | Limit | Misses |
 |---|---|---|---|---|---|---|
