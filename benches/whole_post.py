@@ -64,8 +64,12 @@ def figures(values):
     result = {"transfer": transfer, "gain_err_pct": abs(transfer - 1) * 100}
 
     # ripple of each rotation
-    slots = need_all(values, "slot_avg", ROTATIONS * LEGS)
-    for rotation in range(1, ROTATIONS + 1):
+    slots = values.get("slot_avg", [])
+    rotations = len(slots) // LEGS
+    if len(slots) % LEGS or rotations < ROTATIONS:
+        raise MeasureError(f"the log has {len(slots)} slot averages, not {LEGS} for each of at least {ROTATIONS} rotations")
+    need_all(values, "slot_avg", rotations * LEGS)
+    for rotation in range(1, rotations + 1):
         rotation_slots = slots[(rotation - 1) * LEGS:rotation * LEGS]
         result[f"ripple_rot{rotation}_pct"] = (max(rotation_slots) - min(rotation_slots)) / (10 * iset) * 100
     result["ripple_pct"] = result[f"ripple_rot{ROTATIONS}_pct"]

@@ -13,10 +13,11 @@ import whole_post  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def healthy(iout=1.8e-3, iset=0.18e-3, slots=None):
+def healthy(iout=1.8e-3, iset=0.18e-3, slots=None, rotations=3):
     values = {"iout_avg": [iout], "iset_avg": [iset], "ivdd_avg": [-3.0e-3], "ivddl_avg": [-0.1e-3],
               "vdd_volts": [5.0], "vddl_volts": [1.8]}
-    values["slot_avg"] = [(slots or {}).get((rotation, slot), iout) for rotation in (1, 2, 3) for slot in range(12)]
+    values["slot_avg"] = [(slots or {}).get((rotation, slot), iout)
+                          for rotation in range(1, rotations + 1) for slot in range(12)]
     return values
 
 
@@ -52,6 +53,24 @@ def test_supply_current_sign():
     assert whole_post.figures(healthy())["iq_ma"] == pytest.approx(1.3, abs=1e-9)
     turned = healthy() | {"ivdd_avg": [3.0e-3], "ivddl_avg": [0.1e-3], "vdd_volts": [-5.0], "vddl_volts": [-1.8]}
     assert whole_post.figures(turned)["iq_ma"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_longer_run_keeps_rotation_3_as_the_ripple():
+    print("checking a five-rotation run")
+    result = whole_post.figures(healthy(slots={(3, 1): 1.8009e-3, (5, 4): 1.7982e-3}, rotations=5))
+    assert result["ripple_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert result["ripple_rot5_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert result["ripple_rot4_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_short_or_broken_rotation_fails():
+    print("checking runs of two rotations and of a partial rotation")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(healthy(rotations=2))
+    values = healthy(rotations=4)
+    values["slot_avg"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(values)
 
 
 def test_missing_value_fails():

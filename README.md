@@ -151,8 +151,8 @@ no transient run shows.
 
 The whole circuit from reset over five rotations at RANGE = 0, tt, full scale (`signoff sim
 signoff/mirror.toml whole --corner tt --at hirange=0 --at fs_frac=1.0 --at rotations=5 --samples 2` at commit
-2459c06, extracted array; whole_post.py takes three rotations only, so these figures were read from the run's
-slot averages and hold voltages) shows the slow loop converging after the mode change at the start of
+2459c06, extracted array; the ripple of each rotation is what benches/whole_post.py prints from those runs'
+logs, and the hold changes come from their hold voltages) shows the slow loop converging after the mode change at the start of
 rotation 3:
 
 | Seed | Ripple of rotation 1 (precharge, fast) | 2 (fast) | 3 (slow) | 4 (slow) | 5 (slow) |

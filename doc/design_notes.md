@@ -208,3 +208,10 @@ The handover bench read the current split of each moving leg from the schematic'
 which the extraction renames, so on the drawn array the bench failed with a division by zero. Fix: the bench
 runs as a command that finds each switch's fingers by their nets in the netlist that sign-off simulates, and
 sums their currents.
+
+## Noise bench's operating point on the extracted array
+
+On the extracted array at ss_cold, RANGE = 0, the cal_noise bench's operating point failed within ngspice's
+default 100 iterations, fell back to a transient operating point and settled with the leg at 7.9 uA instead
+of 18.3 uA, so the noise read 0.0134 % instead of 0.0030 %. The schematic array converged. Fix: `.option
+itl1=2000` in that deck; the leg current and noise then match the schematic's.
