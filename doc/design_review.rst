@@ -132,8 +132,9 @@ folded into the design, and the bench or run that covers it. A row whose test is
        2-core machine before the extraction is added.
      - serious
      - trtol kept at 7 with XSPICE in the deck, four-inverter gate drivers, 48 fewer MOSFETs. Figures move by
-       at most 0.0014 % of full scale. CI now stays within 150 CPU minutes, but with the extracted array
-       and the slow mode one run takes 161 s at tt, still over 120 s, and that budget stays open.
+       at most 0.0014 % of full scale. With the extracted array and the slow mode one run takes 161 s at tt,
+       still over 120 s, and three clean CI runs took 130.5 to 163.7 CPU minutes against 150, so both stay
+       open.
      - timed whole runs at tt and ss_cold with the extracted array, and the CPU time of .ci/run, in the README
    * - 20
      - A leg offset by 6 sigma settles 0.027 % off at ff_hot, RANGE = 1, against 0.005 %.

@@ -273,11 +273,19 @@ folder. The tt run was alone on the machine; the ss_cold run shared it with one 
 at tt and 180 s at ss_cold, so tt is over and stays in signoff/pending. On the schematic array, before the slow
 mode was added, the same run took 92 s at tt.
 
-`.ci/run` on a clean clone at commit 0c67cab, with a copy of shared/ beside it and an empty HOME, took 19.8
-minutes of wall time and 149.8 CPU minutes (user and system, from /usr/bin/time) on 8 cores, and exited 0. An
-earlier clean-clone run of the same circuit at commit 8e96a01 took 17.2 minutes and 130.5 CPU minutes. Both are
-within the 150 CPU minutes that a 2-core machine allows in 120 minutes, the later one with almost no margin:
-on 2 cores it would take about 75 minutes.
+`.ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, exited 0 on 8 cores three times
+with the same circuit and the same work:
+
+| Commit | Wall time | CPU time (user and system, /usr/bin/time) |
+|---|---|---|
+| 8e96a01 | 17.2 min | 130.5 min |
+| 0c67cab | 19.8 min | 149.8 min |
+| aa03b72 | 21.5 min | 163.7 min |
+
+The CPU time of the same runs varies by a quarter with the load on the host, and the last run is over the
+150 CPU minutes that a 2-core machine allows in 120 minutes, so that budget is listed in signoff/pending. Most
+of it is the 36 whole-circuit runs of the locked rows at about 161 s each; the whole-run time at tt is the
+lever.
 
 ## Repository
 
