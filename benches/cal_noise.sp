@@ -39,18 +39,18 @@ xlegs vdd 0 g nin nout ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 leg_trim
-xtrim1 s1 calh 0 leg_trim
-xtrim2 s2 vtref 0 leg_trim
-xtrim3 s3 vtref 0 leg_trim
-xtrim4 s4 vtref 0 leg_trim
-xtrim5 s5 vtref 0 leg_trim
-xtrim6 s6 vtref 0 leg_trim
-xtrim7 s7 vtref 0 leg_trim
-xtrim8 s8 vtref 0 leg_trim
-xtrim9 s9 vtref 0 leg_trim
-xtrim10 s10 vtref 0 leg_trim
-xtrim11 s11 vtref 0 leg_trim
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 calh 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
 
 * slow-mode capacitor of leg 1, its copy path open
 xslow1 calh 0 fast fastb 0 trk slow_hold
@@ -64,7 +64,7 @@ cload out 0 100p
 
 * standard leg, CALH sink, park switch open
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk fast std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
@@ -73,10 +73,17 @@ xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
 * test current into CALH, the input of .noise and .ac
 itest 0 calh dc 0 ac 1
 
+* held voltage: when S_hold opens, H and X share their charge through MXH, so the hold keeps the
+* capacitance-weighted mean of the two. Noise above the MXH-CX corner (about 1 MHz) moves H alone and is
+* kept only in the ratio CH / (CH + CX). Weights are the MIM areas in um2: CH 43.3 x 43.3, CH2 35.4 x 35.4
+* at RANGE = 1 only, CX 166 x 166 in the slow mode only.
+.param area_h = {1875 + hirange * 1253} area_x = {27556 * slow}
+bheld held 0 v = ({area_h} * v(calh) + {area_x} * v(xslow1.x)) / ({area_h} + {area_x})
+
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds
 * is estimated here from .noise with the loop closed at DC. The loop's own pole at
-* 1 / (2 pi tau) bands the noise at CALH, so the integral of v(CALH) is what the hold
-* capacitor keeps, and k g_mT = 1 / Z(CALH) below the pole turns it into leg current.
+* 1 / (2 pi tau) bands the noise at CALH, so the integral of the held voltage is what the hold
+* capacitors keep, and k g_mT = 1 / Z(CALH) below the pole turns it into leg current.
 * Noise slower than one rotation (48 us) moves every leg alike, so the integral starts
 * at 3 kHz, about 1 / (2 pi x 48 us).
 .control
@@ -97,8 +104,8 @@ print tau_us kgm_us
 set zdc = $&zdc
 set f3db = $&f3db
 
-* noise at CALH, integrated
-noise v(calh) itest dec 40 3k 1g
+* noise of the held voltage, integrated
+noise v(held) itest dec 40 3k 1g
 setplot noise2
 let vn_uv = 1e6 * onoise_total
 let ierr = onoise_total / $zdc

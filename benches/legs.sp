@@ -18,22 +18,22 @@ xarray vdd 0 g nin nout ncal calh stds std_meter
 + gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 gout8 gout9 gout10 gout11
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd leg_array
-xtrim0 s0 vtref 0 leg_trim
-xtrim1 s1 vtref 0 leg_trim
-xtrim2 s2 vtref 0 leg_trim
-xtrim3 s3 vtref 0 leg_trim
-xtrim4 s4 vtref 0 leg_trim
-xtrim5 s5 vtref 0 leg_trim
-xtrim6 s6 vtref 0 leg_trim
-xtrim7 s7 vtref 0 leg_trim
-xtrim8 s8 vtref 0 leg_trim
-xtrim9 s9 vtref 0 leg_trim
-xtrim10 s10 vtref 0 leg_trim
-xtrim11 s11 vtref 0 leg_trim
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 vtref 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
 
 * standard leg, its sink and the park switch
 * Hold line 0 is held high so that the park switch stays open and CALH follows the bench source.
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 vstd std_meter stdd 0
 vcalh calh_src 0 1.2
 rcalh calh_src calh 1k

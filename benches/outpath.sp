@@ -27,23 +27,23 @@ xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + 0 vdd 0 0 0 0 0 0 0 0 0 0
 + vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 leg_trim
-xtrim1 s1 h1 0 leg_trim
-xtrim2 s2 vtref 0 leg_trim
-xtrim3 s3 vtref 0 leg_trim
-xtrim4 s4 vtref 0 leg_trim
-xtrim5 s5 vtref 0 leg_trim
-xtrim6 s6 vtref 0 leg_trim
-xtrim7 s7 vtref 0 leg_trim
-xtrim8 s8 vtref 0 leg_trim
-xtrim9 s9 vtref 0 leg_trim
-xtrim10 s10 vtref 0 leg_trim
-xtrim11 s11 vtref 0 leg_trim
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 h1 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
 
 * input and calibration regulators, the calibration loop closed on leg 1
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 
 * output cascode, OUT forced through 10 ohm from 0 V to VDD - 1.5 V
 xcas vdd 0 nout nout out vdref ib_out rng rngb cascode_out

@@ -30,18 +30,18 @@ xlegs vdd 0 g nin nout ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + 0 ghold 0 0 0 0 0 0 0 0 0 0
 + vdd gdum vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 leg_trim
-xtrim1 s1 h1 0 leg_trim
-xtrim2 s2 vtref 0 leg_trim
-xtrim3 s3 vtref 0 leg_trim
-xtrim4 s4 vtref 0 leg_trim
-xtrim5 s5 vtref 0 leg_trim
-xtrim6 s6 vtref 0 leg_trim
-xtrim7 s7 vtref 0 leg_trim
-xtrim8 s8 vtref 0 leg_trim
-xtrim9 s9 vtref 0 leg_trim
-xtrim10 s10 vtref 0 leg_trim
-xtrim11 s11 vtref 0 leg_trim
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 h1 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
 
 * slow-mode capacitor of leg 1: on H1 in the slow mode, following TRK in the fast mode
 xslow1 h1 0 fast fastb ghold trk slow_hold
@@ -74,7 +74,7 @@ vslow slowflag 0 {slow}
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng trk std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng trk fast std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0

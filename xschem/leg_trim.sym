@@ -8,17 +8,20 @@ V {}
 S {}
 E {}
 L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
+L 4 60 -40 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=S dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=H dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=RNG dir=in}
 T {S} -55 -26 0 0 0.2 0.2 {}
 T {H} -55 -6 0 0 0.2 0.2 {}
 T {VSS} -55 14 0 0 0.2 0.2 {}
+T {RNG} -55 34 0 0 0.2 0.2 {}
 T {@symname} -30 -60 0 0 0.2 0.2 {}
-T {@name} -30 45 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}

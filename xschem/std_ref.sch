@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l16 lab=NDIO}
 T {W/L 80/1: drain of the standard leg near VDREF} 440 -20 0 0 0.2 0.2 {}
 T {trim replica} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MTR L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 300 0 0 {name=l17 lab=VTREF}
+C {lab_pin.sym} 380 300 0 0 {name=l17 lab=VTF}
 C {lab_pin.sym} 420 300 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=STDS}
 C {lab_pin.sym} 420 330 0 0 {name=l20 lab=SR}
@@ -271,6 +271,7 @@ C {lab_pin.sym} 1320 770 0 0 {name=l178 lab=CALH}
 C {lab_pin.sym} 1320 830 0 0 {name=l179 lab=VTREF}
 T {closed while PRE is high} 1340 780 0 0 0.2 0.2 {}
 C {ipin.sym} -1200 -120 0 0 {name=p22 lab=RNG}
+C {ipin.sym} -1200 -40 0 0 {name=p24 lab=FAST}
 C {iopin.sym} -1200 -80 0 0 {name=p23 lab=TRK}
 T {degeneration of the NMOS pair, shorted in part at RANGE = 1} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
@@ -363,3 +364,35 @@ C {lab_pin.sym} 620 1700 0 0 {name=l2202 lab=VSS}
 C {lab_pin.sym} 620 1670 0 0 {name=l2203 lab=IBM}
 C {lab_pin.sym} 620 1730 0 0 {name=l2204 lab=VSS}
 T {W/L 16/1: sets the level of IBC} 640 1680 0 0 0.2 0.2 {}
+T {quiet copy of VTREF for the trim replica} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MFR1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 2000 0 0 {name=l2301 lab=VSS}
+C {lab_pin.sym} 20 1970 0 0 {name=l2302 lab=VTREF}
+C {lab_pin.sym} 20 2030 0 0 {name=l2303 lab=VF1}
+C {lab_pin.sym} 20 2000 0 0 {name=l2304 lab=VTREF}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2000 0 0 {name=MFR2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 2000 0 0 {name=l2305 lab=VSS}
+C {lab_pin.sym} 320 1970 0 0 {name=l2306 lab=VF1}
+C {lab_pin.sym} 320 2030 0 0 {name=l2307 lab=VF2}
+C {lab_pin.sym} 320 2000 0 0 {name=l2308 lab=VTREF}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2000 0 0 {name=MFR3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 2000 0 0 {name=l2309 lab=VSS}
+C {lab_pin.sym} 620 1970 0 0 {name=l2310 lab=VF2}
+C {lab_pin.sym} 620 2030 0 0 {name=l2311 lab=VF3}
+C {lab_pin.sym} 620 2000 0 0 {name=l2312 lab=VTREF}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2000 0 0 {name=MFR4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 880 2000 0 0 {name=l2313 lab=VSS}
+C {lab_pin.sym} 920 1970 0 0 {name=l2314 lab=VF3}
+C {lab_pin.sym} 920 2030 0 0 {name=l2315 lab=VTF}
+C {lab_pin.sym} 920 2000 0 0 {name=l2316 lab=VTREF}
+T {four W/L 0.42/20 in series, gate at VSS: 20 to 160 Mohm over corners, so the corner stays below 300 Hz} 0 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 2000 0 0 {name=MFB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 2000 0 0 {name=l2317 lab=FAST}
+C {lab_pin.sym} 1320 1970 0 0 {name=l2318 lab=VTREF}
+C {lab_pin.sym} 1320 2030 0 0 {name=l2319 lab=VTF}
+C {lab_pin.sym} 1320 2000 0 0 {name=l2320 lab=VSS}
+T {W/L 0.42/4: VTF follows VTREF in the fast rotations through about 60 kohm, which keeps CF off the park steps} 1340 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2000 0 0 {name=CF model=cap_mim_m3_1 W=140 L=140 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1970 0 0 {name=l2321 lab=VTF}
+C {lab_pin.sym} 1700 2030 0 0 {name=l2322 lab=VSS}
+T {40 pF: its kT/C falls mostly below the band of the slow loop} 1720 1980 0 0 0.2 0.2 {}

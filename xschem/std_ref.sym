@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 240 {}
-L 4 80 240 -80 240 {}
-L 4 -80 240 -80 0 {}
+L 4 80 0 80 260 {}
+L 4 80 260 -80 260 {}
+L 4 -80 260 -80 0 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 T {VDD} -75 14 0 0 0.2 0.2 {}
@@ -80,5 +80,8 @@ T {RNG} 75 214 0 1 0.2 0.2 {}
 L 4 80 240 100 240 {}
 B 5 97.5 237.5 102.5 242.5 {name=TRK dir=inout}
 T {TRK} 75 234 0 1 0.2 0.2 {}
+L 4 80 260 100 260 {}
+B 5 97.5 257.5 102.5 262.5 {name=FAST dir=in}
+T {FAST} 75 254 0 1 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
-T {@name} -40 245 0 0 0.2 0.2 {}
+T {@name} -40 265 0 0 0.2 0.2 {}
