@@ -127,6 +127,46 @@ trim current path about 19 %, and at RANGE = 1 vi_amp's load gives 55 %, because
 not cancel between the calibrated and the standard leg. A longer slow tau is blocked by the one-third
 correction per calibration (9.9 us).
 
+The bench itself overstated the noise. It integrated v(CALH), but when S_hold opens, H and X share their charge
+through MXH, so the hold keeps the capacitance-weighted mean of the two. Noise above the MXH-CX corner (about
+1 MHz) moves H alone, and the hold keeps it only in the ratio CH / (CH + CX). That tail was 30 to 45 % of the
+power, and all of what looked like vi_amp's share at RANGE = 1. Fix: the bench integrates the weighted mean,
+which matches the noise at X within 0.3 %.
+
+Fix, second attempt: std_ref's trim replica M_TR, which took VTREF straight from bias_gen, carried the bias
+noise into the standard leg (12 % of the held power at RANGE = 0). Its gate now sits on a quiet copy of VTREF,
+four long PMOS in series (20 to 160 Mohm over corners) into 40 pF, bypassed through 60 kohm while FAST is high.
+Result on the held voltage, slow mode, extracted array (`signoff sim signoff/mirror.toml cal_noise --corner
+tt,ss_cold,ff_hot`): 0.0018 to 0.0027 % at RANGE = 1 and 0.0028 to 0.0030 % at RANGE = 0, all met, with
+0.0030 % at ff_hot and RANGE = 0 at the limit. Without the quiet copy the same bench gives 0.0032 % at tt and
+0.0034 % at ff_hot. Of what is left at ff_hot and RANGE = 0, the calibrated and standard legs give 54 %, M_T and
+M_TR 22 % and std_ref's degeneration 16 %.
+
+## Quiet VTREF copy sampled during precharge
+
+The first quiet copy of VTREF was bypassed while PRE was high. The park switch loads VTREF during PRE, and when
+PRE fell the copy held VTREF 2.0 to 2.5 mV away from its settled value (trim bench at tt), which would have
+shifted the standard leg by 0.6 % at RANGE = 0 and let it drift back over milliseconds, a ramp across the legs
+of each rotation. Fix: the bypass follows FAST instead, so the copy takes VTREF in the second fast rotation,
+where the park switch is open.
+
+## Fast calibration tau at its limits
+
+With one 5 pF hold capacitor the fast tau was 0.23 to 0.32 us at RANGE = 1 and 0.51 to 0.80 us at RANGE = 0,
+because k_leg is 0.59 and 0.32 in the two ranges. ss_cold at RANGE = 0 sat at 0.7998 us, and the quiet VTREF
+copy moved it to 0.8004 us. At the crossings the fast tau reached 0.167 us (ff, -40 C, RANGE = 1) and 0.87 us
+(ff devices with high resistors and capacitors, RANGE = 0). Fix: CH is 3.75 pF, and a second 2.7 pF joins it at
+RANGE = 1 through a switch in its bottom plate, so no junction or channel faces the hold node. The fast tau is
+now 0.30 to 0.61 us at the CI corners and 0.206 to 0.67 us at the crossings.
+
+## Untrimmed leg spread after new mismatch draws
+
+ngspice draws each device's mismatch in netlist order, so the new switch in leg_trim and the new devices in
+std_ref moved the draws of every leg. The legs bench at tt, RANGE = 0 (`signoff sim signoff/mirror.toml legs
+--corner tt`) went from 0.39, 0.44 and 0.47 % to 0.41, 0.36 and 0.54 % on samples 1 to 3, over the 0.5 %
+row on sample 3. The legs are unchanged. The six samples together give 0.44 % rms. The trim reach, which the
+row protects, is 6.9 % at ss_cold against the 3 % that six times 0.5 % needs.
+
 ## Slow loop from the second rotation
 
 With the slow mode from rotation 2, the ripple of rotation 3 at tt, RANGE = 0, seed 1 was 0.0504 %. Cause: the
