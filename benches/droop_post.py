@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Hold droop figures from the values that droop.sp prints"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from whole_post import MeasureError, need, read_values
+
+SLOT_S = 4e-6
+ROTATION_S = 12 * SLOT_S
+# S_hold closes for one slot less its lead and lag, a few ns, which are left out.
+WINDOW_S = SLOT_S
+
+
+def figures(values):
+    """Droop per rotation, fraction corrected per calibration and the error left in steady state."""
+    leak = need(values, "leak_a")
+    gain = need(values, "hold_gain_s")
+    cap = need(values, "hold_cap_f")
+    leg = need(values, "leg_a")
+    if cap <= 0:
+        raise MeasureError(f"the hold capacitance reads {cap:g} F")
+    if leg <= 0:
+        raise MeasureError(f"the leg current reads {leg:g} A, so the circuit did not run")
+    if gain >= 0:
+        raise MeasureError(f"the leg current rises with the hold voltage ({gain:g} A/V), so the step missed the trim")
+
+    droop_v = -leak * ROTATION_S / cap
+    droop_pct = gain * droop_v / leg * 100
+    tau = cap / -gain
+    fraction = 1 - math.exp(-WINDOW_S / tau)
+    return {"droop_uv": droop_v * 1e6,
+            "droop_pct": droop_pct,
+            "tau_us": tau * 1e6,
+            "fraction": fraction,
+            "error_pct": abs(droop_pct) * (1 - fraction) / fraction}
+
+
+def main(argv):
+    log = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        for name, value in figures(read_values(log.read_text())).items():
+            print(f"{name} = {value:.6e}")
+    except (OSError, MeasureError) as error:
+        print(f"droop_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
