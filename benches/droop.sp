@@ -78,8 +78,10 @@ vgdum2 gdum2 0 dc {vdd}
 vforce force 0 dc 0 ac 1
 rforce force h1 1e12
 
-* hold node of leg 2 kept at V_TREF while it is out of calibration
+* hold node of leg 2, at V_TREF while leg 1 is calibrated and forced while leg 1 holds
 rpark2 vtref h2 1
+vforce2 force2 0 dc 0
+rforce2 force2 h2 1e12
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
@@ -97,7 +99,9 @@ set vhold = $&vhold_v
 set vsupply = $&v(vdd)
 print vhold_v
 
-* hold leg 1 at the output and calibrate leg 2, H1 held at its calibrated voltage
+* hold leg 1 at the output, H1 held at its calibrated voltage
+* Leg 2 is calibrated with its hold node forced to the same voltage, which puts CALH and TRK where the next
+* calibration of a like leg keeps them. The ops then hold no integrator, whose op fails now and then at ss_cold.
 alter vgcal1 dc = $vsupply
 alter vgout1 dc = 0
 alter vghold1 dc = 0
@@ -107,6 +111,8 @@ alter vgout2 dc = $vsupply
 alter vghold2 dc = $vsupply
 alter vgdum2 dc = 0
 alter rpark2 = 1e12
+alter rforce2 = 1
+alter vforce2 dc = $vhold
 alter rforce = 1
 alter vforce dc = $vhold
 
@@ -117,16 +123,29 @@ let leg_a = i(vmin)
 let trk_v = v(trk)
 print leak_a leg_a trk_v
 
-* leg current against the hold voltage, a step of 2 mV each way
-let vstep = $vhold + 2m
+* leg current against the hold voltage, a step of 5 mV each way
+* Leg 1 drains into CAL for these steps, alone on its ammeter, with every S_hold open. On NOUT the step
+* is a few nA in 2 mA, below what the op resolves.
+alter vgcal1 dc = 0
+alter vgout1 dc = $vsupply
+alter vgcal2 dc = $vsupply
+alter vgout2 dc = 0
+alter vghold2 dc = 0
+alter vgdum2 dc = $vsupply
+alter rforce2 = 1e12
+alter rpark2 = 1
+op
+set inom = $&i(vmcal)
+let vstep = $vhold + 5m
 alter vforce dc = $&vstep
 op
-set iup = $&i(vmout)
-let vstep = $vhold - 2m
+let hold_gain_up_s = (i(vmcal) - $inom) / 5m
+print hold_gain_up_s
+let vstep = $vhold - 5m
 alter vforce dc = $&vstep
 op
-let hold_gain_s = ($iup - i(vmout)) / 4m
-print hold_gain_s
+let hold_gain_down_s = ($inom - i(vmcal)) / 5m
+print hold_gain_down_s
 
 * capacitance of the hold node at 1 kHz
 alter vforce dc = $vhold

@@ -14,7 +14,8 @@ from whole_post import MeasureError  # noqa: E402
 
 
 def values(leak=50e-12, gain=-10e-6, cap=60e-12, leg=20e-6):
-    return {"leak_a": [leak], "hold_gain_s": [gain], "hold_cap_f": [cap], "leg_a": [leg]}
+    return {"leak_a": [leak], "hold_gain_up_s": [gain], "hold_gain_down_s": [gain], "hold_cap_f": [cap],
+            "leg_a": [leg]}
 
 
 def test_known_answer():
@@ -50,7 +51,21 @@ def test_wrong_gain_sign_fails():
         droop_post.figures(values(gain=10e-6))
 
 
-@pytest.mark.parametrize("name", ["leak_a", "hold_gain_s", "hold_cap_f", "leg_a"])
+def test_unequal_steps_fail_in_either_order():
+    print("checking steps of the hold voltage that disagree")
+    for up, down in ((-10e-6, -13e-6), (-13e-6, -10e-6)):
+        broken = values() | {"hold_gain_up_s": [up], "hold_gain_down_s": [down]}
+        with pytest.raises(MeasureError):
+            droop_post.figures(broken)
+
+
+def test_steps_average():
+    print("checking the mean of two close steps")
+    close = values() | {"hold_gain_up_s": [-9.8e-6], "hold_gain_down_s": [-10.2e-6]}
+    assert droop_post.figures(close)["hold_gain_s"] == pytest.approx(-10e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["leak_a", "hold_gain_up_s", "hold_gain_down_s", "hold_cap_f", "leg_a"])
 def test_missing_input_fails(name):
     print(f"checking a log without {name}")
     broken = values()
@@ -62,7 +77,8 @@ def test_missing_input_fails(name):
 def test_garbled_log_fails(tmp_path):
     print("checking a log with a failed step")
     log = tmp_path / "run.log"
-    log.write_text("leak_a = 5.0e-11\nhold_gain_s = nan\nhold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
+    log.write_text("leak_a = 5.0e-11\nhold_gain_up_s = -1.0e-05\nhold_gain_down_s = nan\n"
+                   "hold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
     run = subprocess.run([sys.executable, str(BENCHES / "droop_post.py"), str(log)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "error_pct" not in run.stdout
@@ -71,7 +87,8 @@ def test_garbled_log_fails(tmp_path):
 def test_log_known_answer(tmp_path):
     print("checking droop_post.py on a log")
     log = tmp_path / "run.log"
-    log.write_text("leak_a = 5.0e-11\nhold_gain_s = -1.0e-05\nhold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
+    log.write_text("leak_a = 5.0e-11\nhold_gain_up_s = -1.0e-05\nhold_gain_down_s = -1.0e-05\n"
+                   "hold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
     run = subprocess.run([sys.executable, str(BENCHES / "droop_post.py"), str(log)], capture_output=True, text=True)
     assert run.returncode == 0
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
