@@ -124,8 +124,8 @@ let trk_v = v(trk)
 print leak_a leg_a trk_v
 
 * leg current against the hold voltage, a step of 5 mV each way
-* Leg 1 drains into CAL for these steps, alone on its ammeter, with every S_hold open. On NOUT the step
-* is a few nA in 2 mA, below what the op resolves.
+* Leg 1 drains into CAL for these steps, alone on its ammeter, with every S_hold open. Read on NOUT among
+* ten legs, the steps up and down differed by up to 20 % at ss_cold.
 alter vgcal1 dc = 0
 alter vgout1 dc = $vsupply
 alter vgcal2 dc = $vsupply
