@@ -39,7 +39,7 @@ typ: all
 
 # every bench at the slow and fast corners
 corners: all
-	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise --corner ss_cold,ff_hot
+	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop --corner ss_cold,ff_hot
 
 # ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run
 MC_SAMPLES := 10
@@ -57,7 +57,7 @@ mc: all
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSS_SIM := signoff sim signoff/crossings/crossings.toml
-CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise
+CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise droop
 crossings: all
 	@status=0; \
 	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5 || status=1; \

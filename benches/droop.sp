@@ -38,18 +38,18 @@ xlegs vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 
 + 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0
 + vdd gdum1 gdum2 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 leg_trim
-xtrim1 s1 h1 0 leg_trim
-xtrim2 s2 h2 0 leg_trim
-xtrim3 s3 vtref 0 leg_trim
-xtrim4 s4 vtref 0 leg_trim
-xtrim5 s5 vtref 0 leg_trim
-xtrim6 s6 vtref 0 leg_trim
-xtrim7 s7 vtref 0 leg_trim
-xtrim8 s8 vtref 0 leg_trim
-xtrim9 s9 vtref 0 leg_trim
-xtrim10 s10 vtref 0 leg_trim
-xtrim11 s11 vtref 0 leg_trim
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 h1 0 rng leg_trim
+xtrim2 s2 h2 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
 
 * slow-mode capacitor of leg 1, joined to H1 in the slow mode
 xslow1 h1 0 fast fastb ghold1 trk slow_hold
@@ -85,7 +85,7 @@ rforce2 force2 h2 1e12
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk fast std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
