@@ -77,7 +77,7 @@ itest 0 calh dc 0 ac 1
 * capacitance-weighted mean of the two. Noise above the MXH-CX corner (about 1 MHz) moves H alone and is
 * kept only in the ratio CH / (CH + CX). Weights are the MIM areas in um2: CH 43.3 x 43.3, CH2 37 x 37
 * at RANGE = 1 only, CX 166 x 166 in the slow mode only.
-.param area_h = {1875 + hirange * 1369} area_x = {27556 * slow}
+.param area_h = {1225 + hirange * 900} area_x = {19044 * slow}
 bheld held 0 v = ({area_h} * v(calh) + {area_x} * v(xslow1.x)) / ({area_h} + {area_x})
 
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds

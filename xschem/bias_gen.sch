@@ -211,11 +211,11 @@ C {lab_pin.sym} 1840 1410 0 1 {name=l132 lab=NX}
 C {lab_pin.sym} 1840 1470 0 1 {name=l133 lab=NS}
 C {lab_pin.sym} 1840 1440 0 1 {name=l134 lab=VSS}
 T {replica of M_T} 1880 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 1660 0 0 {name=RR W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 1660 0 0 {name=RR W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 1630 0 1 {name=l135 lab=NS}
 C {lab_pin.sym} 120 1690 0 1 {name=l136 lab=VSS}
 C {lab_pin.sym} 100 1660 0 0 {name=l137 lab=VSS}
-T {replica of R_T, 11 kohm} 180 1700 0 0 0.2 0.2 {}
+T {replica of R_T, 22 kohm} 180 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1660 0 0 {name=CX W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 460 1630 0 1 {name=l138 lab=NX}
 C {lab_pin.sym} 460 1690 0 1 {name=l139 lab=VSS}

@@ -15,17 +15,17 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=H}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SRC}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {W/L 4/1.5 with 11k: gate at 0.90 to 1.29 V, g_m 26 to 36 uS at 5 to 10 uA} 40 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RT W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RT W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=VSS}
 T {11 kohm: loop tau 0.25 to 0.6 us in both ranges with the switched CH2} 220 50 0 0 0.2 0.2 {}
 T {hold capacitor} 360 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CH model=cap_mim_m3_1 W=43.3 L=43.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CH model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l8 lab=H}
 C {lab_pin.sym} 400 30 0 0 {name=l9 lab=VSS}
 T {43.3 x 43.3 um: 3.75 pF, alone at RANGE = 0, where k_leg is half} 420 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CH2 model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l101 lab=H}
 C {lab_pin.sym} 700 30 0 0 {name=l102 lab=HB}
 T {37 x 37 um: 2.7 pF more at RANGE = 1} 720 50 0 0 0.2 0.2 {}

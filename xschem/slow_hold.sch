@@ -11,7 +11,7 @@ C {ipin.sym} -400 20 0 0 {name=p4 lab=FASTB}
 C {ipin.sym} -400 60 0 0 {name=p5 lab=GH}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=TRK}
 T {slow-mode hold capacitor} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CX model=cap_mim_m3_1 W=166 L=166 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CX model=cap_mim_m3_1 W=138 L=138 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1001 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l1002 lab=VSS}
 T {166 x 166 um: 55 pF, loop eleven times slower than on CH alone} 20 30 0 0 0.2 0.2 {}

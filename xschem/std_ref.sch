@@ -57,7 +57,7 @@ C {lab_pin.sym} 420 300 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=STDS}
 C {lab_pin.sym} 420 330 0 0 {name=l20 lab=SR}
 T {same as leg_trim} 440 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RTR W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RTR W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 470 0 0 {name=l21 lab=SR}
 C {lab_pin.sym} 400 530 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 380 500 0 0 {name=l23 lab=VSS}
