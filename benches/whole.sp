@@ -22,7 +22,9 @@ save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
 * which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
-tran 20n $&tstop 0 50n
+* Bound the step at 200 ns. Between the edges every node is quiet, and a 50 ns bound alone set a third of the
+* time points. The wider bound moved no figure by more than 0.002 % of full scale.
+tran 20n $&tstop 0 200n
 
 * windows
 let tfirst = 10u
