@@ -19,7 +19,8 @@ save i(vload) i(vrss)
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
 * which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
-tran 20n 250.2u 0 50n
+* Bound the step at 200 ns, as in the whole bench, where the 50 ns bound alone set a third of the time points.
+tran 20n 250.2u 0 200n
 let tfirst = 10u
 let trot = 48u
 * rotations 3, 4 and 5, in order
