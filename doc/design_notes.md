@@ -140,7 +140,17 @@ Result on the held voltage, slow mode, extracted array (`signoff sim signoff/mir
 tt,ss_cold,ff_hot`): 0.0018 to 0.0027 % at RANGE = 1 and 0.0028 to 0.0030 % at RANGE = 0, all met, with
 0.0030 % at ff_hot and RANGE = 0 at the limit. Without the quiet copy the same bench gives 0.0032 % at tt and
 0.0034 % at ff_hot. Of what is left at ff_hot and RANGE = 0, the calibrated and standard legs give 54 %, M_T and
-M_TR 22 % and std_ref's degeneration 16 %.
+M_TR 22 % and std_ref's degeneration 16 %. A later run of the same circuit with the droop fix in slow_hold
+read 0.0030 % at ff_hot, RANGE = 0, so the row had no margin.
+
+Fix, third attempt: R_T, its replica in std_ref and bias_gen's replica are 22 kohm instead of 11 kohm. g_mT
+falls to 0.69 times, the channel and resistor noise of M_T and M_TR fall with it, and M_T stays more linear over
+a 6 sigma step, so the slow tau of the trim bench, which takes the worst of the two signs, fell from 1.33 to 1.21
+times the small-signal tau at ss_cold. CH, CH2 and CX were scaled to keep the fast tau, and CX then set so
+that the slow tau is 9.75 us at the longest crossing (ff devices, high resistors and capacitors). Result,
+extracted array (`signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot`): 0.0017 to 0.0027 %
+at RANGE = 1 and 0.0026 to 0.0028 % at RANGE = 0. The crossings give 0.0016 to 0.0027 %. The row is met
+everywhere.
 
 ## Quiet VTREF copy sampled during precharge
 
@@ -157,7 +167,9 @@ because k_leg is 0.59 and 0.32 in the two ranges. ss_cold at RANGE = 0 sat at 0.
 copy moved it to 0.8004 us. At the crossings the fast tau reached 0.167 us (ff, -40 C, RANGE = 1) and 0.87 us
 (ff devices with high resistors and capacitors, RANGE = 0). Fix: CH is 3.75 pF, and a second 2.7 pF joins it at
 RANGE = 1 through a switch in its bottom plate, so no junction or channel faces the hold node. The fast tau is
-now 0.30 to 0.61 us at the CI corners and 0.206 to 0.67 us at the crossings.
+now 0.30 to 0.61 us at the CI corners and 0.206 to 0.67 us at the crossings. With R_T at 22 kohm (third noise
+attempt) the two capacitors are 2.45 and 1.8 pF, and the fast tau is 0.31 to 0.54 us at the CI corners and
+0.217 to 0.62 us at the crossings.
 
 ## Untrimmed leg spread after new mismatch draws
 
@@ -226,6 +238,15 @@ extraction has 263 devices (each leg finger apart) where the schematic has 91, a
 switches, capacitors and follower, one run takes 161 s at tt and 166 s at ss_cold, so the tt budget of 120 s
 is still missed and stays open.
 
+Second pass: on the tt deck 75 % of the CPU was device loading, and a slot held 197 time points, 72 within
+50 ns of the slot change, 42 within 50 ns of the mid-slot edge and 72 at the 50 ns step bound in between. The
+slow mode cost only its own devices. Fix: the whole and compliance decks bound the step at 200 ns, which cut
+the CPU by 12 % at tt and 15 % at ss_cold and moved no figure by more than 0.0018 % of full scale. chgtol =
+1e-13 removed 28 % of the time points but moved the slot charge by up to 0.2 pC, xmu = 0.4 moved the glitch by
+1.8 uA, and xtrtol = 14 moved the ripple at RANGE = 0 by 0.005 %, so none of these was kept. What remains is the
+extracted array: with the same time points it solves 6587 equations against 5727 on the schematic array,
+because every gate finger is a device with its own body network, and runs 31 % slower.
+
 ## Set-resistor current off by up to 2.8 %
 
 With mismatch, the set-resistor current at tt and full scale was 194.8 to 205.6 uA against 200 uA over three
@@ -255,3 +276,16 @@ On the extracted array at ss_cold, RANGE = 0, the cal_noise bench's operating po
 default 100 iterations, fell back to a transient operating point and settled with the leg at 7.9 uA instead
 of 18.3 uA, so the noise read 0.0134 % instead of 0.0030 %. The schematic array converged. Fix: `.option
 itl1=2000` in that deck; the leg current and noise then match the schematic's.
+
+## Hold droop at 125 C
+
+A one-off leakage run of the trim bench put the error that droop leaves in the slow mode at 0.0068 % at
+ff_hot, RANGE = 0, over the 0.005 % budget. That estimate converted the hold voltage to leg current with g_mT
+alone and left out k_leg. The droop bench (benches/droop.sp) holds one leg in its slow-mode hold state, reads
+the leakage at the hold node at DC, and steps the hold voltage to get the leg's own gain. It gave 0.0023 % on
+the same circuit. Its first runs read ngspice's default gmin (1e-12 S on every junction) as picoamperes of
+leakage, so the deck sets gmin = 1e-15. Of the 59 pA at ff_hot, slow_hold's MXG leaked 12 pA through its
+channel, because the node between MXG and MXF floated in the hold and sank to 0.2 V. Fix: MXP holds that node
+at TRK while GH is low. The leakage fell to 47 pA and the error to 0.0018 %. Halving MXG saved 5 pA more but
+slowed the copy onto X and pushed the fast tau at ss_cold over 0.8 us, so it was not kept. The dummy switch in
+leg_array, whose source diffusion is drawn four times its drain, is now the largest leaker (17 pA).
