@@ -75,9 +75,9 @@ itest 0 calh dc 0 ac 1
 
 * held voltage: when S_hold opens, H and X share their charge through MXH, so the hold keeps the
 * capacitance-weighted mean of the two. Noise above the MXH-CX corner (about 1 MHz) moves H alone and is
-* kept only in the ratio CH / (CH + CX). Weights are the MIM areas in um2: CH 43.3 x 43.3, CH2 37 x 37
-* at RANGE = 1 only, CX 166 x 166 in the slow mode only.
-.param area_h = {1225 + hirange * 900} area_x = {19044 * slow}
+* kept only in the ratio CH / (CH + CX). Weights are the MIM areas in um2: CH 35 x 35, CH2 30 x 30
+* at RANGE = 1 only, CX 133 x 133 in the slow mode only.
+.param area_h = {1225 + hirange * 900} area_x = {17689 * slow}
 bheld held 0 v = ({area_h} * v(calh) + {area_x} * v(xslow1.x)) / ({area_h} + {area_x})
 
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds

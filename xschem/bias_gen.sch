@@ -205,7 +205,7 @@ C {lab_pin.sym} 1500 1470 0 1 {name=l128 lab=NX}
 C {lab_pin.sym} 1500 1410 0 1 {name=l129 lab=NT3}
 C {lab_pin.sym} 1500 1440 0 1 {name=l130 lab=VDD}
 T {cascode} 1540 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1440 0 0 {name=MR L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1440 0 0 {name=MR L=3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1800 1440 0 0 {name=l131 lab=VTREF}
 C {lab_pin.sym} 1840 1410 0 1 {name=l132 lab=NX}
 C {lab_pin.sym} 1840 1470 0 1 {name=l133 lab=NS}

@@ -9,12 +9,12 @@ C {ipin.sym} -200 0 0 0 {name=p2 lab=H}
 C {iopin.sym} -200 100 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -200 200 0 0 {name=p4 lab=RNG}
 T {trim transconductor} -20 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MT L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MT L=3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=S}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=H}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SRC}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {W/L 4/1.5 with 11k: gate at 0.90 to 1.29 V, g_m 26 to 36 uS at 5 to 10 uA} 40 -90 0 0 0.2 0.2 {}
+T {W/L 8/3 with 22k: four times the area of 4/1.5 at the same g_m, so its offset adds less to the untrimmed spread} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RT W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}

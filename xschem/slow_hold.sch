@@ -11,10 +11,10 @@ C {ipin.sym} -400 20 0 0 {name=p4 lab=FASTB}
 C {ipin.sym} -400 60 0 0 {name=p5 lab=GH}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=TRK}
 T {slow-mode hold capacitor} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CX model=cap_mim_m3_1 W=138 L=138 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CX model=cap_mim_m3_1 W=133 L=133 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1001 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l1002 lab=VSS}
-T {166 x 166 um: 55 pF, loop eleven times slower than on CH alone} 20 30 0 0 0.2 0.2 {}
+T {133 x 133 um: 35 pF, loop 15 times slower than on CH alone at RANGE = 0} 20 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MXH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l1003 lab=FASTB}
 C {lab_pin.sym} 320 0 0 0 {name=l1004 lab=VSS}

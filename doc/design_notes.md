@@ -146,11 +146,12 @@ read 0.0030 % at ff_hot, RANGE = 0, so the row had no margin.
 Fix, third attempt: R_T, its replica in std_ref and bias_gen's replica are 22 kohm instead of 11 kohm. g_mT
 falls to 0.69 times, the channel and resistor noise of M_T and M_TR fall with it, and M_T stays more linear over
 a 6 sigma step, so the slow tau of the trim bench, which takes the worst of the two signs, fell from 1.33 to 1.21
-times the small-signal tau at ss_cold. CH, CH2 and CX were scaled to keep the fast tau, and CX then set so
-that the slow tau is 9.75 us at the longest crossing (ff devices, high resistors and capacitors). Result,
-extracted array (`signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot`): 0.0017 to 0.0027 %
-at RANGE = 1 and 0.0026 to 0.0028 % at RANGE = 0. The crossings give 0.0016 to 0.0027 %. The row is met
-everywhere.
+times the small-signal tau at ss_cold. M_T and its two replicas went from W/L 4/1.5 to 8/3 (see the untrimmed
+spread below), which also lowered their flicker noise. CH, CH2 and CX were scaled to keep the fast tau, and
+CX then set so that the slow tau is 9.6 us at the longest crossing (ff devices, high resistors and
+capacitors). Result, extracted array (`signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot`):
+0.0017 to 0.0027 % at RANGE = 1 and 0.0025 to 0.0027 % at RANGE = 0. The crossings give 0.0016 to 0.0026 %.
+The row is met everywhere.
 
 ## Quiet VTREF copy sampled during precharge
 
@@ -167,9 +168,9 @@ because k_leg is 0.59 and 0.32 in the two ranges. ss_cold at RANGE = 0 sat at 0.
 copy moved it to 0.8004 us. At the crossings the fast tau reached 0.167 us (ff, -40 C, RANGE = 1) and 0.87 us
 (ff devices with high resistors and capacitors, RANGE = 0). Fix: CH is 3.75 pF, and a second 2.7 pF joins it at
 RANGE = 1 through a switch in its bottom plate, so no junction or channel faces the hold node. The fast tau is
-now 0.30 to 0.61 us at the CI corners and 0.206 to 0.67 us at the crossings. With R_T at 22 kohm (third noise
-attempt) the two capacitors are 2.45 and 1.8 pF, and the fast tau is 0.31 to 0.54 us at the CI corners and
-0.217 to 0.62 us at the crossings.
+now 0.30 to 0.61 us at the CI corners and 0.206 to 0.67 us at the crossings. With R_T at 22 kohm and M_T at 8/3 (third
+noise attempt) the two capacitors are 2.45 and 1.8 pF, and the fast tau is 0.31 to 0.56 us at the CI corners
+and 0.219 to 0.65 us at the crossings.
 
 ## Untrimmed leg spread after new mismatch draws
 
@@ -178,6 +179,11 @@ std_ref moved the draws of every leg. The legs bench at tt, RANGE = 0 (`signoff 
 --corner tt`) went from 0.39, 0.44 and 0.47 % to 0.41, 0.36 and 0.54 % on samples 1 to 3, over the 0.5 %
 row on sample 3. The legs are unchanged. The six samples together give 0.44 % rms. The trim reach, which the
 row protects, is 6.9 % at ss_cold against the 3 % that six times 0.5 % needs.
+
+First attempt: M_T's offset at V_TREF is part of each leg's untrimmed current, and with W/L 4/1.5 it gave about
+0.15 % of the leg at RANGE = 0. M_T, M_TR and bias_gen's replica are now W/L 8/3, four times the area at the
+same g_m, and sample 3 fell from 0.523 to 0.506 %. What is left is the drawn legs themselves, about 0.50 % on
+that sample, so the row stays open.
 
 ## Slow loop from the second rotation
 
