@@ -44,15 +44,22 @@ RSS is a separate pin so that the set-resistor current can be measured on its ow
 
 ## Calibration modes
 
-Each leg is calibrated against the standard leg once per rotation (48 us). The loop runs fast (tau 0.24 to
-0.80 us) for the first two rotations after reset or a RANGE change, so that every leg settles from its
-precharge, and slow (tau 2.9 to 9.5 us) afterwards. In the slow mode a 55 pF capacitor in slow_hold joins each
-leg's 5 pF hold node, so the held noise of each calibration falls by about the square root of eleven at the
-same trim current. Before it joins, that capacitor has followed the hold voltage through one buffer shared by
-all legs, so the mode change moves every leg by the same small step, which cancels in the output's ratio.
-The sequencer's FAST line selects the mode. It falls at a falling clock edge, where no hold switch moves.
-The twelve 55 pF capacitors take about 0.33 mm2 of MIM beside the drawn array, so plan for them in the
-floorplan.
+Each leg is calibrated against the standard leg once per rotation (48 us). The loop runs fast (tau 0.31 to
+0.56 us at the CI corners) for the first two rotations after reset or a RANGE change, so that every leg
+settles from its precharge, and slow (tau 2.9 to 8.1 us) afterwards. Each leg's hold node carries 2.45 pF at
+RANGE = 0 and 4.25 pF at RANGE = 1, where a second capacitor joins through a switch in its bottom plate, because
+the leg's gain from trim current to leg current is about half as large at RANGE = 0. In the slow mode a 35 pF
+capacitor in slow_hold joins the hold node, so the held noise of each calibration falls by about the square
+root of the capacitance ratio (15 at RANGE = 0, 9 at RANGE = 1) at the same trim current. Before it joins, that
+capacitor has followed the hold voltage through one buffer shared by all legs, so the mode change moves every
+leg by the same small step, which cancels in the output's ratio. The sequencer's FAST line selects the mode. It
+falls at a falling clock edge, where no hold switch moves.
+
+The standard leg's trim replica takes V_TREF through a filter of 20 to 160 Mohm (over corners) and 40 pF, which follows
+V_TREF during the fast rotations and keeps the bias noise out of the slow loop afterwards.
+
+The twelve hold and slow-mode capacitor sets and the filter capacitor take about 0.26 mm2 of MIM beside the
+drawn array, so plan for them in the floorplan.
 
 ## Results
 
@@ -140,14 +147,15 @@ and 0).
 
 | cal_noise, slow mode, rms of the leg (estimate) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| RANGE = 1 | 0.0020 % | 0.0019 % | 0.0030 % |
-| RANGE = 0 | 0.0036 % | 0.0030 % | 0.0043 % |
+| RANGE = 1 | 0.0018 % | 0.0017 % | 0.0027 % |
+| RANGE = 0 | 0.0026 % | 0.0025 % | 0.0027 % |
 
-Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit 2459c06, extracted
-array. The row is met at RANGE = 1 and missed at RANGE = 0 at tt and ff_hot, so it stays in signoff/pending.
-In the fast mode the same estimate is 0.0030 to 0.0060 % at RANGE = 1 and 0.0092 to 0.0107 % at RANGE = 0. In
-silicon, the ripple at RANGE = 0 would grow by roughly 3.3 times the slow-mode figure, 0.012 to 0.014 %, which
-no transient run shows.
+Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit 1bf4ef0, extracted
+array. The bench integrates the noise of the voltage that the hold keeps, the capacitance-weighted mean of the
+hold node and the slow-mode capacitor, from 3 kHz (one rotation) up. In the fast mode the same estimate
+(`--at slow=0`) is 0.0025 to 0.0051 % at RANGE = 1 and 0.0097 to 0.0116 % at RANGE = 0. In silicon, the
+ripple at RANGE = 0 would grow by roughly 3.3 times the slow-mode figure, about 0.009 %, which no transient run
+shows.
 
 The whole circuit from reset over five rotations at RANGE = 0, tt, full scale (`signoff sim
 signoff/mirror.toml whole --corner tt --at hirange=0 --at fs_frac=1.0 --at rotations=5 --samples 2` at commit
@@ -164,11 +172,11 @@ From rotation 3 to 4 the hold voltages moved by -0.08 to +0.02 mV (seed 1) and f
 to +0.03 mV, so each slow calibration corrects a part of what the fast rotations left, as its tau of 6 to
 8 us predicts. Seed 2 moves all legs up together by 0.07 to 0.23 mV, a common step that cancels in the ratio.
 
-At 125 C the hold node leaks about 50 pA, which moves a leg by 0.0056 % per rotation at RANGE = 0 and 0.0007 %
-at RANGE = 1 in the slow mode. With 45 % corrected per calibration, the slow loop leaves about 0.0068 % at
-RANGE = 0, over the 0.005 % that the design budgets for droop, and 0.0009 % at RANGE = 1. This figure comes from a
-one-off leakage run of the trim bench at ff_hot, not from a committed bench, and it is listed in
-signoff/pending.
+The droop bench (benches/droop.sp) holds one leg in its slow-mode hold state at DC, reads the leakage at its
+hold node and steps the hold voltage to get the leg's gain. At 125 C the hold node leaks 47 pA, which moves a
+leg by 0.0018 % per rotation at RANGE = 0. The slow loop corrects half of that per calibration and leaves 0.0018 % in steady state against its
+0.005 % row (droop_error, ff_hot, `signoff sim signoff/mirror.toml droop --corner tt,ss_cold,ff_hot` at commit
+1bf4ef0). At tt and ss_cold the leakage is about 0.1 pA.
 
 ### Crossings
 
