@@ -123,18 +123,21 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - serious
      - std_ref's NMOS pair degenerated with a drop switched by RANGE, and a slow mode after the first two
        rotations: a 55 pF capacitor per leg, brought to the hold voltage by a shared follower before it
-       joins, makes tau eleven times longer at the same trim current. 0.0019 to 0.0043 % remain, so the row
-       stays open.
+       joins, makes tau much longer at the same trim current. Second attempt: the standard leg's trim
+       replica takes V_TREF through a filter that follows it only in the fast rotations. Third attempt: R_T
+       and its replicas at 22 kohm and M_T at W/L 8/3, with the capacitors scaled to keep both time
+       constants. 0.0017 to 0.0027 % at the CI corners and the crossings, met.
      - cal_noise (slow mode, estimate from .noise), trim_tau_slow, whole bench over five rotations at
-       RANGE = 0; cal_noise is listed in signoff/pending
+       RANGE = 0
    * - 19
      - One whole run took 245 s of CPU at tt against 120 s, and CI 203 CPU minutes, near the 120 minutes of a
        2-core machine before the extraction is added.
      - serious
      - trtol kept at 7 with XSPICE in the deck, four-inverter gate drivers, 48 fewer MOSFETs. Figures move by
        at most 0.0014 % of full scale. With the extracted array and the slow mode one run takes 161 s at tt,
-       still over 120 s, and three clean CI runs took 130.5 to 163.7 CPU minutes against 150, so both stay
-       open.
+       still over 120 s, and three clean CI runs took 130.5 to 163.7 CPU minutes against 150. A 200 ns step
+       bound in the whole and compliance decks saved 12 % more. Both budgets stay open while the extracted
+       array costs 31 % over the schematic one.
      - timed whole runs at tt and ss_cold with the extracted array, and the CPU time of .ci/run, in the README
    * - 20
      - A leg offset by 6 sigma settles 0.027 % off at ff_hot, RANGE = 1, against 0.005 %.
@@ -167,6 +170,29 @@ folded into the design, and the bench or run that covers it. A row whose test is
        with the passives against the transistors), the slow tau reaches 10.4 us, and the slow-mode noise is
        0.0040 to 0.0042 %.
      - minor
-     - Not fixed. The trim transconductor's degeneration follows the resistor corner and its g_m the
-       temperature; a trim current that tracks R_T is the next step.
-     - make crossings; each case is listed in signoff/pending
+     - The hold capacitor is split by RANGE (2.45 pF, and 4.25 pF at RANGE = 1), because the leg's gain is half
+       as large at RANGE = 0, and the slow capacitor is set so that the slow tau is 9.6 us at the longest
+       crossing. Every crossing now meets trim_tau, trim_tau_slow and cal_noise.
+     - make crossings
+   * - 25
+     - The cal_noise bench integrated v(CALH). When S_hold opens, H and the slow capacitor share their charge,
+       so noise above the MXH corner (about 1 MHz) is kept only in the ratio of the capacitances. The bench
+       overstated the held noise by 30 to 45 % of its power.
+     - serious
+     - The bench integrates the capacitance-weighted mean of H and X, which matches the noise at X within
+       0.3 %.
+     - cal_noise
+   * - 26
+     - The droop figure of 0.0068 % at ff_hot came from a one-off run that left the leg's gain out, and no
+       bench showed droop.
+     - serious
+     - A droop bench with its own row (droop_error): 0.0023 % on that circuit. slow_hold's node between MXG and
+       MXF floated in the hold and leaked through MXG's channel, so MXP now holds it at TRK: 0.0018 %.
+     - droop bench at every corner and crossing
+   * - 27
+     - New devices in leg_trim and std_ref moved ngspice's mismatch draws, and the untrimmed spread of twelve
+       legs at RANGE = 0 reads 0.54 % on sample 3, over its 0.5 % row.
+     - minor
+     - M_T at four times the area removes most of its own offset: 0.506 %. The rest is the drawn legs, so the
+       row stays open. The trim reach it protects is 6.8 % at ss_cold against 3 %.
+     - legs bench; listed in signoff/pending
