@@ -159,18 +159,18 @@ shows.
 
 The whole circuit from reset over five rotations at RANGE = 0, tt, full scale (`signoff sim
 signoff/mirror.toml whole --corner tt --at hirange=0 --at fs_frac=1.0 --at rotations=5 --samples 2` at commit
-2459c06, extracted array; the ripple of each rotation is what benches/whole_post.py prints from those runs'
-logs, and the hold changes come from their hold voltages) shows the slow loop converging after the mode change at the start of
+1bf4ef0, extracted array; benches/whole_post.py prints the ripple of each rotation, and the hold changes come
+from the hold voltages in the same logs) shows the slow loop converging after the mode change at the start of
 rotation 3:
 
 | Seed | Ripple of rotation 1 (precharge, fast) | 2 (fast) | 3 (slow) | 4 (slow) | 5 (slow) |
 |---|---|---|---|---|---|
-| 1 | 9.05 % | 0.023 % | 0.018 % | 0.015 % | 0.012 % |
-| 2 | 9.45 % | 0.050 % | 0.023 % | 0.020 % | 0.018 % |
+| 1 | 13.4 % | 0.016 % | 0.015 % | 0.0088 % | 0.0095 % |
+| 2 | 12.2 % | 0.041 % | 0.016 % | 0.012 % | 0.011 % |
 
-From rotation 3 to 4 the hold voltages moved by -0.08 to +0.02 mV (seed 1) and from rotation 4 to 5 by -0.05
-to +0.03 mV, so each slow calibration corrects a part of what the fast rotations left, as its tau of 6 to
-8 us predicts. Seed 2 moves all legs up together by 0.07 to 0.23 mV, a common step that cancels in the ratio.
+From rotation 3 to 4 the hold voltages moved by -0.11 to -0.01 mV (seed 1) and from rotation 4 to 5 by -0.08
+to +0.05 mV, so each slow calibration corrects a part of what the fast rotations left. Seed 2 moves all legs up
+together by 0.16 to 0.21 mV and then 0.04 to 0.12 mV, a common step that cancels in the ratio.
 
 The droop bench (benches/droop.sp) holds one leg in its slow-mode hold state at DC, reads the leakage at its
 hold node and steps the hold voltage to get the leg's gain. At 125 C the hold node leaks 47 pA, which moves a
@@ -181,20 +181,20 @@ leg by 0.0018 % per rotation at RANGE = 0. The slow loop corrects half of that p
 ### Crossings
 
 `make crossings` runs the short block benches once, outside CI, at the crossings of the specification's ranges.
-The slow-and-cold crossing (ss, -40 C, 4.5 V) is the ss_cold corner of CI. Figures are from one run at
-commit 8e96a01, extracted array, nominal devices, except cal_noise, which was run again at commit 2459c06 after
-its operating point was mended (`signoff sim signoff/crossings/crossings.toml cal_noise` at each crossing).
+The slow-and-cold crossing (ss, -40 C, 4.5 V) is the ss_cold corner of CI. Figures are from one `make
+crossings` at commit 1bf4ef0, extracted array, nominal devices.
 
-| Crossing | Phase margins out, in, cal, vi (deg) | Handover overlap (ns), error, charge (%) | Trim tau fast, slow (us) | cal_noise, slow (%) | Other | Misses |
+| Crossing | Phase margins out, in, cal, vi (deg) | Handover overlap (ns), error, charge (%) | Trim tau fast, slow (us) | cal_noise, slow (%) | Droop error (%) | Other |
 |---|---|---|---|---|---|---|
-| ff, 125 C, 4.5 V | 62.9, 58.5, 58.0, 76.6 | 1.32 to 2.01, 0.0080, 0.0086 | 0.24 to 0.69, 8.34 | 0.0027 to 0.0044 | outpath 0.0012 %, start-up 1.76 us | cal_noise at RANGE = 0 |
-| ff, -40 C, 5.5 V | 66.7, 62.3, 61.6, 77.1 | 1.22 to 1.65, 0.011, 0.0076 | 0.167 to 0.44, 5.21 | 0.0014 at RANGE = 1, not measured at RANGE = 0 | outpath 0.00046 %, start-up 1.19 us | trim_tau 0.167 us; cal_noise gives nan at RANGE = 0 |
-| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.35 to 0.87, 10.4 | 0.0023 to 0.0041 | outpath 0.0014 % | trim_tau 0.873 us, trim_tau_slow 10.4 us, cal_noise |
-| ss devices, low res and cap, 4.5 V, -40 C | 66.6, 62.5, 61.8, 76.5 | 1.21 to 1.74, 0.0082, 0.0051 | 0.172 to 0.54, 6.46 | 0.0022 to 0.0033 | outpath 0.00069 % | trim_tau 0.172 us, cal_noise |
-| tt, 5.5 V, OUT at 0 V | | | | | outpath 0.00062 %, compliance 0.0011 % | none |
+| ff, 125 C, 4.5 V | 62.9, 58.5, 58.1, 76.6 | 1.32 to 2.01, 0.0078, 0.0086 | 0.30 to 0.49, 7.15 | 0.0024 to 0.0027 | 0.0018 | outpath 0.0012 %, start-up 1.75 us |
+| ff, -40 C, 5.5 V | 66.8, 62.3, 61.7, 77.1 | 1.21 to 1.65, 0.011, 0.0075 | 0.22 to 0.33, 4.76 | 0.0016 to 0.0027 | 0.000003 | outpath 0.00046 %, start-up 1.18 us |
+| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.45 to 0.65, 9.59 | 0.0021 to 0.0026 | 0.0027 | outpath 0.0014 % |
+| ss devices, low res and cap, 4.5 V, -40 C | 66.6, 62.5, 61.8, 76.5 | 1.21 to 1.75, 0.0082, 0.0051 | 0.22 to 0.38, 5.45 | 0.0022 to 0.0026 | 0.000003 | outpath 0.00069 % |
+| tt, 5.5 V, OUT at 0 V | | | | | | outpath 0.00062 %, compliance 0.0010 % |
+| ff_hot, 5.5 V, OUT from 0 V | | | | | | compliance 0.0045 % |
 
-Each miss is listed in signoff/pending. The fast tau follows the resistor corner through M_T's degeneration
-and the temperature through its g_m.
+Every row is met at every crossing. The slow tau at the high-resistor, high-capacitor crossing (9.59 us) sets
+the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that it must reach.
 
 ### Mismatch: ten seeds
 
