@@ -5,25 +5,32 @@ file mkdir $out
 snap internal
 
 # Geometry, in um
-set pitch 23.74
-set half_height 22.97
+set leg_w 50
+set leg_nf 2
+set pitch 10.87
+set gate_y [expr {$leg_w / 2.0 + 0.32}]
+set gate_x [expr {$leg_nf * 2.145 - 0.165}]
+set leg_ring [expr {$pitch / 2.0 - 0.475}]
+set strap_x [expr {$leg_nf * 2.145 + 0.31}]
+set riser_x 2.145
 set res_pitch 7.6
-set row_a 0.0
-set row_b [expr {$row_a - $half_height}]
-set res_y 75.5
-set switch_y -90.0
+set switch_pitch 23.74
+set row_y 0.0
+set res_y 90.5
+set switch_y -82.0
 set nmos_y [expr {$switch_y - 11.0}]
-set mid_x [expr {7 * $pitch}]
-set right_x [expr {14 * $pitch}]
+set mid_x [expr {13.5 * $pitch}]
+set right_x [expr {27 * $pitch}]
+set drain_end [expr {max($right_x, $mid_x + 6 * $switch_pitch + 6.5)}]
 
 # Source nets carry the leg current, so their tracks and lanes are wide
 # (1.6 um at a 2.4 um pitch); drain nets carry it only through one
 # switch into a regulated node and keep 0.6 um at a 1.2 um pitch.
 set source_width 1.6
-proc top_d {j} {return [expr {13.0 + 1.2 * $j}]}
-proc top_s {j} {return [expr {29.5 + 2.4 * $j}]}
-proc bot_s {j} {return [expr {-36.5 - 2.4 * $j}]}
-proc bot_d {j} {return [expr {-67.5 - 1.2 * $j}]}
+proc top_d {j} {return [expr {28.0 + 1.2 * $j}]}
+proc top_s {j} {return [expr {44.5 + 2.4 * $j}]}
+proc bot_s {j} {return [expr {-28.5 - 2.4 * $j}]}
+proc bot_d {j} {return [expr {-59.5 - 1.2 * $j}]}
 proc left_s {j} {return [expr {-14.0 - 2.4 * $j}]}
 proc right_s {j} {global right_x; return [expr {$right_x + 14.0 + 2.4 * $j}]}
 proc left_d {j} {return [expr {-45.4 - 1.2 * $j}]}
@@ -97,7 +104,7 @@ proc pin {name layer x y} {
 }
 
 # Kit devices
-set leg_half [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 w 20 l 4 nf 5 guard 1]
+set leg_half [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 w $leg_w l 4 nf $leg_nf guard 1]
 set drain_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 w 10 l 0.5 nf 2 guard 1]
 set hold_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 1]
 set dummy_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 0.5 l 0.5 nf 1 guard 1]
@@ -107,87 +114,83 @@ cellname create leg_array
 load leg_array -silent
 snap internal
 
-# Column order of the two leg rows. Each leg is split into two nf 5 halves
-# placed point-symmetric about the array centre, so every leg and the
-# standard leg (both halves in the centre column) share one centroid and a
-# linear gradient in x or y cancels. Dummy halves close both row ends.
-set order_a {D 0 1 2 3 4 5 S 6 7 8 9 10 11 D}
-set order_b {D 11 10 9 8 7 6 S 5 4 3 2 1 0 D}
+# Order of the leg row. Each leg is split into two halves of nf 2 that
+# stand mirrored about the row centre, so every leg and the standard leg
+# share one centroid and a linear gradient cancels. A dummy half closes
+# each end. Halves left of the centre wire up to the upper channel, the
+# others down to the lower one.
+set order {D 0 1 2 3 4 5 S 6 7 8 9 10 11 11 10 9 8 7 6 S 5 4 3 2 1 0 D}
+set first_leg 1
+set last_leg 26
 
 # Track index of a leg name, the standard leg last
 proc index {name} {return [expr {$name eq "S" ? 12 : $name}]}
 proc source_net {name} {return [expr {$name eq "S" ? "STDS" : "S$name"}]}
 
-# Stripe x of a leg half, 0 to 5 from the left
-proc stripe {i} {return [expr {-10.725 + 4.29 * $i}]}
+# Stripe x of a leg half, 0 to nf from the left
+proc stripe {i} {global leg_nf; return [expr {($i - $leg_nf / 2.0) * 4.29}]}
 
-# Leg rows
-puts "leg_array: leg rows"
+# Leg row
+puts "leg_array: leg row"
 set risers {}
-foreach row {a b} {
-    set y [set row_$row]
-    set order [set order_$row]
-    for {set c 0} {$c < 15} {incr c} {
-        set name [lindex $order $c]
-        set x [expr {$c * $pitch}]
-        place $leg_half $x $y
+set low_drains {}
+set y $row_y
+for {set c 0} {$c < 28} {incr c} {
+    set name [lindex $order $c]
+    set x [expr {$c * $pitch}]
+    set up [expr {$c < 14}]
+    place $leg_half $x $y
 
-        # tie the guard ring to its neighbour and to the row below
-        if {$c < 14} {
-            rect locali [expr {$x + 11.35}] [expr {$y - 0.5}] [expr {$x + 12.39}] [expr {$y + 0.5}]
-        }
-        if {$row eq "a"} {
-            rect locali [expr {$x + 5.0}] [expr {$y - 12.0}] [expr {$x + 6.0}] [expr {$y - 10.97}]
-        }
-
-        if {$name eq "D"} {
-            # dummy half: every terminal on its own guard ring (VDD)
-            rect metal2 [expr {$x - 11.0}] [expr {$y + 2.6}] [expr {$x + 11.0}] [expr {$y + 3.4}]
-            for {set i 0} {$i < 6} {incr i} {via via1 [expr {$x + [stripe $i]}] [expr {$y + 3.0}]}
-            rect metal1 [expr {$x - 10.56}] [expr {$y + 10.205}] [expr {$x + 10.56}] [expr {$y + 10.435}]
-            via via1 $x [expr {$y + 10.32}]
-            wire metal2 $x [expr {$y + 3.0}] $x [expr {$y + 10.32}] 0.5
-            via mcon [expr {$x - 11.395}] $y
-            rect metal1 [expr {$x - 11.55}] [expr {$y - 0.15}] [expr {$x - 10.61}] [expr {$y + 0.15}]
-            continue
-        }
-
-        # join the gate contacts of all fingers (G)
-        foreach side {1 -1} {
-            set gy [expr {$y + $side * 10.32}]
-            set x1 [expr {$c == 1 ? $x - 10.56 : $x - $pitch / 2.0}]
-            set x2 [expr {$c == 13 ? $x + 10.56 : $x + $pitch / 2.0}]
-            rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.115}]
-        }
-        if {$row eq "a"} {
-            rect metal1 [expr {$x - 0.25}] [expr {$y - 12.765}] [expr {$x + 0.25}] [expr {$y - 10.205}]
-        }
-
-        # source strap on even stripes, drain strap on odd stripes
-        rect metal2 [expr {$x - 11.0}] [expr {$y + 2.6}] [expr {$x + 11.0}] [expr {$y + 3.4}]
-        rect metal2 [expr {$x - 11.0}] [expr {$y - 3.4}] [expr {$x + 11.0}] [expr {$y - 2.6}]
-        for {set i 0} {$i < 6} {incr i} {
-            via via1 [expr {$x + [stripe $i]}] [expr {$y + ($i % 2 == 0 ? 3.0 : -3.0)}]
-        }
-        set sx [expr {$x - 4.29}]
-        set dx [expr {$x + 4.29}]
-        via_array via2 $sx [expr {$y + 3.0}] 1.0 0.6
-        via via2 $dx [expr {$y - 3.0}]
-
-        # risers to the channel: row A upward, row B downward
-        set j [index $name]
-        set s_track [expr {$row eq "a" ? [top_s $j] : [bot_s $j]}]
-        set d_track [expr {$row eq "a" ? [top_d $j] : [bot_d $j]}]
-        wire metal3 $sx [expr {$y + 3.0}] $sx $s_track 1.2
-        wire metal3 $dx [expr {$y - 3.0}] $dx $d_track
-        via_array via3 $sx $s_track 1.0 1.0
-        via via3 $dx $d_track
-        if {$row eq "a"} {lappend risers $sx}
+    # tie the guard ring to its neighbour
+    if {$c < 27} {
+        rect locali [expr {$x + $leg_ring - 0.045}] [expr {$y - 0.5}] \
+            [expr {$x + $pitch - $leg_ring + 0.045}] [expr {$y + 0.5}]
     }
+
+    if {$name eq "D"} {
+        # dummy half: every terminal on its own guard ring (VDD)
+        rect metal2 [expr {$x - $strap_x}] [expr {$y + 2.6}] [expr {$x + $strap_x}] [expr {$y + 3.4}]
+        for {set i 0} {$i <= $leg_nf} {incr i} {via via1 [expr {$x + [stripe $i]}] [expr {$y + 3.0}]}
+        rect metal1 [expr {$x - $gate_x}] [expr {$y + $gate_y - 0.115}] [expr {$x + $gate_x}] [expr {$y + $gate_y + 0.115}]
+        via via1 [expr {$x + $riser_x}] [expr {$y + $gate_y}]
+        wire metal2 [expr {$x + $riser_x}] [expr {$y + 3.0}] [expr {$x + $riser_x}] [expr {$y + $gate_y}] 0.5
+        via mcon [expr {$x - $leg_ring}] $y
+        rect metal1 [expr {$x - $leg_ring - 0.155}] [expr {$y - 0.15}] [expr {$x + [stripe 0] + 0.115}] [expr {$y + 0.15}]
+        continue
+    }
+
+    # join the gate contacts of all fingers (G)
+    foreach side {1 -1} {
+        set gy [expr {$y + $side * $gate_y}]
+        set x1 [expr {$c == $first_leg ? $x - $gate_x : $x - $pitch / 2.0}]
+        set x2 [expr {$c == $last_leg ? $x + $gate_x : $x + $pitch / 2.0}]
+        rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.115}]
+    }
+
+    # source strap on even stripes, drain strap on odd stripes
+    rect metal2 [expr {$x - $strap_x}] [expr {$y + 2.6}] [expr {$x + $strap_x}] [expr {$y + 3.4}]
+    rect metal2 [expr {$x - $strap_x}] [expr {$y - 3.4}] [expr {$x + $strap_x}] [expr {$y - 2.6}]
+    for {set i 0} {$i <= $leg_nf} {incr i} {
+        via via1 [expr {$x + [stripe $i]}] [expr {$y + ($i % 2 == 0 ? 3.0 : -3.0)}]
+    }
+    set sx [expr {$x - $riser_x}]
+    set dx [expr {$x + $riser_x}]
+    via_array via2 $sx [expr {$y + 3.0}] 1.0 0.6
+    via via2 $dx [expr {$y - 3.0}]
+
+    # risers to the channel: left halves upward, right halves downward
+    set j [index $name]
+    set s_track [expr {$up ? [top_s $j] : [bot_s $j]}]
+    set d_track [expr {$up ? [top_d $j] : [bot_d $j]}]
+    wire metal3 $sx [expr {$y + 3.0}] $sx $s_track 1.2
+    wire metal3 $dx [expr {$y - 3.0}] $dx $d_track
+    via_array via3 $sx $s_track 1.0 1.0
+    via via3 $dx $d_track
+    if {$up} {lappend risers $sx} else {lappend low_drains [list $dx $j]}
 }
 
-# Gate port on the upper gate rail of row A
-pin G metal1 [expr {$pitch - 10.0}] [expr {$row_a + 10.32}]
+# Gate port on the upper gate rail
+pin G metal1 [expr {$pitch - 2.0}] [expr {$row_y + $gate_y}]
 
 # Degeneration resistors: one tight row with the standard resistor in the
 # centre and a dummy at each end, so every active resistor has the same
@@ -254,9 +257,9 @@ wire metal3 [expr {$ring_x + 1.0}] $res_y $vss_lane_x $res_y
 wire metal3 $vss_lane_x [expr {$res_y + 0.3}] $vss_lane_x $bus(VSS)
 via via3 $vss_lane_x $bus(VSS)
 
-# Leg guard rings to the VDD lane on the left
-foreach y [list $row_a $row_b] {
-    set gx [expr {-11.395}]
+# Leg guard ring to the VDD lane, at both ends of its left side
+foreach y [list [expr {$row_y - 20.0}] [expr {$row_y + 20.0}]] {
+    set gx [expr {-$leg_ring}]
     via mcon $gx $y
     rect metal1 [expr {$gx - 1.0}] [expr {$y - 0.3}] [expr {$gx + 0.15}] [expr {$y + 0.3}]
     via via1 [expr {$gx - 0.8}] $y
@@ -283,8 +286,8 @@ for {set j 0} {$j < 13} {incr j} {
         via_array via3 $lane [bot_s $j] 1.2 1.2
     }
     set lane [left_d $j]
-    wire metal4 [expr {$lane - 0.35}] [top_d $j] $right_x [top_d $j]
-    wire metal4 [expr {$lane - 0.35}] [bot_d $j] $right_x [bot_d $j]
+    wire metal4 [expr {$lane - 0.35}] [top_d $j] $drain_end [top_d $j]
+    wire metal4 [expr {$lane - 0.35}] [bot_d $j] $drain_end [bot_d $j]
     wire metal3 $lane [top_d $j] $lane [bot_d $j]
     via via3 $lane [top_d $j]
     via via3 $lane [bot_d $j]
@@ -303,11 +306,28 @@ foreach net {NIN NCAL NOUT} {
     pin $net metal4 [expr {$mid_x + 4.0}] $bus($net)
 }
 
-# Switches, under the column of each leg's row B half
+# Drain riser of a switch group: the first x from right to left in its
+# strap that keeps clear of the drain risers of other legs coming down
+# from the leg row.
+proc drain_riser {left right j} {
+    global low_drains
+    for {set x $right} {$x >= $left} {set x [expr {$x - 0.1}]} {
+        set clear 1
+        foreach entry $low_drains {
+            lassign $entry rx leg
+            if {$leg != $j && abs($x - $rx) < 1.3} {set clear 0}
+        }
+        if {$clear} {return $x}
+    }
+    error "no clear drain riser for leg $j"
+}
+
+# Switches, in a row of their own under the leg row
 puts "leg_array: switches"
-for {set c 1} {$c < 14} {incr c} {
-    set name [lindex $order_b $c]
-    set x [expr {$c * $pitch}]
+set switch_order {11 10 9 8 7 6 S 5 4 3 2 1 0}
+for {set c 0} {$c < 13} {incr c} {
+    set name [lindex $switch_order $c]
+    set x [expr {$mid_x + ($c - 6) * $switch_pitch}]
     set j [index $name]
     set y $switch_y
 
@@ -317,9 +337,10 @@ for {set c 1} {$c < 14} {incr c} {
         rect metal2 [expr {$x - 1.0}] [expr {$y + 1.6}] [expr {$x + 6.3}] [expr {$y + 2.4}]
         via via1 [expr {$x - 0.79}] [expr {$y + 2.0}]
         via via1 [expr {$x + 0.79}] [expr {$y + 2.0}]
-        via via2 [expr {$x + 6.0}] [expr {$y + 2.0}]
-        wire metal3 [expr {$x + 6.0}] [expr {$y + 2.0}] [expr {$x + 6.0}] [bot_d $j]
-        via via3 [expr {$x + 6.0}] [bot_d $j]
+        set rx [drain_riser [expr {$x - 0.5}] [expr {$x + 6.0}] $j]
+        via via2 $rx [expr {$y + 2.0}]
+        wire metal3 $rx [expr {$y + 2.0}] $rx [bot_d $j]
+        via via3 $rx [bot_d $j]
         rect metal1 [expr {$x - 0.625}] [expr {$y + 5.205}] [expr {$x + 0.625}] [expr {$y + 5.435}]
         rect metal1 [expr {$x - 0.25}] [expr {$y + 5.205}] [expr {$x + 0.25}] [expr {$y + 5.7}]
         via via1 $x [expr {$y + 5.45}]
@@ -361,9 +382,10 @@ for {set c 1} {$c < 14} {incr c} {
             rect locali [expr {$sx + 1.45}] [expr {$y - 3.5}] [expr {$sx + 2.42}] [expr {$y - 3.0}]
         }
     }
-    via via2 [expr {$x + 6.0}] [expr {$y + 2.0}]
-    wire metal3 [expr {$x + 6.0}] [expr {$y + 2.0}] [expr {$x + 6.0}] [bot_d $j]
-    via via3 [expr {$x + 6.0}] [bot_d $j]
+    set rx [drain_riser [expr {$x - 4.5}] [expr {$x + 6.0}] $j]
+    via via2 $rx [expr {$y + 2.0}]
+    wire metal3 $rx [expr {$y + 2.0}] $rx [bot_d $j]
+    via via3 $rx [bot_d $j]
 
     # switch wells to VDD
     set ring_x [expr {$x - 3.87 - 1.46}]

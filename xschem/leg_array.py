@@ -8,7 +8,8 @@ PITCH = 500
 HERE = Path(__file__).resolve().parent
 
 # Device sizes
-LEG = dict(W=200, L=4, nf=10)
+LEG = dict(W=200, L=4, nf=4)
+DUMMY_HALF = dict(W=100, L=4, nf=2)
 DEGEN = dict(W=5.73, L=24)
 DRAIN_SWITCH = dict(W=20, L=0.5, nf=2)
 HOLD_SWITCH = dict(W=1, L=0.5, nf=1)
@@ -101,7 +102,7 @@ def schematic():
         if column == "dummy":
             sheet.text("end dummy", x - 40, -420)
             sheet.resistor(x, -300, "VDD", "VDD")
-            sheet.mos("p", x, -150, LEG, "VDD", "VDD", "VDD", "VDD")
+            sheet.mos("p", x, -150, DUMMY_HALF, "VDD", "VDD", "VDD", "VDD")
         elif column == "standard":
             sheet.text("standard leg", x - 40, -420)
             leg(sheet, x, "STDS", "DSTD")
@@ -115,13 +116,13 @@ def schematic():
     # Size reasons, beside the first leg
     x = PITCH + 60
     sheet.text("5.73/24: 1.4 kohm, 0.28 V at 200 uA.\nWide, because the contact head's\nmismatch falls as W^-1.5", x, -330)
-    sheet.text("W/L 200/4 nf 10: 800 um2 for 0.4%\nat 20 uA. VDSsat about 0.56 V at\nff_hot, the tightest corner", x, -180)
+    sheet.text("W/L 200/4: 800 um2 for 0.4% at 20 uA.\nVDSsat about 0.56 V at ff_hot, the\ntightest corner. nf 4 as two mirrored\nhalves of 2 x 50 um, so the extraction\nholds four devices a leg", x, -180)
     sheet.text("W/L 20/0.5: 60 mV at 200 uA. Kept\nsmall, because its channel charge\nat each handover shows at 20 uA", x, -20)
     sheet.text("same as S_in, so IN, CAL and\nOUT see equal switches", x, 100)
     sheet.text("same as S_in", x, 230)
     sheet.text("W/L 1/0.5: a few kohm against\nthe 5 pF, 4 fC of channel charge", x, 380)
     sheet.text("half of S_hold, both ends on H:\ncancels its channel charge", x, 520)
-    sheet.text("same as the legs, so the end legs\nsee the same neighbours", 60, -180)
+    sheet.text("one leg half at each row end,\nso the end legs see the same\nneighbours", 60, -180)
     return "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n" + "\n".join(sheet.lines) + "\n"
 
 
