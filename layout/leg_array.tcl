@@ -4,37 +4,45 @@ set out build/layout
 file mkdir $out
 snap internal
 
-# Geometry, in um
+# Leg halves: finger width, finger count, cell width and the x of the
+# source and drain risers from the centre of a half
 set leg_w 50
 set leg_nf 2
 set pitch 10.87
+set riser_x 2.145
+
+# Geometry, in um
+set half_top [expr {$leg_w / 2.0 + 1.485}]
 set gate_y [expr {$leg_w / 2.0 + 0.32}]
 set gate_x [expr {$leg_nf * 2.145 - 0.165}]
 set leg_ring [expr {$pitch / 2.0 - 0.475}]
 set strap_x [expr {$leg_nf * 2.145 + 0.31}]
-set riser_x 2.145
 set res_pitch 7.6
 set switch_pitch 23.74
 set row_y 0.0
-set res_y 90.5
-set switch_y -82.0
+set res_y [expr {$half_top + 64.015}]
+set switch_y [expr {-$half_top - 55.515}]
 set nmos_y [expr {$switch_y - 11.0}]
 set mid_x [expr {13.5 * $pitch}]
 set right_x [expr {27 * $pitch}]
 set drain_end [expr {max($right_x, $mid_x + 6 * $switch_pitch + 6.5)}]
 
+# The switch row can be wider than the leg row, and the side lanes clear both.
+set left_x [expr {min(0.0, $mid_x - 6 * $switch_pitch)}]
+set right_end [expr {max($right_x, $mid_x + 6 * $switch_pitch)}]
+
 # Source nets carry the leg current, so their tracks and lanes are wide
 # (1.6 um at a 2.4 um pitch); drain nets carry it only through one
 # switch into a regulated node and keep 0.6 um at a 1.2 um pitch.
 set source_width 1.6
-proc top_d {j} {return [expr {28.0 + 1.2 * $j}]}
-proc top_s {j} {return [expr {44.5 + 2.4 * $j}]}
-proc bot_s {j} {return [expr {-28.5 - 2.4 * $j}]}
-proc bot_d {j} {return [expr {-59.5 - 1.2 * $j}]}
-proc left_s {j} {return [expr {-14.0 - 2.4 * $j}]}
-proc right_s {j} {global right_x; return [expr {$right_x + 14.0 + 2.4 * $j}]}
-proc left_d {j} {return [expr {-45.4 - 1.2 * $j}]}
-set vdd_lane_x -62.5
+proc top_d {j} {global half_top; return [expr {$half_top + 1.515 + 1.2 * $j}]}
+proc top_s {j} {global half_top; return [expr {$half_top + 18.015 + 2.4 * $j}]}
+proc bot_s {j} {global half_top; return [expr {-$half_top - 2.015 - 2.4 * $j}]}
+proc bot_d {j} {global half_top; return [expr {-$half_top - 33.015 - 1.2 * $j}]}
+proc left_s {j} {global left_x; return [expr {$left_x - 14.0 - 2.4 * $j}]}
+proc right_s {j} {global right_end; return [expr {$right_end + 14.0 + 2.4 * $j}]}
+proc left_d {j} {global left_x; return [expr {$left_x - 45.4 - 1.2 * $j}]}
+set vdd_lane_x [expr {$left_x - 62.5}]
 set vss_lane_x [expr {[right_s 12] + 3.0}]
 
 # Bus tracks under the switches. NIN, NCAL and NOUT carry leg current to
@@ -114,7 +122,7 @@ cellname create leg_array
 load leg_array -silent
 snap internal
 
-# Order of the leg row. Each leg is split into two halves of nf 2 that
+# Order of the leg row. Each leg is split into halves that
 # stand mirrored about the row centre, so every leg and the standard leg
 # share one centroid and a linear gradient cancels. A dummy half closes
 # each end. Halves left of the centre wire up to the upper channel, the
@@ -190,7 +198,7 @@ for {set c 0} {$c < 28} {incr c} {
 }
 
 # Gate port on the upper gate rail
-pin G metal1 [expr {$pitch - 2.0}] [expr {$row_y + $gate_y}]
+pin G metal1 $pitch [expr {$row_y + $gate_y}]
 
 # Degeneration resistors: one tight row with the standard resistor in the
 # centre and a dummy at each end, so every active resistor has the same
@@ -292,7 +300,7 @@ for {set j 0} {$j < 13} {incr j} {
     via via3 $lane [top_d $j]
     via via3 $lane [bot_d $j]
     set name [expr {$j == 12 ? "S" : $j}]
-    pin [source_net $name] metal4 -13.0 [top_s $j]
+    pin [source_net $name] metal4 [expr {$left_x - 13.0}] [top_s $j]
 }
 
 # Bus tracks
