@@ -5,7 +5,8 @@ file mkdir $out
 snap internal
 
 # Leg halves: finger width, finger count, cell width and the x of the
-# source and drain risers from the centre of a half
+# source and drain risers from the centre of a half. The pitch is the
+# kit cell's own width, so the wells and guard rings of neighbours abut.
 set leg_w 50
 set leg_nf 2
 set pitch 10.87
