@@ -183,7 +183,9 @@ row protects, is 6.9 % at ss_cold against the 3 % that six times 0.5 % needs.
 First attempt: M_T's offset at V_TREF is part of each leg's untrimmed current, and with W/L 4/1.5 it gave about
 0.15 % of the leg at RANGE = 0. M_T, M_TR and bias_gen's replica are now W/L 8/3, four times the area at the
 same g_m, and sample 3 fell from 0.523 to 0.506 %. What is left is the drawn legs themselves, about 0.50 % on
-that sample, so the row stays open.
+that sample, so the row stayed open. The redrawn array with fewer fingers moved the draws again, and the
+legs bench now reads 0.24 to 0.43 % at RANGE = 0, so the row is met on these draws. The pooled spread of about
+0.44 % leaves little margin against 0.5 % on any one sample of twelve legs.
 
 ## Slow loop from the second rotation
 
@@ -252,6 +254,13 @@ the CPU by 12 % at tt and 15 % at ss_cold and moved no figure by more than 0.001
 1.8 uA, and xtrtol = 14 moved the ripple at RANGE = 0 by 0.005 %, so none of these was kept. What remains is the
 extracted array: with the same time points it solves 6587 equations against 5727 on the schematic array,
 because every gate finger is a device with its own body network, and runs 31 % slower.
+
+Third pass: the legs of the drawn array are halves of two fingers of W 50 instead of five of W 20, in one row
+mirrored about its centre, so the extraction has 169 devices instead of 263 and the whole run 6278 equations
+instead of 6748. Paired runs were 8 to 20 % faster with the same time points. One whole run at tt (RANGE = 1,
+full scale, seed 1), timed four times alone on the machine, took 121.3, 99.1, 102.5 and 97.6 s of CPU, and
+ss_cold took 131.6 s. A single finger of W 100 saved 3 to 8 % more but made the array 13 % larger, and its
+leg_spread read 1.023 of its budget on sample 1, so it was not kept.
 
 ## Set-resistor current off by up to 2.8 %
 
