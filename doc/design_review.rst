@@ -136,8 +136,9 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - trtol kept at 7 with XSPICE in the deck, four-inverter gate drivers, 48 fewer MOSFETs. Figures move by
        at most 0.0014 % of full scale. With the extracted array and the slow mode one run takes 161 s at tt,
        still over 120 s, and three clean CI runs took 130.5 to 163.7 CPU minutes against 150. A 200 ns step
-       bound in the whole and compliance decks saved 12 % more. Both budgets stay open while the extracted
-       array costs 31 % over the schematic one.
+       bound in the whole and compliance decks saved 12 % more, and legs drawn as halves of two fingers
+       instead of five cut the extraction from 263 to 169 devices and the run by about 12 %. One run now
+       takes 98 to 121 s at tt (median 101 s) and 132 s at ss_cold, and a clean CI run took 113.5 CPU minutes.
      - timed whole runs at tt and ss_cold with the extracted array, and the CPU time of .ci/run, in the README
    * - 20
      - A leg offset by 6 sigma settles 0.027 % off at ff_hot, RANGE = 1, against 0.005 %.
@@ -196,3 +197,11 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - M_T at four times the area removes most of its own offset: 0.506 %. The rest is the drawn legs, so the
        row stays open. The trim reach it protects is 6.8 % at ss_cold against 3 %.
      - legs bench; listed in signoff/pending
+   * - 28
+     - In ten seeds at ss_cold and RANGE = 0, seed 6 reads a gain error of 0.383 % against 0.4 %, with a low
+       ripple. The transfer of the ten seeds follows the net charge of each slot change (correlation 0.99,
+       0.44 % per pC), three times what the charge itself carries, and seed 6 has -0.86 pC.
+     - minor
+     - Not mended. The charge follows the mismatch of the switch drivers, which the handover bench does not
+       see with nominal devices; the effect behind the larger slope is not yet separated.
+     - make mc (gain_low batch)

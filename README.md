@@ -71,50 +71,57 @@ the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 
 set-resistor current.
 
 The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
-`.ci/run` on a clean clone at commit 0c67cab (three corners, three fixed seeds where a row asks for them).
+`.ci/run` on a clean clone at commit 77581b1 (three corners, three fixed seeds where a row asks for them).
 Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99906 | tt, RANGE = 0, seed 2 | extracted |
-| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.9988 | ss_cold, RANGE = 0, seed 2 | extracted |
+| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99905 | tt, RANGE = 0, seed 2 | extracted |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99877 | ss_cold, RANGE = 0, seed 2 | extracted |
 | Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.060 % | ff_hot, seed 2 | extracted |
-| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.128 % | ss_cold, seed 2 | extracted |
-| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.027 % | ff_hot, RANGE = 0, seed 3 | extracted |
-| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.00077 % | RANGE = 0 | extracted |
-| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 63.2 deg | ff_hot, RANGE = 0 | extracted |
-| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.067 mA | seed 3 | extracted |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.131 % | ss_cold, seed 2 | extracted |
+| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.026 % | ff_hot, RANGE = 0, seed 3 | extracted |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.00055 % | RANGE = 0 | extracted |
+| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 64.0 deg | ff_hot, RANGE = 0 | extracted |
+| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.051 mA | seed 3 | extracted |
 | Stretch: gain error, 2 mA range | at most 0.1 % | 0.060 % | ff_hot, seed 2 | extracted |
-| V-I loop phase margin (vi_pm) | at least 45 deg | 77.4 deg | ff_hot, RANGE = 1 | extracted |
-| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 58.4 and 58.1 deg | ff_hot | extracted |
-| Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.82 us, 3.33 uA | ss_cold | schematic |
+| V-I loop phase margin (vi_pm) | at least 45 deg | 77.5 deg | ff_hot, RANGE = 1 | extracted |
+| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 59.2 and 58.9 deg | ff_hot | extracted |
+| Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.81 us, 3.33 uA | ss_cold | schematic |
 | Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.00039 and 0.0013 % | ff_hot | extracted |
-| Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.00044 % | ff_hot, RANGE = 0, 5.5 V | extracted |
+| Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.00043 % | ff_hot, RANGE = 0, 5.5 V | extracted |
 | Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.34 to 2.50 ns | ff_hot, ss_cold | extracted |
 | Handover error (handover_error) | at most 0.02 % | 0.011 % | ss_cold, RANGE = 1 | extracted |
 | Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.55 and 3.24 ns | ff_hot | extracted |
 | Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.012 % | tt, RANGE = 0 | extracted |
-| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.41 and 6.93 % | ss_cold | extracted |
-| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.0018 % | ff_hot, RANGE = 1 | extracted |
-| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.24 to 0.80 us | ff_hot, ss_cold | extracted |
-| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 9.51 us | ss_cold, RANGE = 0 | extracted |
-| Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.165 and 0.470 % | seed 3 | extracted |
-| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0043 %, not met | ff_hot, RANGE = 0 | extracted, estimate |
+| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.39 and 6.82 % | ss_cold | extracted |
+| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.0020 % | ff_hot, RANGE = 1 | extracted |
+| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.31 to 0.54 us | ff_hot, ss_cold | extracted |
+| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 7.99 us | ss_cold, RANGE = 0 | extracted |
+| Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.133 and 0.431 % | seeds 2 and 1 | extracted |
+| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0027 % | ff_hot, RANGE = 0 | extracted, estimate |
+| Error left by hold droop in the slow mode (droop_error) | at most 0.005 % | 0.0018 % | ff_hot, RANGE = 0 | extracted |
+
+Five of the 36 whole-circuit runs (all at RANGE = 0) found their operating point only through ngspice's
+transient fallback, which signoff notes. Each run starts in reset, which precharges the hold nodes, and their
+figures lie among those of the other seeds. The same fallback appeared in earlier runs of the whole bench.
 
 The model (model_match), the logic bench and reset test, and the sequencer's flow rows are not built, so they
 were not measured.
 
 `signoff run signoff/leg_array.toml` in the same CI run judged the drawn array alone and ended SIGNOFF PASS:
-zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the planted layout fault
-caught by LVS, and the untrimmed spread of the twelve drawn legs at 0.80 of its budget at worst (ss_cold,
-RANGE = 0, seed 1). The array takes 441 x 216 um (95,200 um2) and adds 6.6 pF of wiring capacitance in all,
-of which the common gate G carries 0.86 pF and NIN, NCAL and NOUT about 0.14 pF each.
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (91 devices, 93 ports), the
+planted layout fault caught by LVS, and the untrimmed spread of the twelve drawn legs at 0.86 of its budget at
+worst (ss_cold, RANGE = 0, seed 2). The array takes 402.5 x 222.7 um (89,600 um2) and adds 6.4 pF of wiring
+capacitance in all, of which the common gate G carries 0.71 pF and NIN, NCAL and NOUT about 0.14 pF each.
 
 ![leg_array layout](doc/leg_array.png)
 
-The legs are split into halves placed point-symmetric about the standard leg, with dummy halves at both row
-ends. The degeneration resistors stand in one row with dummies, the standard resistor in the middle; they are
-not in common centroid, so a linear gradient along that 106 um row is not cancelled.
+Each leg is drawn as two halves of two fingers (W 50, L 4), in one row mirrored about its centre, so every leg
+and the standard leg share one centroid, with a dummy half at each end. The extraction then holds 169 devices
+where five fingers a half gave 263, which makes the whole-circuit run about 12 % faster. The degeneration
+resistors stand in one row with dummies, the standard resistor in the middle; they are not in common centroid,
+so a linear gradient along that row is not cancelled.
 
 ### Output cascode at 5.5 V
 
@@ -139,9 +146,8 @@ near 0 V returns into NOUT instead of adding to OUT. The output-path bench (benc
 
 "Before" comes from `signoff sim signoff/mirror.toml outpath --corner tt,ss_cold,ff_hot --at vdd=4.5,5.5 --at
 hirange=1,0` on the schematic with the cascode's body on VDD. "After" comes from the outpath bench in the
-CI run above, on the final circuit. The compliance bench run once at 5.5 V (`make crossings`, the final circuit
-with mismatch off) gave a shift of 0.0008 and 0.0011 % at tt and 0.0027 and 0.0021 % at ff_hot (RANGE = 1
-and 0).
+CI run above, on the final circuit. The compliance bench run once at 5.5 V (`make crossings` at commit 1bf4ef0, mismatch off) gave a shift of
+0.00095 and 0.0010 % at tt and 0.0045 and 0.0017 % at ff_hot (RANGE = 1 and 0).
 
 ### Calibration noise and convergence
 
@@ -199,16 +205,25 @@ the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that
 ### Mismatch: ten seeds
 
 `make mc` runs the whole circuit with ten fixed seeds (1 to 10) at the worst corner of each row in the CI run,
-outside CI, extracted array. The gain rows below come from `make mc` at commit 8e96a01. Its ripple batches
-were run as the one equivalent command `signoff sim signoff/mirror.toml whole --corner ff_hot --samples 10 --at
-hirange=1,0 --at fs_frac=1.0` at commit 2459c06, whose circuit and whole bench are the same.
+outside CI, extracted array. The figures below come from one `make mc` at commit 12d349e, before the leg array
+was redrawn with fewer fingers (same devices, same area). Its make exit status was 1 because each batch also
+judges rows that do not apply to it, such as the stretch row at RANGE = 0.
 
 | Row | Corner | Worst | Mean | Sigma | Limit | Misses |
 |---|---|---|---|---|---|---|
 | gain_high (and its stretch row) | ff_hot, RANGE = 1, 90 % of full scale | 0.060 % (seed 2) | 0.032 % | 0.014 % | 0.2 % (stretch 0.1 %) | none |
-| gain_low | ss_cold, RANGE = 0, 90 % of full scale | 0.382 % (seed 6) | 0.101 % | 0.109 % | 0.4 % | none, but seed 6 lies near the limit with a low ripple (0.019 %), so its error is common to the output legs against the input leg; its cause is not yet analysed |
-| ripple, RANGE = 1 | ff_hot, full scale | 0.0143 % (seed 5) | 0.0095 % | 0.0029 % | 0.05 % | none |
-| ripple, RANGE = 0 | ff_hot, full scale | 0.0359 % (seed 5) | 0.0234 % | 0.0070 % | 0.05 % | none |
+| gain_low | ss_cold, RANGE = 0, 90 % of full scale | 0.383 % (seed 6) | 0.100 % | 0.109 % | 0.4 % | none, but seed 6 lies near the limit |
+| ripple, RANGE = 1 | ff_hot, full scale | 0.013 % (seed 3) | 0.011 % | 0.003 % | 0.05 % | none |
+| ripple, RANGE = 0 | ff_hot, full scale | 0.025 % (seed 3) | 0.019 % | 0.004 % | 0.05 % | none |
+
+Seed 6 at ss_cold and RANGE = 0 has a low ripple (0.017 %), so its error is common to the output legs against
+the input leg. Across the ten seeds the transfer follows the net charge that each slot change puts into the
+load, about 0.44 % of transfer per pC: seed 6 puts -0.86 pC into the load at each slot change, the other seeds
+-0.30 to +0.28 pC (correlation 0.99 over the ten seeds). The charge itself, spread over a 4 us slot, would
+move the transfer by only 0.14 % per pC, so the printed charge marks a larger effect of the same slot changes
+that is not yet separated, likely a tail after the charge window. It follows the mismatch of the switch
+drivers, which the handover bench (nominal devices) does not see. It is not mended, and the 10-seed spread of
+gain_low is the figure to watch.
 
 ### Figures at typical
 
@@ -216,15 +231,15 @@ At typical, from the same CI run, mismatch seeds 1 to 3 (extracted array):
 
 | Figure | RANGE = 1 | RANGE = 0 |
 |---|---|---|
-| transfer at full scale | 0.99988 to 1.00008 | 0.99906 to 1.00060 |
-| ripple of rotation 1 (precharge), 2 and 3, seed 1 | 2.73, 0.0087, 0.0036 % | 9.05, 0.023, 0.018 % |
-| ripple of rotation 3, seeds 1 to 3 | 0.0036 to 0.0094 % | 0.018 to 0.023 % |
-| supply current less the output | 1.003 to 1.067 mA | 0.386 to 0.404 mA |
-| net charge into the load per slot change, mean and spread over twelve slots, seed 1 | 0.20 pC, 0.16 pC | 0.17 pC, 0.029 pC |
-| glitch peak at a slot change, seeds 1 to 3 | 59 to 61 uA | 38 to 54 uA |
-| untrimmed spread of twelve legs (legs bench), 1 sigma | 0.090 to 0.165 % | 0.39 to 0.47 % |
+| transfer at full scale | 0.99987 to 1.00009 | 0.99905 to 1.00061 |
+| ripple of rotation 1 (precharge), 2 and 3, seed 1 | 2.77, 0.0055, 0.0045 % | 12.5, 0.033, 0.016 % |
+| ripple of rotation 3, seeds 1 to 3 | 0.0045 to 0.0053 % | 0.015 to 0.022 % |
+| supply current less the output | 1.001 to 1.051 mA | 0.387 to 0.396 mA |
+| net charge into the load per slot change, mean and spread over twelve slots, seed 1 | 0.22 pC, 0.22 pC | 0.17 pC, 0.036 pC |
+| glitch peak at a slot change, seeds 1 to 3 | 59 to 62 uA | 39 to 55 uA |
+| untrimmed spread of twelve legs (legs bench), 1 sigma | 0.102 to 0.133 % | 0.24 to 0.43 % |
 | handover overlap, split, error (handover bench) | 1.63 ns, 0.43, 0.0080 % | 1.64 ns, 0.61, 0.011 % |
-| trim reach, worst residual, tau fast and slow | 3.11 %, 0.0002 %, 0.25 to 0.32 and 2.9 to 3.8 us | 8.83 %, 0.0001 %, 0.51 to 0.67 and 6.1 to 8.1 us |
+| trim reach, worst residual, tau fast and slow | 3.05 %, 0.00025 %, 0.31 to 0.38 and 2.9 to 3.6 us | 8.54 %, 0.00025 %, 0.41 to 0.48 and 5.9 to 7.2 us |
 
 Transient runs in ngspice carry no device noise, so no ripple figure above holds calibration noise.
 
@@ -275,25 +290,24 @@ the layout, runs `signoff run` on every configuration in signoff/ and prints sig
 ## Run time
 
 One whole-circuit run (154 us, three rotations after reset, extracted leg_array, one ngspice thread, KLU)
-takes 161 s of CPU at tt and 166 s at ss_cold (RANGE = 1, 90 % of full scale, seed 1), timed with
-/usr/bin/time on the decks that the CI run at commit 0c67cab wrote, with SPICE_USERINIT_DIR set to its spice/
-folder. The tt run was alone on the machine; the ss_cold run shared it with one other run. The budget is 120 s
-at tt and 180 s at ss_cold, so tt is over and stays in signoff/pending. On the schematic array, before the slow
-mode was added, the same run took 92 s at tt.
+took 97.6, 99.1, 102.5 and 121.3 s of CPU at tt in four runs of the same deck alone on the machine, and 131.6 s
+at ss_cold (RANGE = 1, full scale, seed 1, commit 77581b1's circuit), timed with /usr/bin/time on decks that
+`signoff sim` wrote, with SPICE_USERINIT_DIR set to its spice/ folder. The budget is 120 s at tt and 180 s at
+ss_cold. The first tt run started while the load average was still near 2 from other work; the other three ran on an idle machine.
 
-`.ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, exited 0 on 8 cores three times
-with the same circuit and the same work:
+`.ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, exited 0 on 8 cores:
 
 | Commit | Wall time | CPU time (user and system, /usr/bin/time) |
 |---|---|---|
 | 8e96a01 | 17.2 min | 130.5 min |
 | 0c67cab | 19.8 min | 149.8 min |
 | aa03b72 | 21.5 min | 163.7 min |
+| 77581b1 | 15.1 min | 113.5 min |
 
-The CPU time of the same runs varies by a quarter with the load on the host, and the last run is over the
-150 CPU minutes that a 2-core machine allows in 120 minutes, so that budget is listed in signoff/pending. Most
-of it is the 36 whole-circuit runs of the locked rows at about 161 s each; the whole-run time at tt is the
-lever.
+The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. The CPU
+time of one commit varied by a quarter between runs with the load on the host, so 113.5 minutes leaves about
+that much margin against the 150 CPU minutes that a 2-core machine allows in 120 minutes. Most of it is the 36
+whole-circuit runs of the locked rows.
 
 ## Repository
 
