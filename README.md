@@ -245,7 +245,7 @@ Transient runs in ngspice carry no device noise, so no ripple figure above holds
 
 The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
 (right) beside the untrimmed spread of twelve legs against the standard (left), from `make plots` at commit
-2459c06. Each bench draws its own mismatch, so the two panels show the same population, not the same
+e55fc47. Each bench draws its own mismatch, so the two panels show the same population, not the same
 legs.
 
 ![Hold voltages, RANGE = 1](doc/hold_range1.png)
