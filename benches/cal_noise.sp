@@ -75,10 +75,9 @@ itest 0 calh dc 0 ac 1
 
 * held voltage: when S_hold opens, H and X share their charge through MXH, so the hold keeps the
 * capacitance-weighted mean of the two. Noise above the MXH-CX corner (about 1 MHz) moves H alone and is
-* kept only in the ratio CH / (CH + CX). Weights are the MIM areas in um2: CH 35 x 35, CH2 30 x 30
-* at RANGE = 1 only, CX 133 x 133 in the slow mode only.
-.param area_h = {1225 + hirange * 900} area_x = {17689 * slow}
-bheld held 0 v = ({area_h} * v(calh) + {area_x} * v(xslow1.x)) / ({area_h} + {area_x})
+* kept only in the ratio CH / (CH + CX). The control script sets the weights from the capacitors themselves.
+eheldh heldh 0 calh 0 1
+eheld held heldh xslow1.x 0 0
 
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds
 * is estimated here from .noise with the loop closed at DC. The loop's own pole at
@@ -91,6 +90,16 @@ op
 let ileg_ua = 1e6 * i(vmcal)
 print ileg_ua
 set isettled = $&i(vmcal)
+
+* weights of the held voltage: CH2 joins at RANGE = 1, CX in the slow mode
+let hirange_flag = v(rng_src) / v(vdd)
+let slow_flag = v(fastb) / v(vdd)
+let chold = @c.xtrim1.xch.c1[capacitance] + hirange_flag * @c.xtrim1.xch2.c1[capacitance]
+let cslow = slow_flag * @c.xslow1.xcx.c1[capacitance]
+let weight_x = cslow / (chold + cslow)
+alter eheldh gain = 1 - weight_x
+alter eheld gain = weight_x
+print chold cslow weight_x
 
 * loop pole and k g_mT from the CALH impedance
 ac dec 40 3k 1g
