@@ -2,11 +2,9 @@
 """Hold droop figures from the values that droop.sp prints"""
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from whole_post import MeasureError, need, read_values
+from whole_post import MeasureError, default_log, need, print_figures
 
 SLOT_S = 4e-6
 ROTATION_S = 12 * SLOT_S
@@ -45,14 +43,7 @@ def figures(values):
 
 
 def main(argv):
-    log = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        for name, value in figures(read_values(log.read_text())).items():
-            print(f"{name} = {value:.6e}")
-    except (OSError, MeasureError) as error:
-        print(f"droop_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_figures(default_log(argv[1:]), figures, "droop_post")
 
 
 if __name__ == "__main__":

@@ -109,19 +109,27 @@ def compliance_figures(values):
     return result
 
 
+def default_log(words):
+    """The log named on the command line, or run.log in signoff's run folder."""
+    return Path(words[0]) if words else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+
+
+def print_figures(log, measure, tool):
+    """Print the figures that measure takes from the log's values; 1 on a missing or garbled input."""
+    try:
+        for name, value in measure(read_values(log.read_text())).items():
+            print(f"{name} = {value:.6e}")
+    except (OSError, MeasureError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
     words = argv[1:]
     measure = compliance_figures if words[:1] == ["compliance"] else whole_figures
     words = words[1:] if words[:1] == ["compliance"] else words
-    log = Path(words[0]) if words else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        text = log.read_text()
-        for name, value in measure(read_values(text)).items():
-            print(f"{name} = {value:.6e}")
-    except (OSError, MeasureError) as error:
-        print(f"whole_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_figures(default_log(words), measure, "whole_post")
 
 
 if __name__ == "__main__":
