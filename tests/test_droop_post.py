@@ -74,22 +74,24 @@ def test_missing_input_fails(name):
         droop_post.figures(broken)
 
 
+def run_post(folder, gain_down):
+    """Run droop_post.py on a log whose downward step reads gain_down."""
+    log = folder / "run.log"
+    log.write_text("leak_a = 5.0e-11\nhold_gain_up_s = -1.0e-05\n"
+                   f"hold_gain_down_s = {gain_down}\nhold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
+    return subprocess.run([sys.executable, str(BENCHES / "droop_post.py"), str(log)], capture_output=True, text=True)
+
+
 def test_garbled_log_fails(tmp_path):
     print("checking a log with a failed step")
-    log = tmp_path / "run.log"
-    log.write_text("leak_a = 5.0e-11\nhold_gain_up_s = -1.0e-05\nhold_gain_down_s = nan\n"
-                   "hold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
-    run = subprocess.run([sys.executable, str(BENCHES / "droop_post.py"), str(log)], capture_output=True, text=True)
+    run = run_post(tmp_path, "nan")
     assert run.returncode != 0
     assert "error_pct" not in run.stdout
 
 
 def test_log_known_answer(tmp_path):
     print("checking droop_post.py on a log")
-    log = tmp_path / "run.log"
-    log.write_text("leak_a = 5.0e-11\nhold_gain_up_s = -1.0e-05\nhold_gain_down_s = -1.0e-05\n"
-                   "hold_cap_f = 6.0e-11\nleg_a = 2.0e-05\n")
-    run = subprocess.run([sys.executable, str(BENCHES / "droop_post.py"), str(log)], capture_output=True, text=True)
+    run = run_post(tmp_path, "-1.0e-05")
     assert run.returncode == 0
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["droop_pct"]) == pytest.approx(0.002, rel=1e-6)
