@@ -22,13 +22,13 @@ C {lab_pin.sym} 320 -30 0 0 {name=l1005 lab=X}
 C {lab_pin.sym} 320 30 0 0 {name=l1006 lab=H}
 T {W/L 0.42/0.5: closed in the slow mode, smallest charge at the mode change} 340 -20 0 0 0.2 0.2 {}
 T {copy of the hold voltage in the fast mode} 0 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 400 0 0 {name=MXG L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 400 0 0 {name=MXG L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l1007 lab=GH}
 C {lab_pin.sym} 320 400 0 0 {name=l1008 lab=VSS}
 C {lab_pin.sym} 320 370 0 0 {name=l1009 lab=X}
 C {lab_pin.sym} 320 430 0 0 {name=l1010 lab=M}
-T {W/L 2/0.5: with MXF 2 kohm, so X follows TRK within 0.1 us. At W = 1 its junction on X
-leaks 5 pA less at 125 C, but the slower copy lifts the fast loop tau past 0.8 us at ss_cold} 340 380 0 0 0.2 0.2 {}
+T {W/L 1/0.5: with MXF, X follows TRK within 0.2 us. At W = 2 its junction on X
+leaks 5 pA more at 125 C} 340 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=MXF L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l1011 lab=FAST}
 C {lab_pin.sym} 620 400 0 0 {name=l1012 lab=VSS}

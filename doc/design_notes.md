@@ -302,5 +302,7 @@ the same circuit. Its first runs read ngspice's default gmin (1e-12 S on every j
 leakage, so the deck sets gmin = 1e-15. Of the 59 pA at ff_hot, slow_hold's MXG leaked 12 pA through its
 channel, because the node between MXG and MXF floated in the hold and sank to 0.2 V. Fix: MXP holds that node
 at TRK while GH is low. The leakage fell to 47 pA and the error to 0.0018 %. Halving MXG saved 5 pA more but
-slowed the copy onto X and pushed the fast tau at ss_cold over 0.8 us, so it was not kept. The dummy switch in
+slowed the copy onto X and pushed the fast tau at ss_cold over 0.8 us. After the hold capacitor was split by
+range the fast tau had room (0.54 us at most), so MXG is now W 1: 41 pA and 0.0016 % at ff_hot, RANGE = 0, with
+the fast tau at 0.56 us at most. The dummy switch in
 leg_array, whose source diffusion is drawn four times its drain, is now the largest leaker (17 pA).
