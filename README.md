@@ -179,10 +179,11 @@ to +0.05 mV, so each slow calibration corrects a part of what the fast rotations
 together by 0.16 to 0.21 mV and then 0.04 to 0.12 mV, a common step that cancels in the ratio.
 
 The droop bench (benches/droop.sp) holds one leg in its slow-mode hold state at DC, reads the leakage at its
-hold node and steps the hold voltage to get the leg's gain. At 125 C the hold node leaks 47 pA, which moves a
-leg by 0.0018 % per rotation at RANGE = 0. The slow loop corrects half of that per calibration and leaves 0.0018 % in steady state against its
-0.005 % row (droop_error, ff_hot, `signoff sim signoff/mirror.toml droop --corner tt,ss_cold,ff_hot` at commit
-1bf4ef0). At tt and ss_cold the leakage is about 0.1 pA.
+hold node and steps the hold voltage to get the leg's gain. At 125 C the hold node leaks 41 pA, which moves a
+leg by 0.0016 % per rotation at RANGE = 0. The slow loop corrects half of that per calibration and leaves
+0.0016 % in steady state against its 0.005 % row (droop_error, ff_hot, `signoff sim signoff/mirror.toml droop
+--corner tt,ss_cold,ff_hot` at commit ad671cf). At tt and ss_cold the leakage is
+about 0.1 pA.
 
 ### Crossings
 
