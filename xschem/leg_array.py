@@ -120,7 +120,7 @@ def schematic():
     sheet.text("W/L 20/0.5: 60 mV at 200 uA. Kept\nsmall, because its channel charge\nat each handover shows at 20 uA", x, -20)
     sheet.text("same as S_in, so IN, CAL and\nOUT see equal switches", x, 100)
     sheet.text("same as S_in", x, 230)
-    sheet.text("W/L 1/0.5: a few kohm against\nthe 5 pF, 4 fC of channel charge", x, 380)
+    sheet.text("W/L 1/0.5: a few kohm against\nthe 2.45 pF hold node, 4 fC of channel charge", x, 380)
     sheet.text("half of S_hold, both ends on H:\ncancels its channel charge", x, 520)
     sheet.text("one leg half at each row end,\nso the end legs see the same\nneighbours", 60, -180)
     return "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n" + "\n".join(sheet.lines) + "\n"

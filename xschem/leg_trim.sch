@@ -19,16 +19,16 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RT W=0.69 L=46 model=res_high_p
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=VSS}
-T {11 kohm: loop tau 0.25 to 0.6 us in both ranges with the switched CH2} 220 50 0 0 0.2 0.2 {}
+T {22 kohm: fast loop tau 0.3 to 0.56 us in both ranges with the switched CH2} 220 50 0 0 0.2 0.2 {}
 T {hold capacitor} 360 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CH model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l8 lab=H}
 C {lab_pin.sym} 400 30 0 0 {name=l9 lab=VSS}
-T {43.3 x 43.3 um: 3.75 pF, alone at RANGE = 0, where k_leg is half} 420 50 0 0 0.2 0.2 {}
+T {35 x 35 um: 2.45 pF, alone at RANGE = 0, where k_leg is half} 420 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l101 lab=H}
 C {lab_pin.sym} 700 30 0 0 {name=l102 lab=HB}
-T {37 x 37 um: 2.7 pF more at RANGE = 1} 720 50 0 0 0.2 0.2 {}
+T {30 x 30 um: 1.8 pF more at RANGE = 1} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MCH L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l103 lab=RNG}
 C {lab_pin.sym} 1020 -30 0 0 {name=l104 lab=HB}
