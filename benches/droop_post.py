@@ -7,6 +7,7 @@ import sys
 from whole_post import MeasureError, default_log, need, print_figures
 
 SLOT_S = 4e-6
+# Droop is taken over a whole rotation, one slot more than a leg holds, so it errs high.
 ROTATION_S = 12 * SLOT_S
 # S_hold closes for one slot less its lead and lag, a few ns, which are left out.
 WINDOW_S = SLOT_S
