@@ -113,9 +113,48 @@ pex: all
 	signoff extract signoff/leg_array.toml leg_array
 	$(SIM) whole --corner tt --at fs_frac=0.9 --at hirange=1,0 --out build/pex/whole
 
-model logic datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"
-	@exit 1
+# sequencer bench, reset test and OpenROAD flow
+logic: deps
+	$(SIM) logic flow --corner tt --out build/sim/logic
+
+# model parameters at three corners, its long records and the datasheet plots
+# The model bench runs two decks at once, so it takes one core here. Both sims also judge rows at corners
+# and ranges that those rows do not name, so their status is not used: records.py fails unless every
+# corner and range has its fitted parameters and at least two mismatch samples of the legs bench.
+MODEL := build/model
+model: all deps
+	-$(SIM) model -j 1 --corner tt,ss_cold,ff_hot --at hirange=1,0 --at compare=0 --out $(MODEL)/params
+	-$(SIM) legs -j 2 --corner tt,ss_cold,ff_hot --at hirange=1,0 --out $(MODEL)/legs
+	python3 model/records.py $(MODEL)/params $(MODEL)/legs $(MODEL)/records.json
+	python3 model/plots.py $(MODEL)/records.json doc/model_gain.png doc/model_spectrum.png
+
+# datasheet curves from the sign-off circuit at typical, the hold and layout pictures, and the model's plots
+DATASHEET := build/datasheet
+DATASHEET_JOBS := 2
+DATASHEET_SIM := signoff sim -j $(DATASHEET_JOBS) $(CONFIG)
+LOOPS := vi_loop in_loop cal_loop out_loop
+# The row table comes from the values of a sign-off run, by default the last make signoff here.
+DATASHEET_VALUES ?= build/signoff/mirror/spec/values.csv
+DATASHEET_RUN ?= the last make signoff in this checkout
+datasheet: all deps
+	@test -s $(DATASHEET_VALUES) || { echo "datasheet: $(DATASHEET_VALUES) is missing; run make signoff first"; exit 1; }
+	$(MAKE) model
+	$(MAKE) plots layout-plot SIM="$(DATASHEET_SIM)"
+	$(DATASHEET_SIM) out_sweep --corner tt --at vdd=4.5,5.5 --at hirange=1,0 --out $(DATASHEET)/out_sweep
+	python3 doc/plot_output.py $(DATASHEET)/out_sweep/spec/out_sweep/*/ --output doc/output_current.png \
+	    --title "out_sweep bench, OUT forced through 10 ohm, VIN = 1.0 V, tt, 27 C, nominal devices, extracted leg_array"
+	$(DATASHEET_SIM) $(LOOPS) --corner tt --at hirange=1,0 --at write_data=1 --out $(DATASHEET)/loops
+	for loop in $(LOOPS); do \
+	    python3 doc/plot_loops.py $(DATASHEET)/loops/spec/$$loop/*/ --output doc/$$loop.png \
+	        --title "$$loop bench, loop gain by Tian's method at three VIN levels, tt, 5.0 V, 27 C, nominal devices, extracted leg_array" \
+	        || exit 1; \
+	done
+	$(DATASHEET_SIM) startup --corner tt,ss_cold,ff_hot --at ramp_us=1,1000 --at write_data=1 --out $(DATASHEET)/startup
+	python3 doc/plot_startup.py $(DATASHEET)/startup/spec/startup/*/ --output doc/startup.png \
+	    --title "startup bench, bias_gen with its receivers as VDD ramps from 0 V in 1 us and 1 ms, nominal devices"
+	python3 doc/datasheet_rows.py $(DATASHEET_VALUES) doc/datasheet.md --run "$(DATASHEET_RUN)" \
+	    --source "model=model against the whole circuit, extracted array" \
+	    --source "logic=RTL in Icarus" --source "flow=routed sequencer layout"
 
 clean:
 	rm -rf build

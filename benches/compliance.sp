@@ -1,5 +1,5 @@
 Whole circuit at full scale with the output forced across its compliance range
-.param hirange=1 fs_frac=1.0 vddl=1.8
+.param hirange=1 fs_frac=1.0 vddl=1.8 range_flip=0
 
 xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice

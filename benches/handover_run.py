@@ -59,15 +59,19 @@ def switch_probes(netlist):
     return probes
 
 
-def deck_text(template, probes, root, params):
-    """The handover deck with the switch currents filled in and the corner's parameters last."""
+def fill_switches(template, probes, more_saves=""):
+    """The handover deck with the switch probes saved and their currents defined."""
     saves = " ".join(term for terms in probes.values() for term in terms)
     currents = "\n".join(f"let i_sw_{name} = {' + '.join(terms)}" for name, terms in probes.items())
     for marker in ("* SWITCH SAVES", "* SWITCH CURRENTS"):
         if template.count(marker) != 1:
             raise BenchError(f"the handover deck must hold the line '{marker}' once")
-    body = template.replace("* SWITCH SAVES", f"+ {saves}").replace("* SWITCH CURRENTS", currents)
-    body = body.replace("$ROOT", str(root))
+    return template.replace("* SWITCH SAVES", f"+ {saves} {more_saves}".rstrip()).replace("* SWITCH CURRENTS", currents)
+
+
+def deck_text(template, probes, root, params):
+    """The handover deck with the switch currents filled in and the corner's parameters last."""
+    body = fill_switches(template, probes).replace("$ROOT", str(root))
     body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip("\n")
     title, rest = body.split("\n", 1)
     lines = [title, f".include {params['header']}", f".include {params['netlist']}", rest]

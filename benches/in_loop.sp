@@ -1,5 +1,7 @@
 Input cascode loop gain
 .param hirange = 1
+* write_data = 1 writes each loop gain into loop_LEVEL.dat in the run folder
+.param write_data = 0
 
 * supplies and range
 vdd vdd 0 {vdd}
@@ -53,6 +55,8 @@ xcas vdd 0 nin nsense rtop vdref ib_in rng rngb cascode_reg
 vinj nsense nin dc 0 ac 1
 iinj 0 nsense dc 0 ac 0
 
+.csparam write_data = {write_data}
+
 .control
 set curplotdb = 1
 foreach level 0.01 0.1 1.0
@@ -74,6 +78,11 @@ foreach level 0.01 0.1 1.0
   meas ac ph_cross find loop_ph at = f_cross
   let pm_deg = 180 + ph_cross
   print pm_deg
+  if write_data > 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_{$level}.dat loop_db loop_ph
+  end
 end
 .endc
 .end

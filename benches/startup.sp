@@ -1,5 +1,7 @@
 Bias start-up from a supply ramp
 .param ramp_us = 1
+* write_data = 1 writes the bias current and supply into startup.dat in the run folder
+.param write_data = 0
 .param tramp = {ramp_us * 1u}
 .param tstop = {ramp_us * 1u + 40u}
 
@@ -27,6 +29,7 @@ ctref vtref 0 5p
 
 .csparam tramp = {tramp}
 .csparam tstop = {tstop}
+.csparam write_data = {write_data}
 
 .control
 run
@@ -45,5 +48,12 @@ meas tran vtref_v avg v(vtref) from = $&twindow to = $&tstop
 let supply = -i(vdd) * 1e6
 meas tran idd_ua avg supply from = $&twindow to = $&tstop
 print settle_us ibias_ua
+if write_data > 0
+  let ibias = i(vsense)
+  let supply_v = v(vdd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.dat ibias supply_v
+end
 .endc
 .end

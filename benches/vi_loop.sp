@@ -1,5 +1,7 @@
 V-I converter loop gain
 .param hirange = 1
+* write_data = 1 writes each loop gain into loop_LEVEL.dat in the run folder
+.param write_data = 0
 .param cwire = 0.2p
 
 * supplies and range
@@ -40,6 +42,8 @@ vstdd stdd 0 {vdd - 0.9}
 xcas vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xrset rtop 0 0 rng set_res
 
+.csparam write_data = {write_data}
+
 .control
 set curplotdb = 1
 foreach level 0.01 0.1 1.0
@@ -61,6 +65,11 @@ foreach level 0.01 0.1 1.0
   meas ac ph_cross find loop_ph at = f_cross
   let pm_deg = 180 + ph_cross
   print pm_deg
+  if write_data > 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_{$level}.dat loop_db loop_ph
+  end
 end
 .endc
 .end

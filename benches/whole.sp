@@ -1,5 +1,5 @@
 Whole circuit from reset, calibrated transfer over rotation 3
-.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3
+.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3 range_flip=0
 .csparam rotations = {rotations}
 .csparam tstop = {10u + rotations*48u + 0.2u}
 
@@ -41,9 +41,13 @@ meas tran ivddl_avg avg i(vddl) from=$&t3a to=$&t3b
 meas tran vdd_volts avg v(vdd) from=$&t3a to=$&t3b
 meas tran vddl_volts avg v(vddl) from=$&t3a to=$&t3b
 
-* slot averages of every rotation, in order
+* slot averages and transfer of every rotation, in order
 let rotation = 0
 while rotation < rotations
+  let ta = tfirst + rotation*trot
+  let tb = ta + trot
+  meas tran iout_rotation avg i(vload) from=$&ta to=$&tb
+  meas tran iset_rotation avg i(vrss) from=$&ta to=$&tb
   let slot = 0
   while slot < 12
     let ta = tfirst + rotation*trot + slot*tslot

@@ -63,15 +63,21 @@ def figures(values):
     transfer = iout / (10 * iset)
     result = {"transfer": transfer, "gain_err_pct": abs(transfer - 1) * 100}
 
-    # ripple of each rotation
+    # transfer and ripple of each rotation, against that rotation's own set-resistor current
     slots = values.get("slot_avg", [])
     rotations = len(slots) // LEGS
     if len(slots) % LEGS or rotations < ROTATIONS:
         raise MeasureError(f"the log has {len(slots)} slot averages, not {LEGS} for each of at least {ROTATIONS} rotations")
     need_all(values, "slot_avg", rotations * LEGS)
+    outputs = need_all(values, "iout_rotation", rotations)
+    inputs = need_all(values, "iset_rotation", rotations)
     for rotation in range(1, rotations + 1):
+        rotation_set = inputs[rotation - 1]
+        if rotation_set <= 0:
+            raise MeasureError(f"the set-resistor current in rotation {rotation} is {rotation_set:g} A")
         rotation_slots = slots[(rotation - 1) * LEGS:rotation * LEGS]
-        result[f"ripple_rot{rotation}_pct"] = (max(rotation_slots) - min(rotation_slots)) / (10 * iset) * 100
+        result[f"transfer_rot{rotation}"] = outputs[rotation - 1] / (10 * rotation_set)
+        result[f"ripple_rot{rotation}_pct"] = (max(rotation_slots) - min(rotation_slots)) / (10 * rotation_set) * 100
     result["ripple_pct"] = result[f"ripple_rot{ROTATIONS}_pct"]
 
     # supply current less the delivered output

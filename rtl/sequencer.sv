@@ -73,10 +73,11 @@ module sequencer (
         end else begin
             range_sync <= {range_sync[0], range_hi};
             range_last <= running ? range_sync[1] : range_sync[0];
+            // The slot that starts at this edge is the first of the rotation, so one fewer is left.
             if (running && range_sync[1] != range_last) begin
-                precharge_left <= 4'(LEGS);
+                precharge_left <= 4'(LEGS - 1);
                 precharge_slot <= 1'b1;
-                fast_left      <= 5'(2 * LEGS);
+                fast_left      <= 5'(2 * LEGS - 1);
                 fast_slot      <= 1'b1;
             end else if (running) begin
                 if (precharge_left != 0) begin

@@ -18,6 +18,8 @@ def healthy(iout=1.8e-3, iset=0.18e-3, slots=None, rotations=3):
               "vdd_volts": [5.0], "vddl_volts": [1.8]}
     values["slot_avg"] = [(slots or {}).get((rotation, slot), iout)
                           for rotation in range(1, rotations + 1) for slot in range(12)]
+    values["iout_rotation"] = [iout] * rotations
+    values["iset_rotation"] = [iset] * rotations
     return values
 
 
@@ -61,6 +63,33 @@ def test_longer_run_keeps_rotation_3_as_the_ripple():
     assert result["ripple_pct"] == pytest.approx(0.05, abs=1e-6)
     assert result["ripple_rot5_pct"] == pytest.approx(0.1, abs=1e-6)
     assert result["ripple_rot4_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_transfer_of_each_rotation_after_a_range_change():
+    print("checking a run whose set-resistor current falls tenfold after rotation 3")
+    values = healthy(rotations=5)
+    values["iset_rotation"][3:] = [0.018e-3, 0.018e-3]
+    values["iout_rotation"][3:] = [0.1809e-3, 0.17982e-3]
+    values["slot_avg"][48:60] = [0.18e-3] * 12
+    values["slot_avg"][50] = 0.18009e-3
+    result = whole_post.figures(values)
+    assert result["transfer_rot3"] == pytest.approx(1.0, abs=1e-12)
+    assert result["transfer_rot4"] == pytest.approx(1.005, abs=1e-9)
+    assert result["transfer_rot5"] == pytest.approx(0.999, abs=1e-9)
+    assert result["ripple_rot5_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert result["ripple_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_missing_or_dead_rotation_current_fails():
+    print("checking rotation currents that are missing or zero")
+    values = healthy()
+    values["iset_rotation"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(values)
+    values = healthy()
+    values["iset_rotation"][1] = 0.0
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.figures(values)
 
 
 def test_short_or_broken_rotation_fails():
@@ -161,6 +190,8 @@ def test_supply_current_against_ngspice(deck, tmp_path):
     assert done.returncode == 0, done.stderr
     values = whole_post.read_values(done.stdout)
     values["slot_avg"] = values["iout_avg"] * 36
+    values["iout_rotation"] = values["iout_avg"] * 3
+    values["iset_rotation"] = values["iset_avg"] * 3
     result = whole_post.figures(values)
     assert values["iout_avg"][0] == pytest.approx(2.0e-3, rel=1e-3)
     assert result["iq_ma"] == pytest.approx(1.1 + 0.2, rel=1e-3)

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, parameter fit, prediction and one whole-circuit run"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import handover_run  # noqa: E402
+import whole_post  # noqa: E402
+from model import fit, mirror  # noqa: E402
+
+BENCHES = ROOT / "benches"
+SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
+
+# block decks of the fit: name, deck, own parameters
+BLOCKS = [
+    ("legs", "legs.sp", {}),
+    ("handover", "handover.sp", {}),
+    ("trim_fast", "trim.sp", {"slow": 0}),
+    ("trim_slow", "trim.sp", {"slow": 1}),
+    ("droop", "droop.sp", {"slow": 1}),
+    ("noise_fast", "cal_noise.sp", {"slow": 0}),
+    ("noise_slow", "cal_noise.sp", {"slow": 1}),
+]
+
+# The step of H2 when S_hold opens at the second slot change of the handover bench. Leg 2 has then settled
+# for 1 us, so its hold voltage is flat before the step, and H2 is left alone after it.
+HOLD_STEP = """
+let hold_before_at = hold_o_e2 - 2n
+meas tran hold_before find v(h2) at=$&hold_before_at
+meas tran hold_after find v(h2) at=1450n
+let hold_step_v = hold_after - hold_before
+print hold_step_v
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def strip_parameters(text, names):
+    """The deck with its own values of names taken out of its .param lines."""
+    lines = []
+    for line in text.splitlines():
+        if not re.match(r"\s*\.param\b", line, re.I):
+            lines.append(line)
+            continue
+        pairs = re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line[line.lower().index(".param") + 6:])
+        kept = [f"{name}={value}" for name, value in pairs if name.lower() not in names]
+        if kept:
+            lines.append(".param " + " ".join(kept))
+    return "\n".join(lines)
+
+
+def inline(text):
+    """The text with every .include of a project file written out in place."""
+    def read(match):
+        return inline((ROOT / match[1]).read_text())
+    return re.sub(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$", read, text)
+
+
+def compose(template, header, netlist, values):
+    """A deck with the corner's header and cells first and the given parameters in place of its own."""
+    body = inline(template).replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp").replace("$ROOT", str(ROOT))
+    body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip("\n")
+    title, rest = body.split("\n", 1)
+    rest = strip_parameters(rest, {name.lower() for name in values})
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value}" for name, value in values.items()]
+    return "\n".join(lines + [rest, ".end", ""])
+
+
+def handover_template(netlist_text):
+    """The handover deck with its switch probes filled in and the hold step added."""
+    template = (BENCHES / "handover.sp").read_text()
+    if template.count(".endc") != 1:
+        raise BenchError("the handover deck must hold one .endc")
+    template = handover_run.fill_switches(template, handover_run.switch_probes(netlist_text), "v(h2)")
+    return template.replace(".endc", HOLD_STEP + ".endc")
+
+
+def simulate(name, deck, folder):
+    """Run one deck with one ngspice thread; its 'name = number' values."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    errors = [line for line in text.splitlines() if re.match(r"\s*Error\b", line) or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed: {errors[:2] or done.returncode}")
+    return whole_post.read_values(text)
+
+
+def setting(environment, name, default):
+    word = environment.get(f"SIGNOFF_{name}")
+    return float(word) if word else default
+
+
+def report(name, value):
+    print(f"{name} = {value:.6e}")
+
+
+def main():
+    environment = os.environ
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if not environment.get(name):
+            raise BenchError(f"{name} is not set")
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    corner = environment["SIGNOFF_CORNER"]
+    temp = setting(environment, "TEMP", 27.0)
+    hirange = int(setting(environment, "HIRANGE", 1))
+    fs_frac = setting(environment, "FS_FRAC", 0.9)
+    compare = int(setting(environment, "COMPARE", 1))
+    common = {"vdd": environment["SIGNOFF_VDD"], "vddl": environment.get("SIGNOFF_VDDL", "1.8"), "hirange": hirange}
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+
+    # block runs, two at a time
+    netlist_text = Path(netlist).read_text()
+    decks = {}
+    for name, deck, own in BLOCKS:
+        template = handover_template(netlist_text) if name == "handover" else (BENCHES / deck).read_text()
+        decks[name] = compose(template, header, netlist, common | own)
+    print(f"model: {len(decks)} block runs at {corner}, RANGE = {hirange}", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(simulate, name, deck, folder) for name, deck in decks.items()}
+        benches = {name: future.result() for name, future in futures.items()}
+
+    # fit and prediction
+    params = fit.fit(benches, corner, hirange, temp)
+    (folder / "model_params.json").write_text(json.dumps(params.as_dict(), indent=2) + "\n")
+    result = mirror.simulate(params, fs_frac, 3)
+    model_gain = (mirror.rotation_transfer(result, 3) - 1) * 100
+    print(f"model: fitted parameters in {folder / 'model_params.json'}", file=sys.stderr)
+    report("tau_fast_us", params.tau_fast_s * 1e6)
+    report("tau_slow_us", params.tau_slow_s * 1e6)
+    report("fraction_slow", mirror.correction_fraction(mirror.SLOT_S - params.hold_lag_s - params.hold_lead_s,
+                                                       params.tau_slow_s))
+    report("residual_ppm", params.residual * 1e6)
+    report("leg_sigma_pct", params.sigma_pct)
+    report("leak_pa", params.leak_a * 1e12)
+    report("droop_pct_per_rotation", mirror.droop_rate(params, 1.0, True) * 12 * mirror.SLOT_S * 100)
+    report("gate_charge_in_fc", params.gate_charge_in_c * 1e15)
+    report("gate_charge_out_fc", params.gate_charge_out_c * 1e15)
+    report("split_in_ps", params.split_in_s * 1e12)
+    report("split_out_ps", params.split_out_s * 1e12)
+    report("hold_charge_fc", params.hold_charge_c * 1e15)
+    report("slot_change_pct", mirror.slot_change_error(params, fs_frac) * 100)
+    report("held_noise_slow_estimate_pct", mirror.held_noise_sigma(params, 1.0, True) * 100)
+    report("ktc_slow_estimate_pct", mirror.ktc_sigma(params, 1.0, True) * 100)
+    report("model_ripple_pct", mirror.rotation_ripple_pct(result, 3))
+    report("model_gain_err_pct", model_gain)
+    if not compare:
+        print("model: no whole-circuit run (compare = 0)", file=sys.stderr)
+        return 0
+
+    # whole circuit at the same corner and seed
+    shutil.copy(SEQUENCER, folder / "sequencer.vvp")
+    deck = compose((BENCHES / "whole.sp").read_text(), header, netlist, common | {"fs_frac": fs_frac})
+    print("model: whole-circuit run", file=sys.stderr)
+    figures = whole_post.whole_figures(simulate("whole", deck, folder))
+    transistor_gain = (figures["transfer"] - 1) * 100
+    report("transistor_gain_err_pct", transistor_gain)
+    report("transistor_ripple_pct", figures["ripple_pct"])
+    report("gain_delta_pct", abs(model_gain - transistor_gain))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, whole_post.MeasureError, handover_run.BenchError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+# Sequencer bench against the leg-cycle model
+
+import json
+import os
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+
+from sequencer_model import LEGS, SequencerModel, gray_step_ok, leg_states, one_hot
+
+PERIOD_NS = 4000
+HALF_NS = PERIOD_NS // 2
+OUTPUTS = ("sel_in", "sel_cal", "pre", "fast")
+LOGGED_FAILURES = 20
+
+# RANGE moves this far into a half-slot: just after an edge, in the middle, just before the next edge
+OFFSETS_NS = (1, HALF_NS // 2, HALF_NS - 1)
+
+
+class Bench:
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.model = SequencerModel()
+        self.now = 0
+        self.clock = 0
+        self.next_edge = HALF_NS
+        self.previous = None
+        self.checks = 0
+        self.failures = 0
+
+    async def start(self, range_level=0):
+        self.dut.clk.value = 0
+        self.dut.rst_n.value = 0
+        self.dut.range_hi.value = range_level
+        self.model.set_range(range_level)
+        await Timer(1, unit="ns")
+        self.now = 1
+        await ReadOnly()
+        self.check("start")
+
+    # Failure counting
+
+    def fail(self, event, text):
+        self.failures += 1
+        if self.failures <= LOGGED_FAILURES:
+            self.dut._log.error("%s at %d ns (%s): %s", self.name, self.now, event, text)
+
+    def observe(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            values[name] = int(value) if value.is_resolvable else None
+        return values
+
+    def check(self, event):
+        self.checks += 1
+        observed = self.observe()
+        expected = self.model.expected()
+
+        # compare with the model
+        for name in OUTPUTS:
+            if observed[name] is None:
+                self.fail(event, f"{name} is unknown")
+            elif observed[name] != expected[name]:
+                self.fail(event, f"{name} = {observed[name]:#x}, model {expected[name]:#x}")
+
+        if observed["sel_in"] is None or observed["sel_cal"] is None:
+            self.previous = None
+            return
+
+        # check the line rules on their own
+        if not one_hot(observed["sel_in"]):
+            self.fail(event, f"sel_in {observed['sel_in']:#05x} is not one-hot")
+        if self.previous is not None and event != "reset":
+            before = leg_states(self.previous["sel_in"], self.previous["sel_cal"])
+            after = leg_states(observed["sel_in"], observed["sel_cal"])
+            for leg in range(LEGS):
+                if not gray_step_ok(before[leg], after[leg]):
+                    self.fail(event, f"leg {leg} steps {before[leg]} to {after[leg]}")
+                line_a_moved = before[leg][0] != after[leg][0]
+                line_b_rose = before[leg][1] < after[leg][1]
+                line_b_fell = before[leg][1] > after[leg][1]
+                if (line_a_moved or line_b_rose) and event != "rise":
+                    self.fail(event, f"leg {leg} line A or rising B moved off the rising edge")
+                if line_b_fell and event != "fall":
+                    self.fail(event, f"leg {leg} line B fell off the falling edge")
+        self.previous = observed
+
+    # Time steps
+
+    async def run_until(self, time_ns):
+        while self.next_edge <= time_ns:
+            await Timer(self.next_edge - self.now, unit="ns")
+            self.now = self.next_edge
+            self.next_edge += HALF_NS
+            self.clock ^= 1
+            self.dut.clk.value = self.clock
+            if self.clock:
+                self.model.rising()
+            else:
+                self.model.falling()
+            await ReadOnly()
+            self.check("rise" if self.clock else "fall")
+        if time_ns > self.now:
+            await Timer(time_ns - self.now, unit="ns")
+            self.now = time_ns
+
+    async def run_slots(self, count):
+        await self.run_until(self.now + count * PERIOD_NS)
+
+    def slot_phase_time(self, leg, half, offset):
+        """Time offset ns into the given half of the next slot whose input leg is leg."""
+        rise = edge_time(self, 1, 0)
+        slot = self.model.slot + 1
+        while slot % LEGS != leg:
+            rise += PERIOD_NS
+            slot += 1
+        return rise + half * HALF_NS + offset
+
+    async def set_range(self, level, time_ns=None):
+        if time_ns is not None:
+            await self.run_until(time_ns)
+        self.dut.range_hi.value = level
+        self.model.set_range(level)
+        await ReadOnly()
+        self.check("range")
+
+    async def reset(self, low, time_ns=None):
+        if time_ns is not None:
+            await self.run_until(time_ns)
+        self.dut.rst_n.value = 0 if low else 1
+        if low:
+            self.model.assert_reset()
+        else:
+            self.model.release_reset()
+        await ReadOnly()
+        self.check("reset" if low else "release")
+
+    def record(self):
+        path = os.environ.get("LOGIC_RECORD")
+        if path:
+            with open(path, "a") as stream:
+                stream.write(json.dumps({"test": self.name, "checks": self.checks,
+                                         "failures": self.failures}) + "\n")
+        self.dut._log.info("%s: %d checks, %d failures", self.name, self.checks, self.failures)
+        assert self.failures == 0, f"{self.failures} failures"
+
+
+def edge_time(bench, rises_ahead, offset):
+    """Time offset ns after the rising edge rises_ahead edges from now (1 is the next one)."""
+    rise = bench.next_edge if bench.clock == 0 else bench.next_edge + HALF_NS
+    return rise + (rises_ahead - 1) * PERIOD_NS + offset
+
+
+@cocotb.test()
+async def reset_and_rotations(dut):
+    bench = Bench(dut, "reset_and_rotations")
+    await bench.start(range_level=1)
+
+    # hold reset for three periods, release mid-slot
+    await bench.run_slots(3)
+    await bench.reset(low=False, time_ns=bench.now + HALF_NS // 2)
+
+    # run through the precharge and fast rotations and two more
+    await bench.run_slots(4 * LEGS + 3)
+    bench.record()
+
+
+@cocotb.test()
+async def range_at_every_phase(dut):
+    bench = Bench(dut, "range_at_every_phase")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 100)
+    await bench.run_slots(2 * LEGS + 4)
+
+    # move RANGE in each half of each slot, then wait out the fast rotations
+    level = 0
+    phase = 0
+    for leg in range(LEGS):
+        for half in (0, 1):
+            level ^= 1
+            offset = OFFSETS_NS[phase % len(OFFSETS_NS)]
+            phase += 1
+            await bench.set_range(level, bench.slot_phase_time(leg, half, offset))
+            await bench.run_slots(2 * LEGS + 3)
+    bench.record()
+
+
+@cocotb.test()
+async def range_restarts(dut):
+    bench = Bench(dut, "range_restarts")
+    await bench.start()
+
+    # RANGE moves during reset and in each period of the release synchroniser
+    await bench.set_range(1, bench.now + 1000)
+    await bench.reset(low=False, time_ns=edge_time(bench, 2, 100))
+    await bench.set_range(0, bench.now + 100)
+    for _ in range(4):
+        await bench.set_range(bench.model.range_level ^ 1, edge_time(bench, 1, 500))
+    await bench.run_slots(3 * LEGS)
+
+    # changes inside the precharge rotation and inside the fast one
+    for wait_slots in (3, 8, 11, 12, 13, 17, 23, 24, 25):
+        await bench.set_range(bench.model.range_level ^ 1, edge_time(bench, 1, 2500))
+        await bench.run_slots(wait_slots)
+    await bench.run_slots(2 * LEGS + 2)
+
+    # a pulse between two rising edges is never sampled
+    start = edge_time(bench, 1, 100)
+    await bench.set_range(bench.model.range_level ^ 1, start)
+    await bench.set_range(bench.model.range_level ^ 1, start + PERIOD_NS - 300)
+    await bench.run_slots(2 * LEGS + 2)
+
+    # a pulse across one rising edge is sampled once and restarts the rotation twice
+    start = edge_time(bench, 1, 3000)
+    await bench.set_range(bench.model.range_level ^ 1, start)
+    await bench.set_range(bench.model.range_level ^ 1, start + 2000)
+    await bench.run_slots(3 * LEGS)
+    bench.record()
+
+
+@cocotb.test()
+async def reset_while_running(dut):
+    bench = Bench(dut, "reset_while_running")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.run_slots(LEGS + 5)
+
+    # assert RST_N in each half of a slot, at two places in the rotation
+    for slots_before, offset in ((7, 1000), (30, 3000)):
+        await bench.run_slots(slots_before)
+        await bench.reset(low=True, time_ns=edge_time(bench, 1, offset))
+        await bench.run_slots(2)
+        await bench.reset(low=False, time_ns=bench.now + 1500)
+        await bench.run_slots(2 * LEGS + 3)
+    bench.record()
