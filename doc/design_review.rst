@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of handoff-mirror was reviewed before any design work by reading and hand calculation. Rows 17
-to 24 come from a later review of the built circuit (its netlists, waveforms over six rotations and noise
+to 29 come from a later review of the built circuit (its netlists, waveforms over six rotations and noise
 estimate) and from the crossing runs. Each finding below names a case that fails, its severity, the fix
 folded into the design, and the bench or run that covers it. A row whose test is not built yet says so.
 
@@ -59,7 +59,7 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - sel_cal is high for two legs in the first half of a slot, so a one-hot check fails a correct design.
      - minor
      - sel_in is one-hot; sel_cal is high for leg s + 1 through slot s and for leg s in its first half.
-     - logic bench, not built yet
+     - logic bench (tb/sequencer_bench.py)
    * - 9
      - With a dead time, the 200 uA sink flows through the park switch and moves an unbuffered V_TREF.
      - minor
@@ -74,7 +74,7 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - Three leg states on two lines cannot be Gray-coded.
      - serious
      - Four-code cycle OUT 00, CAL 01, IN 11, IN 10; B falls mid-slot, where no switch moves.
-     - logic bench, not built yet
+     - logic bench (tb/sequencer_bench.py)
    * - 12
      - The V-I loop gain steps tenfold with RANGE.
      - serious
@@ -194,9 +194,10 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - New devices in leg_trim and std_ref moved ngspice's mismatch draws, and the untrimmed spread of twelve
        legs at RANGE = 0 reads 0.54 % on sample 3, over its 0.5 % row.
      - minor
-     - M_T at four times the area removes most of its own offset: 0.506 %. The rest is the drawn legs, so the
-       row stays open. The trim reach it protects is 6.8 % at ss_cold against 3 %.
-     - legs bench; listed in signoff/pending
+     - M_T at four times the area removes most of its own offset: 0.506 %. The redrawn array of two-finger
+       halves moved the draws again, to 0.24 to 0.43 %, so the row is met with little margin on any one
+       sample. The trim reach it protects is 6.8 % at ss_cold against 4.2 %.
+     - legs bench (leg_mismatch_low)
    * - 28
      - In ten seeds at ss_cold and RANGE = 0, seed 6 reads a gain error of 0.383 % against 0.4 %, with a low
        ripple. The transfer of the ten seeds follows the net charge of each slot change (correlation 0.99,
@@ -205,3 +206,12 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - Not mended. The charge follows the mismatch of the switch drivers, which the handover bench does not
        see with nominal devices; the effect behind the larger slope is not yet separated.
      - make mc (gain_low batch)
+   * - 29
+     - RANGE changes while the circuit runs: the edge that sees the change already starts the first precharge
+       slot, but the counters reloaded 12 and 24, so PRE lasted 13 slots and FAST half a slot past the second
+       rotation.
+     - minor
+     - The counters reload 11 and 23 after a RANGE change, as after reset. The whole circuit through a RANGE
+       change each way then gives, from the third rotation after it, the transfer of the same seed from reset
+       within 0.00014.
+     - logic bench (RANGE at every phase of a slot); whole bench with range_flip = 3, once outside CI

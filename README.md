@@ -26,6 +26,9 @@ Technology, 2010), chapter 3.
  [bias_gen] --> 5 uA bias currents, VDREF about VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
 ```
 
+The datasheet for placing the IP, with every row's worst, typical and best figure and the main curves, is
+doc/datasheet.md.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -46,7 +49,7 @@ RSS is a separate pin so that the set-resistor current can be measured on its ow
 
 Each leg is calibrated against the standard leg once per rotation (48 us). The loop runs fast (tau 0.31 to
 0.56 us at the CI corners) for the first two rotations after reset or a RANGE change, so that every leg
-settles from its precharge, and slow (tau 2.9 to 8.1 us) afterwards. Each leg's hold node carries 2.45 pF at
+settles from its precharge, and slow (tau 2.9 to 7.8 us) afterwards. Each leg's hold node carries 2.45 pF at
 RANGE = 0 and 4.25 pF at RANGE = 1, where a second capacitor joins through a switch in its bottom plate, because
 the leg's gain from trim current to leg current is about half as large at RANGE = 0. In the slow mode a 35 pF
 capacitor in slow_hold joins the hold node, so the held noise of each calibration falls by about the square
@@ -71,20 +74,21 @@ the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 
 set-resistor current.
 
 The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
-`.ci/run` on a clean clone at commit 77581b1 (three corners, three fixed seeds where a row asks for them).
-Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
+`.ci/run` on a clean clone at commit 63fbc03 (three corners, three fixed seeds where a row asks for them).
+Its verdict was SIGNOFF PASS, with every row met and all three planted faults caught.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99905 | tt, RANGE = 0, seed 2 | extracted |
-| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99877 | ss_cold, RANGE = 0, seed 2 | extracted |
-| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.060 % | ff_hot, seed 2 | extracted |
-| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.131 % | ss_cold, seed 2 | extracted |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99878 | ss_cold, RANGE = 0, seed 2 | extracted |
+| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.059 % | ff_hot, seed 2 | extracted |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.130 % | ss_cold, seed 2 | extracted |
 | Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.026 % | ff_hot, RANGE = 0, seed 3 | extracted |
-| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.00055 % | RANGE = 0 | extracted |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.0010 % | RANGE = 0 | extracted |
 | Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 64.0 deg | ff_hot, RANGE = 0 | extracted |
-| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.051 mA | seed 3 | extracted |
-| Stretch: gain error, 2 mA range | at most 0.1 % | 0.060 % | ff_hot, seed 2 | extracted |
+| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.052 mA | seed 3 | extracted |
+| Model against the transistors on gain error, tt, 90 % of full scale, 2 mA range (model_match) | at most 0.03 % | 0.0021 % | nominal devices | model and extracted |
+| Stretch: gain error, 2 mA range | at most 0.1 % | 0.059 % | ff_hot, seed 2 | extracted |
 | V-I loop phase margin (vi_pm) | at least 45 deg | 77.5 deg | ff_hot, RANGE = 1 | extracted |
 | IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 59.2 and 58.9 deg | ff_hot | extracted |
 | Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.81 us, 3.33 uA | ss_cold | schematic |
@@ -92,22 +96,27 @@ Its verdict was SIGNOFF OPEN: every row that failed is in signoff/pending.
 | Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.00043 % | ff_hot, RANGE = 0, 5.5 V | extracted |
 | Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.34 to 2.50 ns | ff_hot, ss_cold | extracted |
 | Handover error (handover_error) | at most 0.02 % | 0.011 % | ss_cold, RANGE = 1 | extracted |
-| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.55 and 3.24 ns | ff_hot | extracted |
+| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.56 and 3.24 ns | ff_hot | extracted |
 | Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.012 % | tt, RANGE = 0 | extracted |
 | Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.39 and 6.82 % | ss_cold | extracted |
 | Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.0020 % | ff_hot, RANGE = 1 | extracted |
-| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.31 to 0.54 us | ff_hot, ss_cold | extracted |
-| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 7.99 us | ss_cold, RANGE = 0 | extracted |
+| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.31 to 0.56 us | ff_hot, ss_cold | extracted |
+| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 7.75 us | ss_cold, RANGE = 0 | extracted |
 | Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.133 and 0.431 % | seeds 2 and 1 | extracted |
 | Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0027 % | ff_hot, RANGE = 0 | extracted, estimate |
-| Error left by hold droop in the slow mode (droop_error) | at most 0.005 % | 0.0018 % | ff_hot, RANGE = 0 | extracted |
+| Error left by hold droop in the slow mode (droop_error) | at most 0.005 % | 0.0016 % | ff_hot, RANGE = 0 | extracted |
+| Sequencer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | Icarus | RTL |
+| Setup and hold slack of the routed sequencer, slow and fast corners, 5 % derate (flow_setup, flow_hold) | at least 0 ns | 1196.7 and 0.091 ns | | routed layout |
+| Routing violations of the sequencer (flow_route) | 0 | 0 | | routed layout |
 
 Five of the 36 whole-circuit runs (all at RANGE = 0) found their operating point only through ngspice's
 transient fallback, which signoff notes. Each run starts in reset, which precharges the hold nodes, and their
 figures lie among those of the other seeds. The same fallback appeared in earlier runs of the whole bench.
 
-The model (model_match), the logic bench and reset test, and the sequencer's flow rows are not built, so they
-were not measured.
+The planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
+(outpath_err_high, 0.35 %), a hold capacitor drawn about ten times smaller (trim_tau, 0.079 us against at
+least 0.2 us, 10 of 12 runs outside) and sel_cal's late copy taken on the rising edge (logic_bench, 3,995
+failures).
 
 `signoff run signoff/leg_array.toml` in the same CI run judged the drawn array alone and ended SIGNOFF PASS:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (91 devices, 93 ports), the
@@ -185,6 +194,30 @@ leg by 0.0016 % per rotation at RANGE = 0. The slow loop corrects half of that p
 --corner tt,ss_cold,ff_hot` at commit ad671cf). At tt and ss_cold the leakage is
 about 0.1 pA.
 
+### RANGE change on transistors
+
+RANGE is static in use, but the circuit must recover when it changes. The whole circuit ran eight rotations at
+tt, full scale, with RANGE flipped 1 us into rotation 4, each way (`signoff sim signoff/mirror.toml whole
+--corner tt --at hirange=1,0 --at fs_frac=1.0 --at rotations=8 --at range_flip=3 --samples 2` at commit
+140e126, extracted array, mismatch seeds 1 and 2). The sequencer sees the change two rising edges later, so the
+precharge rotation runs from slot 2 of rotation 4 to slot 1 of rotation 5 and the fast rotation to slot 1 of
+rotation 6. Each figure is taken against the set-resistor current of its own rotation.
+
+| Rotation | 2 mA to 200 uA, seed 1: transfer, ripple | seed 2 | 200 uA to 2 mA, seed 1 | seed 2 |
+|---|---|---|---|---|
+| 3 (before) | 1.00008, 0.0042 % | 0.99987, 0.0050 % | 1.00062, 0.011 % | 0.99905, 0.013 % |
+| 4 (change, precharge from slot 2) | 1.486, 939 % | 1.420, 877 % | 1.0074, 29.1 % | 1.0109, 29.5 % |
+| 5 (precharge to slot 1, then fast) | 0.99695, 3.14 % | 0.99133, 3.53 % | 1.00049, 0.32 % | 1.00038, 0.39 % |
+| 6 (fast to slot 1, then slow) | 1.00052, 0.039 % | 0.99833, 0.37 % | 1.00009, 0.0048 % | 0.99987, 0.0047 % |
+| 7 (slow) | 1.00060, 0.0073 % | 0.99892, 0.028 % | 1.00008, 0.0044 % | 0.99985, 0.0043 % |
+| 8 (slow) | 1.00060, 0.0069 % | 0.99892, 0.021 % | 1.00008, 0.0033 % | 0.99985, 0.0035 % |
+
+Rotation 4 mixes both ranges, so its figures only mark the change. From rotation 7 on, each run gives the
+transfer that the same seed gives from reset at the new range (1.00062 and 0.99905 at RANGE = 0, 1.00009 and
+0.99987 at RANGE = 1, CI run below) within 0.00014, and a ripple within the specification's 0.05 %. You should
+therefore allow three rotations (144 us) after a RANGE change before the output is used. The run of seed 2
+that starts at RANGE = 0 found its operating point through ngspice's transient fallback.
+
 ### Crossings
 
 `make crossings` runs the short block benches once, outside CI, at the crossings of the specification's ranges.
@@ -232,15 +265,15 @@ At typical, from the same CI run, mismatch seeds 1 to 3 (extracted array):
 
 | Figure | RANGE = 1 | RANGE = 0 |
 |---|---|---|
-| transfer at full scale | 0.99987 to 1.00009 | 0.99905 to 1.00061 |
-| ripple of rotation 1 (precharge), 2 and 3, seed 1 | 2.77, 0.0055, 0.0045 % | 12.5, 0.033, 0.016 % |
-| ripple of rotation 3, seeds 1 to 3 | 0.0045 to 0.0053 % | 0.015 to 0.022 % |
+| transfer at full scale | 0.99987 to 1.00009 | 0.99905 to 1.00062 |
+| ripple of rotation 1 (precharge), 2 and 3, seed 1 | 2.77, 0.0055, 0.0042 % | 12.4, 0.034, 0.011 % |
+| ripple of rotation 3, seeds 1 to 3 | 0.0042 to 0.0059 % | 0.011 to 0.016 % |
 | supply current less the output | 1.001 to 1.051 mA | 0.387 to 0.396 mA |
-| net charge into the load per slot change, mean and spread over twelve slots, seed 1 | 0.22 pC, 0.22 pC | 0.17 pC, 0.036 pC |
+| net charge into the load per slot change, mean and spread over twelve slots, seed 1 | 0.20 pC, 0.25 pC | 0.17 pC, 0.027 pC |
 | glitch peak at a slot change, seeds 1 to 3 | 59 to 62 uA | 39 to 55 uA |
 | untrimmed spread of twelve legs (legs bench), 1 sigma | 0.102 to 0.133 % | 0.24 to 0.43 % |
 | handover overlap, split, error (handover bench) | 1.63 ns, 0.43, 0.0080 % | 1.64 ns, 0.61, 0.011 % |
-| trim reach, worst residual, tau fast and slow | 3.05 %, 0.00025 %, 0.31 to 0.38 and 2.9 to 3.6 us | 8.54 %, 0.00025 %, 0.41 to 0.48 and 5.9 to 7.2 us |
+| trim reach, worst residual, tau fast and slow | 3.05 %, 0.00025 %, 0.31 to 0.39 and 2.9 to 3.6 us | 8.54 %, 0.00025 %, 0.39 to 0.48 and 5.9 to 7.2 us |
 
 Transient runs in ngspice carry no device noise, so no ripple figure above holds calibration noise.
 
@@ -257,11 +290,49 @@ resistor's own mismatch move it by a few percent from VIN / 5 kohm (2.6 % below 
 seeds at tt in an earlier run). The specification takes every error against ten times the current in the set
 resistor, so this lies outside its rows, but a system that needs an absolute current must calibrate it.
 
+### Model
+
+The Python model in model/ holds one function for each mechanism: leg mismatch and what each calibration
+leaves, the charge of the hold switch and of the drain switches at each slot change, hold droop from the
+leakage at the hold node, kT/C noise and the calibration-loop noise held per calibration, and the rotation
+itself. It gives the output current of every slot for any number of rotations, input and range. Its parameters
+come from block runs that the model bench makes at the same corner (legs, handover, trim in both modes, droop
+and cal_noise), and its noise is an estimate from .noise. The model bench then runs the whole circuit at the
+same corner, 90 % of full scale, RANGE = 1, and prints the difference of the gain errors (model_match, CI
+figure above).
+
+`make model` at commit de6cb1b fitted the parameters at tt, ss_cold and ff_hot and ran the long records
+(about 12 minutes on 2 cores). With noise, over 1,000 rotations, the ripple in steady state is 0.0066 to
+0.0115 % on average and 0.0219 % in the worst rotation (ff_hot, RANGE = 0), against the specification's
+0.05 %. The tones at 20.83 kHz (f_clk / 12) and its harmonics stay below 0.0002 % of full scale. Over 10,000
+mismatch draws at each corner, every draw meets gain_high, gain_low and the ripple of rotation 3 (worst draws
+0.0049 %, 0.0171 % and 0.0489 %). The ripple of rotation 3 comes closest to its limit because the noise held
+in the fast rotations is only half corrected by then. The model leaves out the leg-to-leg mismatch of the
+switching charge, which sets the spread of gain_low in the whole-circuit runs (make mc above), so its gain_low
+yield is optimistic. doc/datasheet.md holds the full table, the gain error against input and the spectrum.
+
+### Sequencer
+
+tb/sequencer_bench.py drives rtl/sequencer.sv in Icarus through cocotb at 250 kHz and checks every output
+after every clock edge against a Python model of the leg cycle (tb/sequencer_model.py): sel_in one-hot, sel_cal
+on leg s + 1 through slot s and on leg s in its first half, each leg's Gray order, B falling only mid-slot, PRE
+in reset and in the first half of every slot of the rotation after reset or a RANGE change, and FAST. RANGE
+changes in each half of each of the twelve slots, in reset, inside the precharge and fast rotations and as
+pulses that no edge samples. The bench first found that PRE lasted 13 slots after a RANGE change, which is
+mended (RANGE change on transistors, above). tb/reset_tb.sv holds RST_N low from time zero with CLK running
+and checks all 26 output bits for X or Z at 192 edges after release.
+
+flow/run_flow.py runs the stock OpenROAD flow of sky130hd on the sequencer, one thread, with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5 % derate at both and a hold margin of 0.1 ns.
+The SDC constrains every output against both clock edges, because the lines change at either edge. It reads
+the slack from the flow's final report and the violations from its detailed-routing report.
+
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice (with
-d_cosim and Icarus), Icarus Verilog, xschem, Magic, KLayout's Python module and the sky130A PDK under
-$PDK_ROOT. The last line of
+d_cosim and Icarus), Icarus Verilog, xschem, Magic, KLayout's Python module, Yosys, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME and the sky130A PDK under $PDK_ROOT. cocotb and the other Python packages
+come from requirements.txt. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. On a fresh machine these two commands set
 up and run the design:
 
@@ -284,9 +355,11 @@ the layout, runs `signoff run` on every configuration in signoff/ and prints sig
 | make pex | extracts leg_array and runs the whole circuit at tt on the extraction |
 | make layout-plot | the layout picture in doc/ |
 | make plots | the hold-voltage plots in doc/ |
-| make test | pytest of the measurement code in benches/ and doc/ |
+| make test | pytest of the measurement code in benches/, doc/, model/, tb/ and flow/ |
 | make signoff | the sign-off of mirror.toml, as CI runs it |
-| make model, logic, datasheet | not built yet; each says so and exits 1 |
+| make model | the model's parameters at tt, ss_cold and ff_hot, its long records and its two plots in doc/ |
+| make logic | the sequencer's cocotb bench, reset test and OpenROAD flow |
+| make datasheet | the model, the curves in doc/ and the row table of doc/datasheet.md from the last make signoff |
 
 ## Run time
 
@@ -304,11 +377,15 @@ ss_cold. The first tt run started while the load average was still near 2 from o
 | 0c67cab | 19.8 min | 149.8 min |
 | aa03b72 | 21.5 min | 163.7 min |
 | 77581b1 | 15.1 min | 113.5 min |
+| 7fb3e2f | 19.3 min | 137.9 min |
+| 63fbc03 | 17.3 min | 126.7 min |
 
-The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. The CPU
-time of one commit varied by a quarter between runs with the load on the host, so 113.5 minutes leaves about
-that much margin against the 150 CPU minutes that a 2-core machine allows in 120 minutes. Most of it is the 36
-whole-circuit runs of the locked rows.
+The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. 7fb3e2f
+and 63fbc03 add the model bench (block runs and one whole-circuit run, about 5.5 CPU minutes), the OpenROAD
+flow (about 2 CPU minutes), the logic bench and two more planted faults. `make model` ran beside 7fb3e2f on the
+same 8 cores for its first 6 minutes, and 63fbc03 ran alone, with the same figures. The 126.7 CPU minutes of 63fbc03 leave
+23 minutes (16 %) against the 150 CPU minutes that a 2-core machine allows in 120 minutes, while the CPU time of
+one commit has varied by a quarter between runs with the load on the host. Most of it is the 36 whole-circuit runs of the locked rows.
 
 ## Repository
 
@@ -319,12 +396,25 @@ whole-circuit runs of the locked rows.
 | layout/ | Magic script that draws leg_array |
 | benches/ | ngspice decks, the shared stimulus, the post script of the whole-circuit benches and the handover command |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
+| tb/ | the sequencer's cocotb bench, its Python model of the leg cycle and the reset test |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
+| model/ | the Python error-and-noise model, its parameter fit, long records and plots |
 | signoff/ | sign-off configurations, the specification's locked limits, the crossing corners, the pending list |
-| doc/ | design review, design notes, plots and their scripts |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
 | tests/ | pytest of the measurement code; cases/ holds the decks the tests run, faults/ the planted faults |
 
-## Not built yet
+## Open items
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met yet. The
-Python model, the logic bench and reset test, the OpenROAD flow of the sequencer, the planted faults of the
-model and the sequencer, and the datasheet are not built.
+signoff/pending is empty: every row, cell and fault of the specification is built and met. These are known
+and not mended:
+
+- gain_low has its largest spread over mismatch seeds (0.383 % at ss_cold, seed 6 of ten, `make mc` at commit 12d349e). It follows
+  the net charge of each slot change, and the mechanism behind its slope is not separated. The model leaves
+  that mismatch out, so its gain_low yield is optimistic.
+- The model does not reproduce the ripple of rotation 3 on transistors (0.0028 % at tt, RANGE = 1, 90 % of
+  full scale, nominal devices, against the model's 0.000001 % without noise, model bench in the CI run at
+  63fbc03). The likely cause is the step of
+  the hold voltages when the slow-mode capacitors join, which no block bench measures.
+- The flow's hold slack is 0.091 ns in the CI run at 63fbc03, met with a thin margin.
+- The CI run's CPU time is within 16 % of its budget (Run time above), less than its spread between runs.
+- No RC extraction, and no whole-circuit run with mismatch at the crossings.

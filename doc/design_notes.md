@@ -161,6 +161,13 @@ shifted the standard leg by 0.6 % at RANGE = 0 and let it drift back over millis
 of each rotation. Fix: the bypass follows FAST instead, so the copy takes VTREF in the second fast rotation,
 where the park switch is open.
 
+## Quiet VTREF copy through an NMOS at zero gate drive
+
+The first filter resistor was an NMOS (W/L 0.42/20) with its gate on VTREF, at VGS = 0. Its channel was in the
+teraohms, so ngspice's gmin across the junctions at VTF pulled the copy about 9 % below VTREF in the operating
+point, the leg settled 8 % off and the slow tau read 29 us. Fix: four long PMOS in series with their gates at
+VSS, 20 to 160 Mohm over corners, so the gmin current drops under 160 uV across them.
+
 ## Fast calibration tau at its limits
 
 With one 5 pF hold capacitor the fast tau was 0.23 to 0.32 us at RANGE = 1 and 0.51 to 0.80 us at RANGE = 0,
@@ -306,3 +313,63 @@ slowed the copy onto X and pushed the fast tau at ss_cold over 0.8 us. After the
 range the fast tau had room (0.54 us at most), so MXG is now W 1: 41 pA and 0.0016 % at ff_hot, RANGE = 0, with
 the fast tau at 0.56 us at most. The dummy switch in
 leg_array, whose source diffusion is drawn four times its drain, is now the largest leaker (17 pA).
+
+The droop bench met three faults of its own on the way. Two operating points fell back to a transient op and
+read -26 pA and 146 nA, because the node between MXG and MXF floated and the op held the integrator of the loop;
+the deck adds rshunt = 1e14 and 2000 op iterations, and leg 2's hold node is forced while leg 1 holds. A
+transient average of the hold current picked up MXG's channel charge when S_hold opened (10 nA for 0.6 us), so
+the leakage is read at DC in the hold state. The leg's gain read on NOUT among ten legs gave steps up and down
+20 % apart at ss_cold, so leg 1 is read alone on the CAL ammeter, and the post script fails if the two steps
+differ by more than 10 %.
+
+## Leg array with fewer fingers: one leg off its drain track
+
+The first drawing with halves of two fingers found 107 nets against 106 in LVS, and leg_spread read 58 to 115.
+The switch row is wider than the new leg row, so leg 0's drain riser stood past the end of the drain tracks,
+which ended at the last leg. Fix: the drain tracks run to the end of the switch row.
+
+## Precharge rotation after a RANGE change ran 13 slots
+
+The logic bench failed 89 checks with RANGE changed at each phase of a slot. Cause: the edge that sees the
+synchronised change already starts the first precharge slot, but the counters reloaded 12 and 24, so PRE lasted
+13 slots and FAST ran half a slot past the second rotation. Reset was right. Fix: reload 11 and 23 after a
+RANGE change.
+
+## OpenROAD flow took 358 CPU seconds
+
+Timing-driven and routability-driven global placement spread over every core and took most of the time on a
+sequencer of a few hundred cells. Fix: one thread, both placement modes off (about 120 CPU seconds), with the
+slack still met at both corners.
+
+## Output sweep converged only by gmin stepping
+
+Every point of the out_sweep DC sweep needed gmin stepping, about 1.8 s a point at tt, and a larger itl2 did
+not help. Fix: 0.1 V steps, 44 points and about 80 s a run. The sweep must keep at least two points, or the
+deck stops on a scalar index.
+
+## Model showed a gain error where fast and slow legs mix
+
+The first model added the hold switch's step to each leg with the tau of that leg's own calibration mode, which
+left a false 0.002 % gain error in rotation 3, where legs calibrated in both modes serve together. Cause: the
+step sits on the capacitance of the present mode for every held leg alike. Fix: every held leg carries the
+step on the present mode's capacitance, so it is common to all legs and cancels in the ratio.
+
+## Model kept the droop of the fast rotations
+
+With the small hold capacitor of the planted fault, the model showed 0.05 % ripple in rotation 3 at ff_hot from
+droop built up in the fast rotations. Cause: when a leg's slow-mode capacitor joins, it holds the leg's
+calibrated voltage, so only C_fast / C_slow of that droop stays. Fix: the model shares the charge when the
+capacitor joins.
+
+## Model bench decks kept their own parameter defaults
+
+Decks that the model bench composes carry their own .param lines, and ngspice's order of precedence between
+two definitions of one name is not documented. Fix: the bench strips the deck's value of every parameter that
+it sets.
+
+## Sequencer bench expected PRE too long after release
+
+The first logic bench failed on a correct sequencer just after RST_N rose. Cause: the bench's model kept PRE
+high until the first slot change, but the second synchroniser edge sets the running state and drops PRE for
+one period while slot 0 still runs. Fix: the model follows the two synchroniser edges, and PRE is checked
+against the first half of each slot of the rotation after release.
