@@ -95,7 +95,7 @@ Its verdict was SIGNOFF PASS, with every row met and all three planted faults ca
 | Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.00039 and 0.0013 % | ff_hot | extracted |
 | Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.00043 % | ff_hot, RANGE = 0, 5.5 V | extracted |
 | Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.34 to 2.50 ns | ff_hot, ss_cold | extracted |
-| Handover error (handover_error) | at most 0.02 % | 0.011 % | ss_cold, RANGE = 1 | extracted |
+| Handover error (handover_error) | at most 0.02 % | 0.011 % | tt, RANGE = 0 | extracted |
 | Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.56 and 3.24 ns | ff_hot | extracted |
 | Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.012 % | tt, RANGE = 0 | extracted |
 | Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.39 and 6.82 % | ss_cold | extracted |
@@ -199,7 +199,7 @@ about 0.1 pA.
 RANGE is static in use, but the circuit must recover when it changes. The whole circuit ran eight rotations at
 tt, full scale, with RANGE flipped 1 us into rotation 4, each way (`signoff sim signoff/mirror.toml whole
 --corner tt --at hirange=1,0 --at fs_frac=1.0 --at rotations=8 --at range_flip=3 --samples 2` at commit
-140e126, extracted array, mismatch seeds 1 and 2). The sequencer sees the change two rising edges later, so the
+933de33, extracted array, mismatch seeds 1 and 2). The sequencer sees the change two rising edges later, so the
 precharge rotation runs from slot 2 of rotation 4 to slot 1 of rotation 5 and the fast rotation to slot 1 of
 rotation 6. Each figure is taken against the set-resistor current of its own rotation.
 
@@ -279,7 +279,7 @@ Transient runs in ngspice carry no device noise, so no ripple figure above holds
 
 The calibration is shown by the hold voltages of the twelve legs at the end of each of their calibrations
 (right) beside the untrimmed spread of twelve legs against the standard (left), from `make plots` at commit
-e55fc47. Each bench draws its own mismatch, so the two panels show the same population, not the same
+933de33. Each bench draws its own mismatch, so the two panels show the same population, not the same
 legs.
 
 ![Hold voltages, RANGE = 1](doc/hold_range1.png)
@@ -301,7 +301,7 @@ and cal_noise), and its noise is an estimate from .noise. The model bench then r
 same corner, 90 % of full scale, RANGE = 1, and prints the difference of the gain errors (model_match, CI
 figure above).
 
-`make model` at commit de6cb1b fitted the parameters at tt, ss_cold and ff_hot and ran the long records
+`make model` at commit 933de33 fitted the parameters at tt, ss_cold and ff_hot and ran the long records
 (about 12 minutes on 2 cores). With noise, over 1,000 rotations, the ripple in steady state is 0.0066 to
 0.0115 % on average and 0.0219 % in the worst rotation (ff_hot, RANGE = 0), against the specification's
 0.05 %. The tones at 20.83 kHz (f_clk / 12) and its harmonics stay below 0.0002 % of full scale. Over 10,000
