@@ -373,3 +373,12 @@ The first logic bench failed on a correct sequencer just after RST_N rose. Cause
 high until the first slot change, but the second synchroniser edge sets the running state and drops PRE for
 one period while slot 0 still runs. Fix: the model follows the two synchroniser edges, and PRE is checked
 against the first half of each slot of the rotation after release.
+
+## CI took 152.5 CPU minutes on 8 cores
+
+`.ci/run` on a clean clone at 933de33, on 8 cores, used 152.5 CPU minutes against the 150 that a 2-core CI
+machine allows. Cause: with eight ngspice runs at once, each whole-circuit run took 145 to 215 s of CPU
+against about 100 s alone, from shared memory bandwidth and cache; steal time was near zero. The circuit and
+its figures were the same as in the earlier 8-core runs of 126.7 to 137.9 CPU minutes. Fix: none in the
+circuit. `signoff run` starts as many runs as the cores it may use, so the CI figure is taken pinned to two
+cores (`taskset -c 0,1`), as on the CI machine.
