@@ -74,7 +74,8 @@ the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 
 set-resistor current.
 
 The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
-`.ci/run` on a clean clone at commit 63fbc03 (three corners, three fixed seeds where a row asks for them).
+`.ci/run` on a clean clone at commit f638e19, pinned to two cores (three corners, three fixed seeds where a row
+asks for them).
 Its verdict was SIGNOFF PASS, with every row met and all three planted faults caught.
 
 | Row | Limit | Worst | Where | Netlist |
@@ -369,23 +370,24 @@ at ss_cold (RANGE = 1, full scale, seed 1, commit 77581b1's circuit), timed with
 `signoff sim` wrote, with SPICE_USERINIT_DIR set to its spice/ folder. The budget is 120 s at tt and 180 s at
 ss_cold. The first tt run started while the load average was still near 2 from other work; the other three ran on an idle machine.
 
-`.ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, exited 0 on 8 cores:
+`.ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, exited 0 in each of these runs:
 
-| Commit | Wall time | CPU time (user and system, /usr/bin/time) |
-|---|---|---|
-| 8e96a01 | 17.2 min | 130.5 min |
-| 0c67cab | 19.8 min | 149.8 min |
-| aa03b72 | 21.5 min | 163.7 min |
-| 77581b1 | 15.1 min | 113.5 min |
-| 7fb3e2f | 19.3 min | 137.9 min |
-| 63fbc03 | 17.3 min | 126.7 min |
+| Commit | Cores | Wall time | CPU time (user and system, /usr/bin/time) |
+|---|---|---|---|
+| 8e96a01 | 8 | 17.2 min | 130.5 min |
+| 0c67cab | 8 | 19.8 min | 149.8 min |
+| aa03b72 | 8 | 21.5 min | 163.7 min |
+| 77581b1 | 8 | 15.1 min | 113.5 min |
+| 933de33 | 8 | 20.8 min | 152.5 min |
+| f638e19 | 2 (`taskset -c 0,1`) | 36.9 min | 72.9 min |
 
-The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. 7fb3e2f
-and 63fbc03 add the model bench (block runs and one whole-circuit run, about 5.5 CPU minutes), the OpenROAD
-flow (about 2 CPU minutes), the logic bench and two more planted faults. `make model` ran beside 7fb3e2f on the
-same 8 cores for its first 6 minutes, and 63fbc03 ran alone, with the same figures. The 126.7 CPU minutes of 63fbc03 leave
-23 minutes (16 %) against the 150 CPU minutes that a 2-core machine allows in 120 minutes, while the CPU time of
-one commit has varied by a quarter between runs with the load on the host. Most of it is the 36 whole-circuit runs of the locked rows.
+The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. 933de33
+and f638e19 add the model bench (block runs and one whole-circuit run), the OpenROAD flow, the logic bench, the
+reset test and two more planted faults. On 8 cores, eight ngspice runs at once slow each other, so each
+whole-circuit run takes up to twice its CPU time alone (design note "CI took 152.5 CPU minutes on 8 cores").
+The run pinned to two cores, as on the CI machine, took 72.9 CPU minutes and 36.9 minutes of wall time: half of
+the 150 CPU minutes and under a third of the 120 minutes that a 2-core CI machine allows. Most of it is the 36
+whole-circuit runs of the locked rows.
 
 ## Repository
 
@@ -413,8 +415,9 @@ and not mended:
   that mismatch out, so its gain_low yield is optimistic.
 - The model does not reproduce the ripple of rotation 3 on transistors (0.0028 % at tt, RANGE = 1, 90 % of
   full scale, nominal devices, against the model's 0.000001 % without noise, model bench in the CI run at
-  63fbc03). The likely cause is the step of
+  f638e19). The likely cause is the step of
   the hold voltages when the slow-mode capacitors join, which no block bench measures.
-- The flow's hold slack is 0.091 ns in the CI run at 63fbc03, met with a thin margin.
-- The CI run's CPU time is within 16 % of its budget (Run time above), less than its spread between runs.
+- The flow's hold slack is 0.091 ns in the CI run at f638e19, met with a thin margin.
+- On 8 cores the CI run took 152.5 CPU minutes, over the 150 of the budget, from runs slowing each other
+  (Run time above). On 2 cores it took 72.9.
 - No RC extraction, and no whole-circuit run with mismatch at the crossings.
