@@ -84,6 +84,8 @@ xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
 * reach: leg current with the hold node at VTREF and with M_T off
 op
 set sigma = $&v(sigma)
+let sigma6_pct = 100 * v(sigma)
+print sigma6_pct
 let tstop = 2.4u + 45.6u * v(slowflag)
 let tstep = 2n + 18n * v(slowflag)
 set tstop = $&tstop

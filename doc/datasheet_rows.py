@@ -9,22 +9,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from plot_data import config_tables  # noqa: E402
+
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 
 
 class TableError(Exception):
     pass
-
-
-def read_rows(config):
-    """Every [[spec]] of a configuration and of the files that it includes, in their order."""
-    data = tomllib.loads(config.read_text())
-    rows = []
-    include = data.get("include")
-    for name in [include] if isinstance(include, str) else include or []:
-        rows += read_rows(ROOT / name)
-    return rows + data.get("spec", [])
 
 
 def read_values(path):
@@ -135,7 +128,7 @@ def main(argv):
         if len(given) != len(words.source):
             raise TableError("give each --source as BENCH=TEXT")
         sources = bench_sources(words.values.parent) | given
-        text = table(read_rows(words.config), read_values(words.values), sources)
+        text = table(config_tables(words.config, "spec"), read_values(words.values), sources)
         words.datasheet.write_text(fill(words.datasheet.read_text(), text, words.run))
         print(f"wrote the rows of {words.datasheet}")
     except (OSError, TableError, tomllib.TOMLDecodeError) as error:

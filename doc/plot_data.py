@@ -39,20 +39,24 @@ def read_table(path, names):
     return columns
 
 
+def config_tables(config, key, seen=None):
+    """Every [[key]] table of a sign-off configuration and of the files it includes, the included first."""
+    seen = set() if seen is None else seen
+    path = Path(config).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    tables = []
+    for name in [included] if isinstance(included, str) else included:
+        tables += config_tables(ROOT / name, key, seen)
+    return tables + data.get(key, [])
+
+
 def load_corners(config):
     """The [[corner]] tables of a sign-off configuration and the files it includes, by name."""
-    config = Path(config)
-    corners, pending, seen = {}, [config], set()
-    while pending:
-        path = pending.pop()
-        if path.resolve() in seen:
-            continue
-        seen.add(path.resolve())
-        data = tomllib.loads(path.read_text())
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-        included = data.get("include", [])
-        pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+    corners = {corner["name"]: corner for corner in config_tables(config, "corner")}
     if not corners:
         raise MeasureError(f"{config} and its includes define no corner")
     return corners
@@ -155,6 +159,16 @@ def save(figure, path, tool):
     print(f"{tool}: wrote {path}, {size // 1024} kB")
     if size > 100 * 1024:
         print(f"{tool}: {path} is over 100 kB", file=sys.stderr)
+
+
+def finish(figure, axes, title, path, tool):
+    """Grid and small ticks on every panel, the title above, and the figure saved."""
+    for axis in (axis for row in axes for axis in row):
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path, tool)
 
 
 def plot_main(argv, about, runs_help, collect, plot, tool):

@@ -3,7 +3,7 @@
 
 import sys
 
-from plot_data import MeasureError, interpolate, interpolate_crossing, need_all, pick, plot_main, read_table, read_values, save
+from plot_data import MeasureError, interpolate, interpolate_crossing, need_all, pick, finish, plot_main, read_table, read_values
 
 RANGES = (1, 0)
 LEVELS = ("0.01", "0.1", "1.0")
@@ -81,12 +81,7 @@ def plot(loops, title, path):
         phase.set_ylim(max(low, -360) - 10, 30)
         phase.set_yticks(range(-360, 31, 45))
         gain.legend(fontsize=7, loc="lower left")
-        for axis in (gain, phase):
-            axis.grid(True, which="major", linewidth=0.3)
-            axis.tick_params(labelsize=8)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    save(figure, path, "plot_loops")
+    finish(figure, axes, title, path, "plot_loops")
 
 
 def main(argv):

@@ -3,7 +3,7 @@
 
 import sys
 
-from plot_data import MeasureError, interpolate, interpolate_crossing, pick, plot_main, read_table, save
+from plot_data import MeasureError, interpolate, interpolate_crossing, finish, pick, plot_main, read_table
 
 RANGES = (1, 0)
 SUPPLIES = (4.5, 5.5)
@@ -78,12 +78,7 @@ def plot(curves, title, path):
         bottom.set_xlabel("V(OUT) (V)")
         bottom.set_ylabel("transfer change from 0 V (%)")
         bottom.legend(fontsize=7, loc="lower left")
-        for axis in (top, bottom):
-            axis.grid(True, linewidth=0.3)
-            axis.tick_params(labelsize=8)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    save(figure, path, "plot_output")
+    finish(figure, axes, title, path, "plot_output")
 
 
 def main(argv):

@@ -13,11 +13,6 @@ from whole_post import MeasureError, need, need_all  # noqa: E402
 EDGES = {"e1": (1, 2, 0), "e2": (2, 0, 1)}
 
 
-def six_sigma_pct(hirange):
-    """Leg offset that the trim bench applies, six sigma of the leg-to-standard budget."""
-    return 4.2 - 2.1 * hirange
-
-
 # Leg mismatch
 
 def fit_mismatch(legs):
@@ -30,7 +25,7 @@ def fit_mismatch(legs):
 
 # Calibration loop
 
-def fit_trim(fast, slow, hirange):
+def fit_trim(fast, slow):
     """Time constants of both modes, the settled fraction of a leg's error and the reach."""
     taus = {}
     for mode, values in (("fast", fast), ("slow", slow)):
@@ -38,7 +33,10 @@ def fit_trim(fast, slow, hirange):
         if min(first, second) <= 0:
             raise MeasureError(f"a {mode} time constant reads {min(first, second):g} us")
         taus[mode] = (first + second) / 2 * 1e-6
-    residual = max(need_all(slow, "residual_pct", 2)) / six_sigma_pct(hirange)
+    offset = need(slow, "sigma6_pct")
+    if offset <= 0:
+        raise MeasureError(f"the trim bench's six-sigma offset reads {offset:g} %")
+    residual = max(need_all(slow, "residual_pct", 2)) / offset
     reach = need(fast, "reach_pct")
     if reach <= 0:
         raise MeasureError(f"the trim reach reads {reach:g} %")
@@ -120,7 +118,7 @@ def fit(benches, corner, hirange, temp_c):
     """Parameters of one corner and range from the values of every block bench."""
     values = {"corner": corner, "hirange": int(hirange), "temp_c": float(temp_c)}
     values |= fit_mismatch(benches["legs"])
-    values |= fit_trim(benches["trim_fast"], benches["trim_slow"], int(hirange))
+    values |= fit_trim(benches["trim_fast"], benches["trim_slow"])
     values |= fit_charge(benches["handover"])
     values |= fit_droop(benches["droop"])
     values |= fit_noise(benches["noise_fast"], benches["noise_slow"])

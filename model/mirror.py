@@ -9,7 +9,6 @@ LEGS = 12
 OUT_LEGS = 10
 SLOT_S = 4e-6
 BOLTZMANN = 1.380649e-23
-LEG_FULL_SCALE_A = {1: 200e-6, 0: 20e-6}
 
 # Slots of the sequencer's counters after a reset or a RANGE change
 PRECHARGE_SLOTS = 12

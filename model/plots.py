@@ -10,13 +10,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+from plot_data import save  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 
 
 def gain_plot(records, path):
     """Gain error against input at both ranges and the three corners."""
-    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=100, sharey=True)
     for axis, hirange, title in ((axes[0], 1, "RANGE = 1 (2 mA)"), (axes[1], 0, "RANGE = 0 (200 uA)")):
         for corner in CORNERS:
             rows = records["gain"][f"{corner}_{hirange}"]
@@ -30,13 +33,13 @@ def gain_plot(records, path):
     axes[0].legend(fontsize=7)
     figure.suptitle("Model, rotation 3 after reset, no noise", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    save(figure, path, "plots")
     plt.close(figure)
 
 
 def spectrum_plot(records, path, corner="tt"):
     """Spectrum of the slot averages at full scale over 1,000 rotations with noise, both ranges."""
-    figure, axis = plt.subplots(figsize=(7.5, 3.0))
+    figure, axis = plt.subplots(figsize=(7.5, 3.0), dpi=100)
     for hirange, style in ((1, "-"), (0, "--")):
         record = records["ripple"][f"{corner}_{hirange}"]
         frequencies = [value / 1e3 for value in record["frequencies"][1:]]
@@ -51,7 +54,7 @@ def spectrum_plot(records, path, corner="tt"):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    save(figure, path, "plots")
     plt.close(figure)
 
 

@@ -32,7 +32,8 @@ def benches(**changes):
         "legs": {"leg_dev_pct": [0.1 * leg for leg in range(12)], "sigma_pct": [0.12]},
         "handover": handover(),
         "trim_fast": {"tau_us": [0.3, 0.4], "residual_pct": [1e-4, 2e-4], "reach_pct": [3.0]},
-        "trim_slow": {"tau_us": [3.0, 3.5], "residual_pct": [2.1e-4, 1.05e-4], "reach_pct": [3.0]},
+        "trim_slow": {"tau_us": [3.0, 3.5], "residual_pct": [2.1e-4, 1.05e-4], "reach_pct": [3.0],
+                      "sigma6_pct": [2.1]},
         "droop": {"leak_a": [40e-12], "hold_gain_up_s": [-13e-6], "hold_gain_down_s": [-13.2e-6],
                   "hold_cap_f": [39e-12], "leg_a": [200e-6]},
         "noise_fast": {"cal_noise_pct": [0.004], "chold": [4.3e-12]},
@@ -90,11 +91,27 @@ def test_swapped_charge_sign_is_caught():
 
 def test_residual_takes_the_larger_of_both_signs():
     print("checking the worst residual in both orders")
-    first = benches(trim_slow={"tau_us": [3.0, 3.5], "residual_pct": [2.1e-4, 1.05e-4], "reach_pct": [3.0]})
-    second = benches(trim_slow={"tau_us": [3.5, 3.0], "residual_pct": [1.05e-4, 2.1e-4], "reach_pct": [3.0]})
+    first = benches(trim_slow={"tau_us": [3.0, 3.5], "residual_pct": [2.1e-4, 1.05e-4], "reach_pct": [3.0],
+                               "sigma6_pct": [2.1]})
+    second = benches(trim_slow={"tau_us": [3.5, 3.0], "residual_pct": [1.05e-4, 2.1e-4], "reach_pct": [3.0],
+                                "sigma6_pct": [2.1]})
     assert fit.fit(first, "tt", 1, 27).residual == pytest.approx(1e-4)
     assert fit.fit(second, "tt", 1, 27).residual == pytest.approx(1e-4)
-    assert fit.fit(second, "tt", 0, 27).residual == pytest.approx(2.1e-4 / 4.2)
+
+
+def test_residual_is_a_fraction_of_the_decks_own_offset():
+    print("checking that the residual is divided by the six-sigma offset that the trim deck prints")
+    low_range = benches(trim_slow={"tau_us": [3.0, 3.5], "residual_pct": [2.1e-4, 1.05e-4], "reach_pct": [3.0],
+                                   "sigma6_pct": [4.2]})
+    assert fit.fit(low_range, "tt", 0, 27).residual == pytest.approx(2.1e-4 / 4.2)
+    values = benches()
+    del values["trim_slow"]["sigma6_pct"]
+    with pytest.raises(fit.MeasureError, match="sigma6_pct"):
+        fit.fit(values, "tt", 1, 27)
+    values = benches()
+    values["trim_slow"]["sigma6_pct"] = [-2.1]
+    with pytest.raises(fit.MeasureError, match="six-sigma"):
+        fit.fit(values, "tt", 1, 27)
 
 
 def test_missing_or_garbled_input_fails():
