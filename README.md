@@ -114,7 +114,7 @@ Five of the 36 whole-circuit runs (all at RANGE = 0) found their operating point
 transient fallback, which signoff notes. Each run starts in reset, which precharges the hold nodes, and their
 figures lie among those of the other seeds. The same fallback appeared in earlier runs of the whole bench.
 
-The planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
+In that run the planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
 (outpath_err_high, 0.35 %), a hold capacitor drawn about ten times smaller (trim_tau, 0.079 us against at
 least 0.2 us, 10 of 12 runs outside) and sel_cal's late copy taken on the rising edge (logic_bench, 3,995
 failures).
@@ -302,15 +302,16 @@ and cal_noise), and its noise is an estimate from .noise. The model bench then r
 same corner, 90 % of full scale, RANGE = 1, and prints the difference of the gain errors (model_match, CI
 figure above).
 
-`make model` at commit 933de33 fitted the parameters at tt, ss_cold and ff_hot and ran the long records
-(about 12 minutes on 2 cores). With noise, over 1,000 rotations, the ripple in steady state is 0.0066 to
-0.0115 % on average and 0.0219 % in the worst rotation (ff_hot, RANGE = 0), against the specification's
-0.05 %. The tones at 20.83 kHz (f_clk / 12) and its harmonics stay below 0.0002 % of full scale. Over 10,000
-mismatch draws at each corner, every draw meets gain_high, gain_low and the ripple of rotation 3 (worst draws
-0.0049 %, 0.0171 % and 0.0489 %). The ripple of rotation 3 comes closest to its limit because the noise held
-in the fast rotations is only half corrected by then. The model leaves out the leg-to-leg mismatch of the
-switching charge, which sets the spread of gain_low in the whole-circuit runs (make mc above), so its gain_low
-yield is optimistic. doc/datasheet.md holds the full table, the gain error against input and the spectrum.
+`make model` at commit 933de33 fitted the parameters at tt, ss_cold and ff_hot and ran the long records (about
+12 minutes on 2 cores); at f3895de it printed the same figures. With noise, over 1,000 rotations, the ripple
+in steady state is 0.0066 to 0.0115 % on average and 0.0219 % in the worst rotation (ff_hot, RANGE = 0),
+against the specification's 0.05 %. The tones at 20.83 kHz (f_clk / 12) and its harmonics stay below 0.0002 %
+of full scale. Over 10,000 mismatch draws at each corner, every draw meets gain_high, gain_low and the ripple
+of rotation 3 (worst draws 0.0049 %, 0.0171 % and 0.0489 %). The ripple of rotation 3 comes closest to its
+limit because the noise held in the fast rotations is only half corrected by then. The model leaves out the
+leg-to-leg mismatch of the switching charge, which sets the spread of gain_low in the whole-circuit runs (make
+mc above), so its gain_low yield is optimistic. doc/datasheet.md holds the full table, the gain error against
+input and the spectrum.
 
 ### Sequencer
 

@@ -124,8 +124,8 @@ corner: the untrimmed leg spread (legs bench), the switching charge and overlap 
 hold-switch step (handover bench), the calibration tau and residual in both modes (trim bench), the hold-node
 leakage at the corner's temperature (droop bench) and the held calibration noise (cal_noise bench). Its noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
-The figures below come from `make model` at commit 933de33, with noise, 1,000 rotations for each ripple and
-10,000 mismatch draws (seed 20261224) for each yield.
+The figures below come from `make model` at commits 933de33 and f3895de, which printed the same figures,
+with noise, 1,000 rotations for each ripple and 10,000 mismatch draws (seed 20261224) for each yield.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -182,7 +182,7 @@ VDD - 1.5 V, and the current falls by 0.1 % at about VDD - 0.95 V.
 
 ![Gain error against input](model_gain.png)
 
-The model without noise, rotation 3 after reset, at tt, ss_cold and ff_hot (`make model` at commit 933de33).
+The model without noise, rotation 3 after reset, at tt, ss_cold and ff_hot (`make model` at commit f3895de).
 The fixed charge of the drain switches sets the error at low input.
 
 ### Ripple spectrum (model, with noise)
@@ -190,7 +190,7 @@ The fixed charge of the drain switches sets the error at low input.
 ![Ripple spectrum](model_spectrum.png)
 
 The slot averages of 1,000 rotations at tt, full scale, with the held noise drawn from the .noise estimate
-(`make model` at commit 933de33). The dots mark the tones at f_clk / 12 and its harmonics.
+(`make model` at commit f3895de). The dots mark the tones at f_clk / 12 and its harmonics.
 
 ### Hold voltages from reset
 

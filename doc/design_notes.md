@@ -382,3 +382,10 @@ against about 100 s alone, from shared memory bandwidth and cache; steal time wa
 its figures were the same as in the earlier 8-core runs of 126.7 to 137.9 CPU minutes. Fix: none in the
 circuit. `signoff run` starts as many runs as the cores it may use, so the CI figure is taken pinned to two
 cores (`taskset -c 0,1`), as on the CI machine.
+
+## Model fit held a copy of the trim deck's offset
+
+The model's residual is the settled error of the trim bench divided by the six-sigma offset that the bench
+applies. Cause: model/fit.py held its own copy of that offset (2.1 and 4.2 %), so a change to the deck would
+have moved the fitted residual without any error. Fix: the trim deck prints sigma6_pct and the fit reads it,
+with a test that a missing or negative offset fails.
