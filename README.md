@@ -74,7 +74,7 @@ the worst of the fixed seeds named. Transfer is the mean I(OUT) over rotation 3 
 set-resistor current.
 
 The rows of the specification and of the project's own configuration, as judged by the `signoff run` inside
-`.ci/run` on a clean clone at commit f638e19, pinned to two cores (three corners, three fixed seeds where a row
+`.ci/run` on a clean clone at commit a9b42d7, pinned to two cores (three corners, three fixed seeds where a row
 asks for them).
 Its verdict was SIGNOFF PASS, with every row met and all three planted faults caught.
 
@@ -381,14 +381,15 @@ ss_cold. The first tt run started while the load average was still near 2 from o
 | 77581b1 | 8 | 15.1 min | 113.5 min |
 | 933de33 | 8 | 20.8 min | 152.5 min |
 | f638e19 | 2 (`taskset -c 0,1`) | 36.9 min | 72.9 min |
+| a9b42d7 | 2 (`taskset -c 0,1`) | 40.0 min | 79.1 min |
 
-The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. 933de33
-and f638e19 add the model bench (block runs and one whole-circuit run), the OpenROAD flow, the logic bench, the
+The first three ran the circuit before the 200 ns step bound and the leg array with fewer fingers. The last
+three add the model bench (block runs and one whole-circuit run), the OpenROAD flow, the logic bench, the
 reset test and two more planted faults. On 8 cores, eight ngspice runs at once slow each other, so each
 whole-circuit run takes up to twice its CPU time alone (design note "CI took 152.5 CPU minutes on 8 cores").
-The run pinned to two cores, as on the CI machine, took 72.9 CPU minutes and 36.9 minutes of wall time: half of
-the 150 CPU minutes and under a third of the 120 minutes that a 2-core CI machine allows. Most of it is the 36
-whole-circuit runs of the locked rows.
+The runs pinned to two cores, as on the CI machine, took 72.9 and 79.1 CPU minutes and 36.9 and 40.0 minutes of
+wall time, with the same figures: about half of the 150 CPU minutes and a third of the 120 minutes that a 2-core
+CI machine allows. Most of it is the 36 whole-circuit runs of the locked rows.
 
 ## Repository
 
@@ -416,9 +417,9 @@ and not mended:
   that mismatch out, so its gain_low yield is optimistic.
 - The model does not reproduce the ripple of rotation 3 on transistors (0.0028 % at tt, RANGE = 1, 90 % of
   full scale, nominal devices, against the model's 0.000001 % without noise, model bench in the CI run at
-  f638e19). The likely cause is the step of
+  a9b42d7). The likely cause is the step of
   the hold voltages when the slow-mode capacitors join, which no block bench measures.
-- The flow's hold slack is 0.091 ns in the CI run at f638e19, met with a thin margin.
+- The flow's hold slack is 0.091 ns in the CI run at a9b42d7, met with a thin margin.
 - On 8 cores the CI run took 152.5 CPU minutes, over the 150 of the budget, from runs slowing each other
-  (Run time above). On 2 cores it took 72.9.
+  (Run time above). On 2 cores it took 72.9 and 79.1.
 - No RC extraction, and no whole-circuit run with mismatch at the crossings.
