@@ -32,6 +32,30 @@ BLOCKS = [
     ("noise_slow", "cal_noise.sp", {"slow": 1}),
 ]
 
+# mismatch samples of the spread fits, and the reference shift of the drain-offset fits and of the comparison
+HANDOVER_SEEDS = (101, 102, 103, 104)
+REGULATOR_SEEDS = (201, 202, 203, 204, 205, 206, 207, 208)
+MOVED_NA = 60.0
+
+# A bench current from NIN into the OUT regulator's reference filter lifts that reference by I R.
+INJECT = """
+.param vos_inject_na=0
+ivos_inject {nin} {nref} dc {{vos_inject_na*1n}}
+"""
+
+# V(NOUT) - V(NIN) before the first slot change of the handover bench
+HANDOVER_OFFSET = """
+meas tran vout_in_v avg v(nout,nin) from=140n to=190n
+let vout_in_mv = vout_in_v*1000
+print vout_in_mv
+"""
+
+# DC ratio of the ten OUT legs to the IN leg in the regulator bench
+LEG_RATIO = """
+let leg_ratio = v(out)/500/(10*i(vrss))
+print leg_ratio
+"""
+
 # The step of H2 when S_hold opens at the second slot change of the handover bench. Leg 2 has then settled
 # for 1 us, so its hold voltage is flat before the step, and H2 is left alone after it.
 HOLD_STEP = """
@@ -79,13 +103,37 @@ def compose(template, header, netlist, values):
     return "\n".join(lines + [rest, ".end", ""])
 
 
+def with_lines(template, before_control, in_control):
+    """The deck with lines added before its .control block and at the end of it."""
+    if template.count(".endc") != 1 or template.count(".control") != 1:
+        raise BenchError("a block deck must hold one .control block")
+    template = template.replace(".control", before_control + ".control")
+    return template.replace(".endc", in_control + ".endc")
+
+
 def handover_template(netlist_text):
-    """The handover deck with its switch probes filled in and the hold step added."""
+    """The handover deck with its switch probes filled in, the hold step and drain offset added."""
     template = (BENCHES / "handover.sp").read_text()
-    if template.count(".endc") != 1:
-        raise BenchError("the handover deck must hold one .endc")
     template = handover_run.fill_switches(template, handover_run.switch_probes(netlist_text), "v(h2)")
-    return template.replace(".endc", HOLD_STEP + ".endc")
+    return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), HOLD_STEP + HANDOVER_OFFSET)
+
+
+def regulator_template():
+    """The regulator offset deck with the reference shift and the legs' DC ratio added."""
+    template = (BENCHES / "reg_offset.sp").read_text()
+    return with_lines(template, INJECT.format(nin="xana.nin", nref="xana.nref_out"), LEG_RATIO)
+
+
+def mismatch_header(header, seed, folder):
+    """A copy of the corner's header with device mismatch on and a seed of the model's own."""
+    text = Path(header).read_text()
+    text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\d+", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?im)^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
+    if switched != 1 or seeded != 1:
+        raise BenchError(f"the header {header} does not hold one mismatch switch and one seed")
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return str(path)
 
 
 def simulate(name, deck, folder):
@@ -120,7 +168,7 @@ def main():
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     corner = environment["SIGNOFF_CORNER"]
     temp = setting(environment, "TEMP", 27.0)
-    hirange = int(setting(environment, "HIRANGE", 1))
+    hirange = int(setting(environment, "HIRANGE", 0))
     fs_frac = setting(environment, "FS_FRAC", 0.9)
     compare = int(setting(environment, "COMPARE", 1))
     common = {"vdd": environment["SIGNOFF_VDD"], "vddl": environment.get("SIGNOFF_VDDL", "1.8"), "hirange": hirange}
@@ -129,14 +177,27 @@ def main():
 
     # block runs, two at a time
     netlist_text = Path(netlist).read_text()
+    handover = handover_template(netlist_text)
+    regulator = regulator_template()
     decks = {}
     for name, deck, own in BLOCKS:
-        template = handover_template(netlist_text) if name == "handover" else (BENCHES / deck).read_text()
+        template = handover if name == "handover" else (BENCHES / deck).read_text()
         decks[name] = compose(template, header, netlist, common | own)
-    print(f"model: {len(decks)} block runs at {corner}, RANGE = {hirange}", file=sys.stderr)
+    decks["handover_moved"] = compose(handover, header, netlist, common | {"vos_inject_na": MOVED_NA})
+    decks["drain"] = compose(regulator, header, netlist, common)
+    decks["drain_moved"] = compose(regulator, header, netlist, common | {"vos_inject_na": MOVED_NA})
+    for seed in HANDOVER_SEEDS:
+        decks[f"handover_seed{seed}"] = compose(handover, mismatch_header(header, seed, folder), netlist, common)
+    for seed in REGULATOR_SEEDS:
+        decks[f"drain_seed{seed}"] = compose(regulator, mismatch_header(header, seed, folder), netlist, common)
+    print(f"model: {len(decks)} block runs at {corner}, RANGE = {hirange}, "
+          f"{len(HANDOVER_SEEDS) + len(REGULATOR_SEEDS)} of them with mismatch", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(simulate, name, deck, folder) for name, deck in decks.items()}
-        benches = {name: future.result() for name, future in futures.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+    benches = {name: values for name, values in runs.items() if "_seed" not in name}
+    benches["handover_samples"] = [runs[f"handover_seed{seed}"] for seed in HANDOVER_SEEDS]
+    benches["drain_samples"] = [runs[f"drain_seed{seed}"] for seed in REGULATOR_SEEDS]
 
     # fit and prediction
     params = fit.fit(benches, corner, hirange, temp)
@@ -157,6 +218,14 @@ def main():
     report("split_in_ps", params.split_in_s * 1e12)
     report("split_out_ps", params.split_out_s * 1e12)
     report("hold_charge_fc", params.hold_charge_c * 1e15)
+    report("charge_in_sigma_fc", params.charge_in_sigma_c * 1e15)
+    report("charge_out_sigma_fc", params.charge_out_sigma_c * 1e15)
+    report("hold_charge_sigma_fc", params.hold_charge_sigma_c * 1e15)
+    report("drain_offset_mv", params.drain_offset_v * 1e3)
+    report("drain_offset_sigma_mv", params.drain_offset_sigma_v * 1e3)
+    report("drain_gain_pct_per_mv", params.drain_gain_per_v * 1e-3 * 100)
+    report("drain_charge_in_ff", params.drain_charge_in_f * 1e15)
+    report("drain_charge_out_ff", params.drain_charge_out_f * 1e15)
     report("slot_change_pct", mirror.slot_change_error(params, fs_frac) * 100)
     report("held_noise_slow_estimate_pct", mirror.held_noise_sigma(params, 1.0, True) * 100)
     report("ktc_slow_estimate_pct", mirror.ktc_sigma(params, 1.0, True) * 100)
@@ -166,16 +235,30 @@ def main():
         print("model: no whole-circuit run (compare = 0)", file=sys.stderr)
         return 0
 
-    # whole circuit at the same corner and seed
+    # prediction with the OUT regulator's reference moved, from the regulator bench's own shift
+    moved = mirror.Parameters.from_dict(params.as_dict() | {"drain_offset_v": need_mv(benches["drain_moved"]) * 1e-3})
+    moved_result = mirror.simulate(moved, fs_frac, 3)
+    moved_gain = (mirror.rotation_transfer(moved_result, 3) - 1) * 100
+    report("compare_model_vout_in_mv", moved.drain_offset_v * 1e3)
+    report("compare_model_gain_err_pct", moved_gain)
+    report("compare_model_ripple_pct", mirror.rotation_ripple_pct(moved_result, 3))
+
+    # whole circuit at the same corner, nominal devices, the same reference shift
     shutil.copy(SEQUENCER, folder / "sequencer.vvp")
-    deck = compose((BENCHES / "whole.sp").read_text(), header, netlist, common | {"fs_frac": fs_frac})
-    print("model: whole-circuit run", file=sys.stderr)
+    values = common | {"fs_frac": fs_frac, "vos_inject_na": MOVED_NA}
+    deck = compose((BENCHES / "whole.sp").read_text(), header, netlist, values)
+    print(f"model: whole-circuit run with the OUT reference lifted by {MOVED_NA:g} nA through its filter", file=sys.stderr)
     figures = whole_post.whole_figures(simulate("whole", deck, folder))
     transistor_gain = (figures["transfer"] - 1) * 100
+    report("transistor_vout_in_mv", figures["vout_in_mv"])
     report("transistor_gain_err_pct", transistor_gain)
     report("transistor_ripple_pct", figures["ripple_pct"])
-    report("gain_delta_pct", abs(model_gain - transistor_gain))
+    report("gain_delta_pct", abs(moved_gain - transistor_gain))
     return 0
+
+
+def need_mv(values):
+    return whole_post.need(values, "vout_in_mv")
 
 
 if __name__ == "__main__":

@@ -95,6 +95,71 @@ def fit_hold_charge(handover, hold_cap_fast):
     return {"hold_charge_c": need(handover, "hold_step_v") * hold_cap_fast}
 
 
+# Spread between legs, over mismatch samples
+
+def pooled_sigma(groups):
+    """Sigma pooled over groups of samples, each about its own mean."""
+    squares, freedom = 0.0, 0
+    for values in groups:
+        if len(values) < 2:
+            raise MeasureError(f"a group of {len(values)} samples gives no spread")
+        mean = sum(values) / len(values)
+        squares += sum((value - mean) ** 2 for value in values)
+        freedom += len(values) - 1
+    return (squares / freedom) ** 0.5
+
+
+def fit_charge_spread(samples, hold_cap_fast):
+    """Leg-to-leg spread of the slot-change charge into IN and OUT and of the hold switch's charge.
+
+    Each mismatch sample of the handover bench gives one charge of each slot change and one hold step, and the
+    two slot changes move different legs, so each is taken about its own mean over the samples.
+    """
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} handover samples give no spread")
+    spread = {}
+    for node in ("in", "out"):
+        groups = [[need(values, f"dq_{node}_{edge}") for values in samples] for edge in EDGES]
+        spread[f"charge_{node}_sigma_c"] = pooled_sigma(groups)
+    steps = [need(values, "hold_step_v") * hold_cap_fast for values in samples]
+    spread["hold_charge_sigma_c"] = pooled_sigma([steps])
+    return spread
+
+
+# Drain offset between NOUT and NIN
+
+def fit_drain_offset(plain, samples):
+    """V(NOUT) - V(NIN) of nominal devices, and its sigma over the regulator bench's mismatch samples."""
+    offsets = [need(values, "vout_in_mv") * 1e-3 for values in samples]
+    if len(offsets) < 2:
+        raise MeasureError(f"{len(offsets)} regulator samples give no spread")
+    return {"drain_offset_v": need(plain, "vout_in_mv") * 1e-3, "drain_offset_sigma_v": pooled_sigma([offsets])}
+
+
+def moved_volts(plain, moved, name):
+    shift = (need(moved, name) - need(plain, name)) * 1e-3
+    if abs(shift) < 1e-3:
+        raise MeasureError(f"the moved reference shifted {name} by {shift * 1e3:g} mV, less than 1 mV")
+    return shift
+
+
+def fit_drain_gain(plain, moved):
+    """Relative change of the OUT legs' current against the IN leg's per volt of V(NOUT) - V(NIN), at DC."""
+    shift = moved_volts(plain, moved, "vout_in_mv")
+    ratio = need(moved, "leg_ratio") / need(plain, "leg_ratio")
+    return {"drain_gain_per_v": (ratio - 1) / shift}
+
+
+def fit_drain_charge(plain, moved):
+    """Charge per volt of V(NOUT) - V(NIN) that a slot change moves into IN and OUT, from two handover runs."""
+    shift = moved_volts(plain, moved, "vout_in_mv")
+    charges = {}
+    for node in ("in", "out"):
+        moves = [need(moved, f"dq_{node}_{edge}") - need(plain, f"dq_{node}_{edge}") for edge in EDGES]
+        charges[f"drain_charge_{node}_f"] = sum(moves) / len(moves) / shift
+    return charges
+
+
 # Hold droop
 
 def fit_droop(droop):
@@ -123,4 +188,8 @@ def fit(benches, corner, hirange, temp_c):
     values |= fit_droop(benches["droop"])
     values |= fit_noise(benches["noise_fast"], benches["noise_slow"])
     values |= fit_hold_charge(benches["handover"], values["hold_cap_fast_f"])
+    values |= fit_charge_spread(benches["handover_samples"], values["hold_cap_fast_f"])
+    values |= fit_drain_offset(benches["drain"], benches["drain_samples"])
+    values |= fit_drain_gain(benches["drain"], benches["drain_moved"])
+    values |= fit_drain_charge(benches["handover"], benches["handover_moved"])
     return Parameters(**values)

@@ -41,6 +41,17 @@ class Parameters:
     hold_cap_slow_f: float = 40e-12
     cal_noise_fast_pct: float = 0.0
     cal_noise_slow_pct: float = 0.0
+    drain_offset_v: float = 0.0
+    drain_offset_sigma_v: float = 0.0
+    drain_gain_per_v: float = 0.0
+    drain_charge_in_f: float = 0.0
+    drain_charge_out_f: float = 0.0
+    charge_in_sigma_c: float = 0.0
+    charge_out_sigma_c: float = 0.0
+    hold_charge_sigma_c: float = 0.0
+    leg_charge_in_c: list = field(default_factory=lambda: [0.0] * LEGS)
+    leg_charge_out_c: list = field(default_factory=lambda: [0.0] * LEGS)
+    leg_hold_charge_c: list = field(default_factory=lambda: [0.0] * LEGS)
 
     def as_dict(self):
         return asdict(self)
@@ -95,6 +106,18 @@ def draw_mismatch(sigma_pct, generator):
     return list(generator.normal(0.0, sigma_pct, LEGS))
 
 
+def draw_device_mismatch(params, sigma_pct, generator):
+    """Parameters of one mismatch draw: leg currents, each leg's switching and hold charge, the drain offset."""
+    values = params.as_dict() | {
+        "mismatch_pct": draw_mismatch(sigma_pct, generator),
+        "leg_charge_in_c": list(generator.normal(0.0, params.charge_in_sigma_c, LEGS)),
+        "leg_charge_out_c": list(generator.normal(0.0, params.charge_out_sigma_c, LEGS)),
+        "leg_hold_charge_c": list(generator.normal(0.0, params.hold_charge_sigma_c, LEGS)),
+        "drain_offset_v": float(generator.normal(params.drain_offset_v, params.drain_offset_sigma_v)),
+    }
+    return Parameters.from_dict(values)
+
+
 def correction_fraction(window_s, tau_s):
     return 1 - math.exp(-window_s / tau_s)
 
@@ -133,22 +156,42 @@ def leg_current(params, fs_frac):
     return params.leg_full_scale_a * fs_frac
 
 
-def slot_change_error(params, fs_frac):
-    """Transfer error of one slot change: the drain-switch charge is fixed, the overlap split follows the leg."""
+def slot_change_error(params, fs_frac, leg=None):
+    """Transfer error of one slot change.
+
+    The drain-switch charge is fixed, the overlap split follows the leg, and the drain offset between NOUT and
+    NIN moves a charge of its own as the overlapping switches join the two nodes. Given the leg that enters IN,
+    its own deviation of the switching charge is added.
+    """
     current = leg_current(params, fs_frac)
-    charge_in = params.gate_charge_in_c + current * params.split_in_s
-    charge_out = params.gate_charge_out_c + current * params.split_out_s
+    offset = params.drain_offset_v
+    charge_in = params.gate_charge_in_c + current * params.split_in_s + params.drain_charge_in_f * offset
+    charge_out = params.gate_charge_out_c + current * params.split_out_s + params.drain_charge_out_f * offset
+    if leg is not None:
+        charge_in += params.leg_charge_in_c[leg]
+        charge_out += params.leg_charge_out_c[leg]
     return (charge_out / (OUT_LEGS * current) - charge_in / current) / SLOT_S
 
 
+# Drain offset
+
+def drain_error(params):
+    """Relative error of the OUT legs against the IN leg from V(NOUT) - V(NIN), through the legs' output resistance.
+
+    Every leg is calibrated at V(NCAL), so the CAL regulator's own offset cancels in the ratio to first order.
+    """
+    return params.drain_gain_per_v * params.drain_offset_v
+
+
 def hold_step(params, fs_frac, slow):
-    """Leg error of S_hold's charge on a held leg, through the leg's gain C / tau from hold voltage to current.
+    """Leg error of S_hold's charge on each held leg, through the leg's gain C / tau from hold voltage to current.
 
     The charge stays on the hold node until S_hold closes again, so every held leg carries it, on the
-    capacitance of the present mode.
+    capacitance of the present mode. Each leg adds its own deviation from the common charge.
     """
     tau = params.tau_slow_s if slow else params.tau_fast_s
-    return -params.hold_charge_c / tau / leg_current(params, fs_frac)
+    charge = params.hold_charge_c + np.asarray(params.leg_hold_charge_c, dtype=float)
+    return -charge / tau / leg_current(params, fs_frac)
 
 
 # Hold droop
@@ -205,7 +248,8 @@ def simulate(params, fs_frac, rotations, generator=None, range_changes=()):
     plan = rotation_plan(slots, range_changes)
     untrimmed = untrimmed_errors(params)
     target = params.residual * untrimmed
-    change = slot_change_error(params, fs_frac)
+    leg_current(params, fs_frac)
+    drain = drain_error(params)
 
     # start with every M_T off except the leg that reset precharges
     errors = untrimmed + params.reach_pct / 100 / fs_frac
@@ -218,9 +262,9 @@ def simulate(params, fs_frac, rotations, generator=None, range_changes=()):
         drift = droop_rate(params, fs_frac, slow_now) * SLOT_S
         average = errors + drift / 2 + released * hold_step(params, fs_frac, slow_now)
         others = [leg for leg in range(LEGS) if leg not in (step["in"], step["cal"])]
-        transfers[slot] = np.sum(1 + average[others]) / (OUT_LEGS * (1 + average[step["in"]]))
+        transfers[slot] = np.sum(1 + average[others]) / (OUT_LEGS * (1 + average[step["in"]])) * (1 + drain)
         if slot > 0:
-            transfers[slot] += change
+            transfers[slot] += slot_change_error(params, fs_frac, step["in"])
         errors = errors + drift
         drooped = drooped + drift
         if step["window"] == "fast_then_slow":
@@ -237,7 +281,7 @@ def simulate(params, fs_frac, rotations, generator=None, range_changes=()):
         errors[leg] = error
         drooped[leg] = 0.0
         released[leg] = True
-        held[slot] = error + hold_step(params, fs_frac, slow_now)
+        held[slot] = error + hold_step(params, fs_frac, slow_now)[leg]
     output = transfers * OUT_LEGS * leg_current(params, fs_frac)
     return {"transfer": transfers, "output_a": output, "held": held, "plan": plan}
 

@@ -62,11 +62,6 @@ def load_sigmas(folder):
     return sigmas
 
 
-def with_mismatch(params, mismatch_pct):
-    values = params.as_dict() | {"mismatch_pct": list(mismatch_pct)}
-    return mirror.Parameters.from_dict(values)
-
-
 # Ripple spectrum
 
 def slot_spectrum(transfers):
@@ -89,7 +84,7 @@ def rotation_tones(frequencies, amplitudes, count):
 
 def ripple_record(params, sigma_pct, generator, rotations=SPECTRUM_ROTATIONS):
     """Slot averages at full scale over many rotations with noise, after the rotations that settle from reset."""
-    drawn = with_mismatch(params, mirror.draw_mismatch(sigma_pct, generator))
+    drawn = mirror.draw_device_mismatch(params, sigma_pct, generator)
     result = mirror.simulate(drawn, 1.0, SETTLE_ROTATIONS + rotations, generator=generator)
     start = 1 + SETTLE_ROTATIONS * mirror.LEGS
     transfers = result["transfer"][start:]
@@ -113,28 +108,48 @@ def gain_curve(params, inputs=INPUTS):
 # Yield over mismatch draws
 
 def draw_figures(params_high, params_low, sigma_high, sigma_low, generator):
-    """Gain errors at 90 % of full scale and ripple of rotation 3 at full scale, with noise, for one draw."""
+    """Gain errors at 90 % of full scale and ripple of rotation 3 at full scale, with noise, for one draw.
+
+    A draw takes the legs' currents, each leg's switching and hold charge and the drain offset between NOUT
+    and NIN from their fitted spreads.
+    """
     figures = {}
     for name, params, sigma in (("high", params_high, sigma_high), ("low", params_low, sigma_low)):
-        drawn = with_mismatch(params, mirror.draw_mismatch(sigma, generator))
+        drawn = mirror.draw_device_mismatch(params, sigma, generator)
         gain = mirror.simulate(drawn, 0.9, SETTLE_ROTATIONS, generator=generator)
-        figures[f"gain_{name}"] = abs(mirror.rotation_transfer(gain, SETTLE_ROTATIONS) - 1) * 100
+        signed = (mirror.rotation_transfer(gain, SETTLE_ROTATIONS) - 1) * 100
+        figures[f"signed_{name}"] = signed
+        figures[f"gain_{name}"] = abs(signed)
         ripple = mirror.simulate(drawn, 1.0, SETTLE_ROTATIONS, generator=generator)
         figures[f"ripple_{name}"] = mirror.rotation_ripple_pct(ripple, SETTLE_ROTATIONS)
     return figures
 
 
 def summarize(values):
-    """Yield against each limit and the worst and mean of each figure; ripple takes the worse range of each draw."""
+    """Yield against each limit and the worst and mean of each figure; ripple takes the worse range of each draw.
+
+    The gain rows also give the mean and sigma of the signed error (transfer - 1) and |mean| + 3 sigma.
+    """
     ripple = np.maximum(values["ripple_high"], values["ripple_low"])
     series = {"gain_high": values["gain_high"], "gain_low": values["gain_low"], "ripple": ripple}
-    return {name: {"yield_pct": float(np.mean(figure <= LIMITS[name])) * 100,
-                   "worst_pct": float(np.max(figure)), "mean_pct": float(np.mean(figure))}
-            for name, figure in series.items()}
+    summary = {name: {"yield_pct": float(np.mean(figure <= LIMITS[name])) * 100,
+                      "worst_pct": float(np.max(figure)), "mean_pct": float(np.mean(figure))}
+               for name, figure in series.items()}
+    for name in ("high", "low"):
+        signed = values[f"signed_{name}"]
+        mean, sigma = float(np.mean(signed)), float(np.std(signed, ddof=1))
+        summary[f"gain_{name}"] |= {"signed_mean_pct": mean, "signed_sigma_pct": sigma,
+                                    "mean_3sigma_pct": abs(mean) + 3 * sigma}
+    for name in ("high", "low"):
+        ripple_range = values[f"ripple_{name}"]
+        mean, sigma = float(np.mean(ripple_range)), float(np.std(ripple_range, ddof=1))
+        summary[f"ripple_{name}"] = {"mean_pct": mean, "sigma_pct": sigma, "mean_3sigma_pct": mean + 3 * sigma,
+                                     "worst_pct": float(np.max(ripple_range))}
+    return summary
 
 
 def yield_record(params_high, params_low, sigma_high, sigma_low, generator, draws=DRAWS):
-    names = ("gain_high", "gain_low", "ripple_high", "ripple_low")
+    names = ("gain_high", "gain_low", "signed_high", "signed_low", "ripple_high", "ripple_low")
     values = {name: np.empty(draws) for name in names}
     for draw in range(draws):
         for name, value in draw_figures(params_high, params_low, sigma_high, sigma_low, generator).items():
@@ -187,9 +202,20 @@ def main(argv):
         generator = np.random.default_rng(SEED)
         summary = yield_record(fitted[(corner, 1)], fitted[(corner, 0)], sigmas[(corner, 1)], sigmas[(corner, 0)],
                                generator, words.draws)
-        for name, figures in summary.items():
+        for name in LIMITS:
+            figures = summary[name]
             print(f"yield {corner} {name} over {words.draws} draws: {figures['yield_pct']:.2f} % "
                   f"(worst {figures['worst_pct']:.4f} %, mean {figures['mean_pct']:.4f} %, limit {LIMITS[name]} %)")
+        for name in ("gain_high", "gain_low"):
+            figures = summary[name]
+            print(f"spread {corner} {name}: signed mean {figures['signed_mean_pct']:+.4f} %, "
+                  f"sigma {figures['signed_sigma_pct']:.4f} %, |mean| + 3 sigma {figures['mean_3sigma_pct']:.4f} % "
+                  f"(half the limit {LIMITS[name] / 2} %)")
+        for name in ("ripple_high", "ripple_low"):
+            figures = summary[name]
+            print(f"spread {corner} {name} with noise: mean {figures['mean_pct']:.4f} %, sigma "
+                  f"{figures['sigma_pct']:.4f} %, mean + 3 sigma {figures['mean_3sigma_pct']:.4f} % "
+                  f"(half the limit {LIMITS['ripple'] / 2} %)")
         records["yield"][corner] = summary | {"sigma_high_pct": sigmas[(corner, 1)], "sigma_low_pct": sigmas[(corner, 0)]}
 
     Path(words.out).parent.mkdir(parents=True, exist_ok=True)

@@ -12,9 +12,9 @@ import model_run  # noqa: E402
 from model import fit, mirror  # noqa: E402
 
 
-def handover(dq_in=-1.4e-14, dq_out=-5e-14, split=0.5):
+def handover(dq_in=-1.4e-14, dq_out=-5e-14, split=0.5, step=1e-4, offset_mv=2.0):
     """Handover values of two slot changes with every overlap from 0 to 2 ns."""
-    values = {"hold_lead_ns": [4.0], "hold_lag_ns": [4.2], "hold_step_v": [1e-4]}
+    values = {"hold_lead_ns": [4.0], "hold_lag_ns": [4.2], "hold_step_v": [step], "vout_in_mv": [offset_mv]}
     for edge, start in (("e1", 200e-9), ("e2", 1200e-9)):
         for node in ("in", "cal", "out"):
             values[f"{node}_c_{edge}"] = [start]
@@ -38,6 +38,12 @@ def benches(**changes):
                   "hold_cap_f": [39e-12], "leg_a": [200e-6]},
         "noise_fast": {"cal_noise_pct": [0.004], "chold": [4.3e-12]},
         "noise_slow": {"cal_noise_pct": [0.0018], "chold": [4.3e-12]},
+        "handover_samples": [handover(dq_in=-1.4e-14 + delta, dq_out=-5e-14 - 2 * delta, step=1e-4 + delta * 1e10)
+                             for delta in (-1e-15, 0.0, 1e-15)],
+        "drain_samples": [{"vout_in_mv": [value]} for value in (1.0, 3.0, 5.0)],
+        "drain": {"vout_in_mv": [3.0], "leg_ratio": [1.0001]},
+        "drain_moved": {"vout_in_mv": [23.0], "leg_ratio": [1.0001 * (1 - 0.02 * 0.02)]},
+        "handover_moved": handover(dq_in=-1.4e-14 + 1e-12 * 0.03, dq_out=-5e-14 - 0.5e-12 * 0.03, offset_mv=32.0),
     }
     values.update(changes)
     return values
@@ -55,6 +61,40 @@ def test_fit_known_answer():
     assert params.hold_charge_c == pytest.approx(4.3e-16)
     assert params.hold_lead_s == pytest.approx(4e-9)
     assert params.mismatch_pct[11] == pytest.approx(1.1)
+    assert params.charge_in_sigma_c == pytest.approx(1e-15)
+    assert params.charge_out_sigma_c == pytest.approx(2e-15)
+    assert params.hold_charge_sigma_c == pytest.approx(1e-5 * 4.3e-12)
+    assert params.drain_offset_v == pytest.approx(3e-3)
+    assert params.drain_offset_sigma_v == pytest.approx(2e-3)
+    assert params.drain_gain_per_v == pytest.approx(-0.02, rel=1e-6)
+    assert params.drain_charge_in_f == pytest.approx(1e-12)
+    assert params.drain_charge_out_f == pytest.approx(-0.5e-12)
+
+
+def test_drain_fit_in_both_directions():
+    print("checking the drain gain and charge with the reference moved down instead of up")
+    down = benches(drain_moved={"vout_in_mv": [-17.0], "leg_ratio": [1.0001 * (1 + 0.02 * 0.02)]},
+                   handover_moved=handover(dq_in=-1.4e-14 - 1e-12 * 0.03, offset_mv=-28.0))
+    params = fit.fit(down, "tt", 0, 27)
+    assert params.drain_gain_per_v == pytest.approx(-0.02, rel=1e-6)
+    assert params.drain_charge_in_f == pytest.approx(1e-12)
+
+
+def test_drain_fit_needs_a_moved_reference():
+    print("checking that a reference that did not move fails")
+    still = benches(drain_moved={"vout_in_mv": [3.5], "leg_ratio": [1.0001]})
+    with pytest.raises(fit.MeasureError):
+        fit.fit(still, "tt", 0, 27)
+
+
+def test_spread_needs_two_samples_and_every_value():
+    print("checking that one sample, or a sample without a value, fails")
+    with pytest.raises(fit.MeasureError):
+        fit.fit(benches(drain_samples=[{"vout_in_mv": [1.0]}]), "tt", 0, 27)
+    broken = handover()
+    del broken["dq_out_e2"]
+    with pytest.raises(fit.MeasureError):
+        fit.fit(benches(handover_samples=[handover(), broken]), "tt", 0, 27)
 
 
 def test_even_split_moves_no_charge():
@@ -82,7 +122,8 @@ def test_swapped_charge_sign_is_caught():
     print("checking that charge into IN and into OUT move the gain error in opposite ways")
     quiet = {"legs": {"leg_dev_pct": [0.0] * 12, "sigma_pct": [0.0]},
              "droop": {"leak_a": [0.0], "hold_gain_up_s": [-13e-6], "hold_gain_down_s": [-13e-6],
-                       "hold_cap_f": [39e-12], "leg_a": [200e-6]}}
+                       "hold_cap_f": [39e-12], "leg_a": [200e-6]},
+             "drain": {"vout_in_mv": [0.0], "leg_ratio": [1.0001]}}
     into_out = fit.fit(benches(handover=handover(dq_in=0, dq_out=1e-13), **quiet), "tt", 1, 27)
     into_in = fit.fit(benches(handover=handover(dq_in=1e-14, dq_out=0), **quiet), "tt", 1, 27)
     assert mirror.gain_error_pct(into_out, 0.9) == pytest.approx(1e-13 / (10 * 180e-6) / 4e-6 * 100, rel=1e-3)
@@ -149,3 +190,24 @@ def test_deck_takes_the_given_parameters_in_place_of_its_own():
     assert ".param sigma6={0.042 - hirange * 0.021}" in lines
     assert not any("hirange=1" in line or "slow=0" in line for line in lines)
     assert lines[-1] == ".end"
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_seed(tmp_path):
+    print("checking the header copy of a mismatch sample, and a header without a seed")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 klu\n.temp 27\n")
+    text = Path(model_run.mismatch_header(header, 103, tmp_path)).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=103 klu\n" in text
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    with pytest.raises(model_run.BenchError):
+        model_run.mismatch_header(header, 103, tmp_path)
+
+
+def test_added_lines_land_around_the_control_block():
+    print("checking where the reference shift and the extra prints go, and a deck without a control block")
+    deck = model_run.with_lines("title\nr1 a 0 1\n.control\nop\n.endc\n.end\n", "ivos a b 1n\n", "print x\n")
+    assert deck.index("ivos a b") < deck.index(".control") < deck.index("print x") < deck.index(".endc")
+    with pytest.raises(model_run.BenchError):
+        model_run.with_lines("title\nr1 a 0 1\n.end\n", "", "")

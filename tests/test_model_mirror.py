@@ -132,3 +132,61 @@ def test_slow_capacitor_keeps_its_share_of_the_droop():
     assert joined_errors[11] == pytest.approx(0.5 - 0.11 + 0.011)
     assert joined_errors[3] == 0.5
     assert joined[3] == drooped[3]
+
+
+def test_drain_offset_known_answer_and_sign():
+    print("checking the gain error of an offset between NOUT and NIN, both signs")
+    high = quiet(drain_gain_per_v=-0.02, drain_offset_v=0.01)
+    assert mirror.gain_error_pct(high, 0.9) == pytest.approx(-0.02, rel=1e-6)
+    low = quiet(drain_gain_per_v=-0.02, drain_offset_v=-0.005)
+    assert mirror.gain_error_pct(low, 0.9) == pytest.approx(0.01, rel=1e-6)
+
+
+def test_drain_offset_charge_at_each_slot_change():
+    print("checking the charge that the drain offset moves into IN at each slot change")
+    params = quiet(drain_charge_in_f=1e-12, drain_offset_v=0.01)
+    expected = -1e-14 / 180e-6 / SLOT * 100
+    assert mirror.gain_error_pct(params, 0.9) == pytest.approx(expected, rel=1e-6)
+    flipped = quiet(drain_charge_in_f=1e-12, drain_offset_v=-0.01)
+    assert mirror.gain_error_pct(flipped, 0.9) == pytest.approx(-expected, rel=1e-6)
+
+
+def test_one_legs_charge_moves_its_own_slot():
+    print("checking that one leg's switching charge moves only the slot where it enters IN")
+    charges = [0.0] * 12
+    charges[5] = 2e-14
+    params = quiet(leg_charge_in_c=charges)
+    result = mirror.simulate(params, 1.0, 3)
+    slots = result["transfer"][mirror.rotation_slots(3)]
+    step = 2e-14 / 200e-6 / SLOT
+    # rotation slots start with leg 1 on IN, so leg 5 enters IN in the fifth
+    assert slots[4] == pytest.approx(1 - step, rel=1e-9)
+    assert np.delete(slots, 4) == pytest.approx(np.ones(11), rel=1e-9)
+    assert mirror.rotation_ripple_pct(result, 3) == pytest.approx(step * 100, rel=1e-6)
+
+
+def test_unequal_hold_charge_makes_ripple():
+    print("checking that one leg's own hold charge shows in the slots where it is held")
+    charges = [0.0] * 12
+    charges[3] = 1e-15
+    params = quiet(leg_hold_charge_c=charges)
+    result = mirror.simulate(params, 1.0, 3)
+    assert mirror.rotation_ripple_pct(result, 3) > 1e-4
+    assert mirror.rotation_ripple_pct(mirror.simulate(quiet(), 1.0, 3), 3) < 1e-9
+
+
+def test_device_draws_follow_their_sigmas():
+    print("checking the spread of drawn charges and offsets against their sigmas")
+    params = quiet(charge_in_sigma_c=1e-15, charge_out_sigma_c=4e-15, hold_charge_sigma_c=2e-17,
+                   drain_offset_v=0.003, drain_offset_sigma_v=0.002)
+    generator = np.random.default_rng(7)
+    draws = [mirror.draw_device_mismatch(params, 0.2, generator) for _ in range(400)]
+    assert np.std([draw.leg_charge_in_c for draw in draws]) == pytest.approx(1e-15, rel=0.05)
+    assert np.std([draw.leg_charge_out_c for draw in draws]) == pytest.approx(4e-15, rel=0.05)
+    assert np.std([draw.leg_hold_charge_c for draw in draws]) == pytest.approx(2e-17, rel=0.05)
+    offsets = [draw.drain_offset_v for draw in draws]
+    assert np.mean(offsets) == pytest.approx(0.003, abs=0.0003)
+    assert np.std(offsets) == pytest.approx(0.002, rel=0.1)
+    assert np.std([draw.mismatch_pct for draw in draws]) == pytest.approx(0.2, rel=0.05)
+    still = mirror.draw_device_mismatch(quiet(), 0.0, generator)
+    assert still.leg_charge_in_c == [0.0] * 12 and still.drain_offset_v == 0.0

@@ -32,14 +32,31 @@ def test_spectrum_needs_whole_rotations():
 def test_yield_and_worst_in_both_orders():
     print("checking the worst ripple of the two ranges in both orders")
     values = {"gain_high": np.array([0.1, 0.3]), "gain_low": np.array([0.5, 0.2]),
+              "signed_high": np.array([0.1, -0.3]), "signed_low": np.array([-0.5, 0.2]),
               "ripple_high": np.array([0.06, 0.01]), "ripple_low": np.array([0.02, 0.04])}
     first = records.summarize(values)
     swapped = records.summarize(values | {"ripple_high": values["ripple_low"], "ripple_low": values["ripple_high"]})
     for summary in (first, swapped):
         assert summary["ripple"]["worst_pct"] == pytest.approx(0.06)
         assert summary["ripple"]["yield_pct"] == pytest.approx(50)
-    assert first["gain_high"] == {"yield_pct": 50.0, "worst_pct": 0.3, "mean_pct": pytest.approx(0.2)}
+    assert first["gain_high"]["yield_pct"] == 50.0
+    assert first["gain_high"]["worst_pct"] == 0.3
+    assert first["gain_high"]["mean_pct"] == pytest.approx(0.2)
     assert first["gain_low"]["yield_pct"] == 50.0
+
+
+def test_signed_spread_known_answer():
+    print("checking the signed mean, sigma and |mean| + 3 sigma of the gain error")
+    values = {"gain_high": np.abs([0.1, 0.3, -0.1]), "gain_low": np.abs([0.0, 0.0, 0.0]),
+              "signed_high": np.array([0.1, 0.3, -0.1]), "signed_low": np.array([-0.2, -0.4, -0.3]),
+              "ripple_high": np.array([0.01, 0.02, 0.03]), "ripple_low": np.array([0.01, 0.01, 0.01])}
+    summary = records.summarize(values)
+    assert summary["gain_high"]["signed_mean_pct"] == pytest.approx(0.1)
+    assert summary["gain_high"]["signed_sigma_pct"] == pytest.approx(0.2)
+    assert summary["gain_high"]["mean_3sigma_pct"] == pytest.approx(0.7)
+    assert summary["gain_low"]["signed_mean_pct"] == pytest.approx(-0.3)
+    assert summary["gain_low"]["mean_3sigma_pct"] == pytest.approx(0.3 + 0.3)
+    assert summary["ripple_high"]["mean_3sigma_pct"] == pytest.approx(0.02 + 0.03)
 
 
 def write_legs(folder, corners, sigmas):
