@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps netlists rtl typ corners mc crossings plots test signoff gds layout layout-plot pex model logic datasheet clean
+.PHONY: all deps netlists rtl typ corners mc mc-table crossings plots test signoff gds layout layout-plot pex model logic datasheet clean
 
 all: netlists rtl gds
 
@@ -42,17 +42,31 @@ corners: all
 	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop --corner ss_cold,ff_hot
 
 # ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run
+# MC_SEED draws another set of ten; mc-table pools the sets found under build/mc.
 MC_SAMPLES := 10
+MC_SEED ?= 1
+MC_OUT = build/mc/seed$(MC_SEED)
 MC_GAIN_HIGH_CORNER := ff_hot
 MC_GAIN_LOW_CORNER := ss_cold
 MC_RIPPLE_HIGH_CORNER := ff_hot
 MC_RIPPLE_LOW_CORNER := ff_hot
+MC_NOISE_PCT ?= 0
 mc: all
 	@status=0; \
-	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=0.9 --out build/mc/gain_high || status=1; \
-	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=0.9 --out build/mc/gain_low || status=1; \
-	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --at hirange=1 --at fs_frac=1.0 --out build/mc/ripple_high || status=1; \
-	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --at hirange=0 --at fs_frac=1.0 --out build/mc/ripple_low || status=1; \
+	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=1 --at fs_frac=0.9 --out $(MC_OUT)/gain_high || status=1; \
+	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=0.9 --out $(MC_OUT)/gain_low || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=1 --at fs_frac=1.0 --out $(MC_OUT)/ripple_high || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low || status=1; \
+	exit $$status
+
+# every set of seeds under build/mc, per row, against half of each limit; MC_NOISE_PCT adds the noise estimate to the ripple
+mc-table:
+	@status=0; \
+	for row in gain_high gain_low ripple_high ripple_low; do \
+	    sets=$$(for folder in build/mc/seed*/$$row; do seed=$${folder#build/mc/seed}; echo "$${seed%%/*}=$$folder"; done); \
+	    python3 doc/mc_table.py $$row $$sets --noise-pct $(MC_NOISE_PCT) || status=1; \
+	    echo; \
+	done; \
 	exit $$status
 
 # block benches at the crossings of process, supply, temperature and passives
