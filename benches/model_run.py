@@ -45,7 +45,8 @@ ivos_inject {nin} {nref} dc {{vos_inject_na*1n}}
 
 # V(NOUT) - V(NIN) before the first slot change of the handover bench
 HANDOVER_OFFSET = """
-meas tran vout_in_v avg v(nout,nin) from=140n to=190n
+let nout_less_nin = v(nout) - v(nin)
+meas tran vout_in_v avg nout_less_nin from=140n to=190n
 let vout_in_mv = vout_in_v*1000
 print vout_in_mv
 """
@@ -114,6 +115,9 @@ def with_lines(template, before_control, in_control):
 def handover_template(netlist_text):
     """The handover deck with its switch probes filled in, the hold step and drain offset added."""
     template = (BENCHES / "handover.sp").read_text()
+    if template.count("save v(vdd) ") != 1:
+        raise BenchError("the handover deck must save v(vdd) in one save line")
+    template = template.replace("save v(vdd) ", "save v(nout) v(nin) v(vdd) ")
     template = handover_run.fill_switches(template, handover_run.switch_probes(netlist_text), "v(h2)")
     return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), HOLD_STEP + HANDOVER_OFFSET)
 
