@@ -29,9 +29,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 700 -30 0 0 {name=l101 lab=H}
 C {lab_pin.sym} 700 30 0 0 {name=l102 lab=HB}
 T {30 x 30 um: 1.8 pF more at RANGE = 1} 720 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MCH L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MCH L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l103 lab=RNG}
 C {lab_pin.sym} 1020 -30 0 0 {name=l104 lab=HB}
 C {lab_pin.sym} 1020 30 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l106 lab=VSS}
-T {W/L 2/0.5 in the bottom plate: no junction and no channel faces H} 1040 -20 0 0 0.2 0.2 {}
+T {W/L 1/4 in the bottom plate, so no junction or channel faces H. At RANGE = 0 the precharge lifts HB
+near V_TREF and MCH's leakage then drains H through CH2: 8 pA at ff, 125 C, where W/L 2/0.5 leaked 0.5 nA.
+16 kohm on at RANGE = 1 keeps the CH2 corner ten times above the fast loop} 1040 -20 0 0 0.2 0.2 {}
