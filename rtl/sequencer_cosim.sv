@@ -5,14 +5,23 @@ module sequencer_cosim (
     output logic [25:0] dout
 );
 
+    // fast, pre, sel_cal[1] and sel_in[0]
+    localparam logic [25:0] RESET_HIGH = 26'h300_2001;
+
+    logic [25:0] lines;
+
     sequencer core (
         .clk      (din[0]),
         .rst_n    (din[1]),
         .range_hi (din[2]),
-        .sel_in   (dout[11:0]),
-        .sel_cal  (dout[23:12]),
-        .pre      (dout[24]),
-        .fast     (dout[25])
+        .sel_in   (lines[11:0]),
+        .sel_cal  (lines[23:12]),
+        .pre      (lines[24]),
+        .fast     (lines[25])
     );
+
+    // d_cosim starts every output at 0 in the operating point, so the lines that are high in reset leave
+    // inverted, and the bench's bridge inverts them back. The operating point then starts in reset.
+    assign dout = lines ^ RESET_HIGH;
 
 endmodule

@@ -12,12 +12,16 @@ aseq [d_range d_rst_n d_clk]
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 * gate outputs of the sequencer
-* The bridge stands for the flip-flop output; each line then passes a kit buffer at transistor level.
-aseq_out [d_fast d_pre d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_in6 d_in7 d_in8 d_in9 d_in10 d_in11
-+ d_cal0 d_cal1 d_cal2 d_cal3 d_cal4 d_cal5 d_cal6 d_cal7 d_cal8 d_cal9 d_cal10 d_cal11]
-+ [q_fast q_pre q_in0 q_in1 q_in2 q_in3 q_in4 q_in5 q_in6 q_in7 q_in8 q_in9 q_in10 q_in11
-+ q_cal0 q_cal1 q_cal2 q_cal3 q_cal4 q_cal5 q_cal6 q_cal7 q_cal8 q_cal9 q_cal10 q_cal11] seq_out
+* The bridges stand for the flip-flop outputs; each line then passes a kit buffer at transistor level.
+aseq_out [d_in1 d_in2 d_in3 d_in4 d_in5 d_in6 d_in7 d_in8 d_in9 d_in10 d_in11
++ d_cal0 d_cal2 d_cal3 d_cal4 d_cal5 d_cal6 d_cal7 d_cal8 d_cal9 d_cal10 d_cal11]
++ [q_in1 q_in2 q_in3 q_in4 q_in5 q_in6 q_in7 q_in8 q_in9 q_in10 q_in11
++ q_cal0 q_cal2 q_cal3 q_cal4 q_cal5 q_cal6 q_cal7 q_cal8 q_cal9 q_cal10 q_cal11] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=300p t_fall=300p
+* The cosim wrapper sends the lines that are high in reset inverted, so this bridge swaps its levels.
+aseq_reset_high [d_fast d_pre d_in0 d_cal1] [q_fast q_pre q_in0 q_cal1] seq_out_reset_high
+.model seq_out_reset_high dac_bridge out_low={vddl} out_high=0 out_undef={vddl/2} input_load=1f
++ t_rise=300p t_fall=300p
 
 * line buffers
 xbuf_fast q_fast VSS VSS VDDL VDDL FAST sky130_fd_sc_hd__buf_1
