@@ -14,6 +14,8 @@ module sequencer (
 
     logic [1:0] reset_sync;
     logic       running;
+    logic [3:0] slot;
+    logic [3:0] slot_next;
     logic [1:0] range_sync;
     logic       range_last;
     logic [3:0] precharge_left;
@@ -35,17 +37,24 @@ module sequencer (
 
     assign running = reset_sync[1];
 
+    // Slot count, restarting at slot 0 from any count past the last slot
+    assign slot_next = slot >= 4'(LEGS - 1) ? 4'd0 : slot + 4'd1;
+
     // Slot rotation
+    // sel_in is decoded afresh from the count at every slot change, so a lost or doubled bit lasts one slot.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
+            slot        <= 4'd0;
             sel_in      <= LEGS'(1);
-            cal_next    <= LEGS'(2);
             toggle_rise <= 1'b0;
         end else if (running) begin
-            sel_in      <= {sel_in[LEGS-2:0], sel_in[LEGS-1]};
-            cal_next    <= {cal_next[LEGS-2:0], cal_next[LEGS-1]};
+            slot        <= slot_next;
+            sel_in      <= LEGS'(1) << slot_next;
             toggle_rise <= ~toggle_rise;
         end
+
+    // Leg after the input leg
+    assign cal_next = {sel_in[LEGS-2:0], sel_in[LEGS-1]};
 
     // Mid-slot copies on the falling edge
     always_ff @(negedge clk or negedge rst_n)

@@ -4,7 +4,8 @@ import json
 import re
 import xml.etree.ElementTree as ElementTree
 
-BENCH_TESTS = ("reset_and_rotations", "range_at_every_phase", "range_restarts", "reset_while_running")
+BENCH_TESTS = ("reset_and_rotations", "range_at_every_phase", "range_restarts", "reset_while_running",
+               "slot_upset")
 
 
 class ResultError(Exception):

@@ -12,6 +12,8 @@ PERIOD_NS = 4000
 HALF_NS = PERIOD_NS // 2
 OUTPUTS = ("sel_in", "sel_cal", "pre", "fast")
 LOGGED_FAILURES = 20
+# An upset of the slot state must be gone within one rotation.
+RECOVERY_EDGES = 2 * LEGS
 
 # RANGE moves this far into a half-slot: just after an edge, in the middle, just before the next edge
 OFFSETS_NS = (1, HALF_NS // 2, HALF_NS - 1)
@@ -28,6 +30,8 @@ class Bench:
         self.previous = None
         self.checks = 0
         self.failures = 0
+        self.upset_name = None
+        self.upset_edges = 0
 
     async def start(self, range_level=0):
         self.dut.clk.value = 0
@@ -58,6 +62,11 @@ class Bench:
         observed = self.observe()
         expected = self.model.expected()
 
+        # after an upset, wait for the lines to rejoin the model
+        if self.upset_name is not None:
+            self.recover(event, observed, expected)
+            return
+
         # compare with the model
         for name in OUTPUTS:
             if observed[name] is None:
@@ -85,6 +94,19 @@ class Bench:
                     self.fail(event, f"leg {leg} line A or rising B moved off the rising edge")
                 if line_b_fell and event != "fall":
                     self.fail(event, f"leg {leg} line B fell off the falling edge")
+        self.previous = observed
+
+    def recover(self, event, observed, expected):
+        if event in ("rise", "fall"):
+            self.upset_edges += 1
+        if all(observed[name] == expected[name] for name in OUTPUTS):
+            self.dut._log.info("%s: lines back on the leg cycle %d edges after the %s upset",
+                               self.name, self.upset_edges, self.upset_name)
+        elif self.upset_edges >= RECOVERY_EDGES:
+            self.fail(event, f"lines still off the leg cycle {self.upset_edges} edges after the {self.upset_name} upset")
+        else:
+            return
+        self.upset_name = None
         self.previous = observed
 
     # Time steps
@@ -137,7 +159,26 @@ class Bench:
         await ReadOnly()
         self.check("reset" if low else "release")
 
+    async def upset(self, name, change, time_ns, restart=False):
+        """Deposit a new value on a state signal, which the logic must overwrite by itself.
+
+        With restart, the upset count leaves its range, so the next slot change goes to slot 0.
+        """
+        await self.run_until(time_ns)
+        signal = getattr(self.dut, name)
+        value = change(int(signal.value))
+        self.dut._log.info("%s: %s set to %#x at %d ns", self.name, name, value, self.now)
+        signal.value = value
+        if restart:
+            self.model.slot += LEGS - 1 - self.model.slot % LEGS
+        self.upset_name = name
+        self.upset_edges = 0
+        await ReadOnly()
+        self.check("upset")
+
     def record(self):
+        if self.upset_name is not None:
+            self.fail("end", f"the {self.upset_name} upset was never recovered")
         path = os.environ.get("LOGIC_RECORD")
         if path:
             with open(path, "a") as stream:
@@ -234,4 +275,32 @@ async def reset_while_running(dut):
         await bench.run_slots(2)
         await bench.reset(low=False, time_ns=bench.now + 1500)
         await bench.run_slots(2 * LEGS + 3)
+    bench.record()
+
+
+def rotated(lines, places):
+    return ((lines << places) | (lines >> (LEGS - places))) & ((1 << LEGS) - 1)
+
+
+@cocotb.test()
+async def slot_upset(dut):
+    bench = Bench(dut, "slot_upset")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.run_slots(2 * LEGS + 4)
+
+    # lose the input leg's bit in the first half of a slot, then double it in the second half
+    await bench.upset("sel_in", lambda lines: 0, edge_time(bench, 1, 500))
+    await bench.run_slots(LEGS)
+    await bench.upset("sel_in", lambda lines: lines | rotated(lines, 5), edge_time(bench, 1, HALF_NS + 500))
+    await bench.run_slots(LEGS)
+
+    # push the slot count past the last slot
+    await bench.upset("slot", lambda count: 13, edge_time(bench, 1, 500), restart=True)
+    await bench.run_slots(LEGS + 2)
+
+    # upset the count inside the precharge rotation after a range change
+    await bench.set_range(1, edge_time(bench, 1, 300))
+    await bench.upset("slot", lambda count: 15, edge_time(bench, 3, 700), restart=True)
+    await bench.run_slots(3 * LEGS)
     bench.record()
