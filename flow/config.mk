@@ -11,9 +11,12 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/sequencer.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow and fast corners of the 1.8 V logic supply (1.62 to 1.98 V, -40 to 125 C)
-export CORNERS = slow fast
+# corners of the 1.8 V logic supply
+# The kit's Liberty stops at 1.60 V and 100 C on the slow side and at 1.95 V on the fast side, so these
+# corners stand for 1.62 to 1.98 V and -40 to 125 C. The slow corner is timed hot and cold.
+export CORNERS = slow slow_cold fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 30

@@ -4,7 +4,7 @@ import json
 import math
 import re
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_cold", "fast")
 DERATE = 0.05
 
 SETUP_METRIC = "finish__timing__setup__ws"
@@ -64,7 +64,7 @@ def route_violations(route_text, drc_text, name="5_2_route.json"):
 
 
 def check_timing_setup(report_log, final_sdc):
-    """The final timing read both corners' Liberty and kept a derate of at least 5 % each way."""
+    """The final timing read every corner's Liberty and kept a derate of at least 5 % each way."""
     for corner in CORNERS:
         if not re.search(rf"^read_liberty -corner {corner} \S+\.lib\s*$", report_log, re.MULTILINE):
             raise ReportError(f"the final report read no Liberty at the {corner} corner")

@@ -79,6 +79,8 @@ def test_timing_setup_of_the_final_report():
         check_timing_setup(log.replace("-corner fast", "-corner typical"), sdc)
     with pytest.raises(ReportError, match="slow"):
         check_timing_setup("\n".join(line for line in log.splitlines() if "slow" not in line), sdc)
+    with pytest.raises(ReportError, match="slow_cold"):
+        check_timing_setup("\n".join(line for line in log.splitlines() if "slow_cold" not in line), sdc)
     with pytest.raises(ReportError):
         check_timing_setup(log, sdc.replace("-late 1.0500", "-late 1.0250"))
     with pytest.raises(ReportError):
