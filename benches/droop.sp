@@ -1,5 +1,6 @@
 Hold-node leakage and droop in the slow mode
 .param hirange = 1 slow = 1
+.csparam hirange = {hirange}
 
 * ngspice puts gmin across every junction, and its default of 1e-12 S passes about as much current at 1 V
 * as the junctions of the hold node leak at 27 C, so this deck lowers it.
@@ -56,6 +57,13 @@ xslow1 h1 0 fast fastb ghold1 trk slow_hold
 vfast fast 0 {(1 - slow) * vdd}
 vfastb fastb 0 {slow * vdd}
 
+* gate of leg 1's MXH, which keeps its charge while the leg holds, and the floating bottom plate of its
+* RANGE capacitor, both held by the control script in the leakage and gain runs
+vjoin join_force 0 dc 0
+rjoin join_force xslow1.join 1e12
+vhb hb_force 0 dc 0
+rhb hb_force xtrim1.hb 1e12
+
 * output regulator and its load
 vmout nout_arr nout 0
 xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
@@ -97,6 +105,7 @@ op
 let vhold_v = v(h1)
 set vhold = $&vhold_v
 set vsupply = $&v(vdd)
+set vjoin = $&v(xslow1.join)
 print vhold_v
 
 * hold leg 1 at the output, H1 held at its calibrated voltage
@@ -115,13 +124,25 @@ alter rforce2 = 1
 alter vforce2 dc = $vhold
 alter rforce = 1
 alter vforce dc = $vhold
+alter rjoin = 1
+alter vjoin dc = $vjoin
+
+* hold HB where the precharge leaves it at RANGE = 0
+* HB floats there, and the precharge from power-up lifts it with H. Its leakage flows out of H through
+* CH2, so it counts with the hold node's own. At RANGE = 1 MCH holds HB at ground.
+if hirange = 0
+  alter rhb = 1
+  alter vhb dc = $vhold
+end
 
 * leakage out of H1 and the leg current
 op
-let leak_a = -i(vforce)
+let bottom_leak_a = -i(vhb)
+let leak_a = -i(vforce) + bottom_leak_a
 let leg_a = i(vmin)
 let trk_v = v(trk)
-print leak_a leg_a trk_v
+print leak_a bottom_leak_a leg_a trk_v
+alter rhb = 1e12
 
 * leg current against the hold voltage, a step of 5 mV each way
 * Leg 1 drains into CAL for these steps, alone on its ammeter, with every S_hold open. Read on NOUT among

@@ -75,6 +75,35 @@ while rotation < rotations
   let rotation = rotation + 1
 end
 
+* hold-voltage step of each leg where its slow-mode capacitor joins, and the change that its calibration keeps
+* Leg 1 is under calibration when FAST falls in the middle of the last slot of rotation 2, so it joins there.
+* Every other leg joins as its first slow calibration starts in rotation 3.
+let leg = 0
+while leg < 12
+  let place = leg - 2
+  if place < 0
+    let place = place + 12
+  end
+  let tcal = tfirst + 2*trot + place*tslot
+  let tjoin = tcal
+  if leg = 1
+    let tcal = tfirst + 2*trot - tslot
+    let tjoin = tcal + tslot/2
+  end
+  let tbefore = tjoin - 5n
+  let tafter = tjoin + 0.3u
+  let tkept = tcal + tslot - 5n
+  let tlast = tkept - trot
+  meas tran join_before find v(xdut.xana.h$&leg) at=$&tbefore
+  meas tran join_after find v(xdut.xana.h$&leg) at=$&tafter
+  meas tran join_kept find v(xdut.xana.h$&leg) at=$&tkept
+  meas tran join_last find v(xdut.xana.h$&leg) at=$&tlast
+  let join_step_mv = 1000 * (join_after - join_before)
+  let join_left_mv = 1000 * (join_kept - join_last)
+  print join_step_mv join_left_mv
+  let leg = leg + 1
+end
+
 * net charge and glitch of each slot change in rotation 3, against a step 10 ns after the clock edge
 * The windows stop short of the mid-slot edges, and the tail of the V-I loop has settled within 1.2 us.
 let slot = 0

@@ -97,8 +97,19 @@ def charge_figures(values):
             "glitch_ua": max(glitches) * 1e6}
 
 
+def join_figures(values):
+    """Mean and spread over the legs of the hold-voltage step where each slow-mode capacitor joins, and of the
+    change that the leg's own calibration keeps from its last fast calibration."""
+    result = {}
+    for name in ("join_step", "join_left"):
+        steps = need_all(values, f"{name}_mv", LEGS)
+        result[f"{name}_mean_mv"] = sum(steps) / LEGS
+        result[f"{name}_spread_mv"] = max(steps) - min(steps)
+    return result
+
+
 def whole_figures(values):
-    return figures(values) | charge_figures(values)
+    return figures(values) | charge_figures(values) | join_figures(values)
 
 
 def compliance_figures(values):

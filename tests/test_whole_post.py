@@ -125,10 +125,12 @@ def test_dead_circuit_fails():
         whole_post.figures(healthy(iset=0.0))
 
 
-def charged(charges=None, glitches=None):
+def charged(charges=None, glitches=None, steps=None, left=None):
     values = healthy()
     values["slot_charge"] = list(charges or [-0.2e-12] * 12)
     values["slot_glitch"] = list(glitches or [20e-6] * 12)
+    values["join_step_mv"] = list(steps or [-0.3] * 12)
+    values["join_left_mv"] = list(left or [0.01] * 12)
     return values
 
 
@@ -166,6 +168,47 @@ def test_slot_charge_missing_or_garbled_fails():
         whole_post.whole_figures(values)
     values = charged()
     values["slot_glitch"][4] = -1e-6
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+
+
+def test_join_step_known_answer():
+    print("checking the mean and spread of the hold steps where the slow-mode capacitors join")
+    steps = [-0.3] * 12
+    steps[2], steps[9] = -0.228, -0.366
+    left = [0.02] * 12
+    left[5] = -0.04
+    result = whole_post.whole_figures(charged(steps=steps, left=left))
+    assert result["join_step_mean_mv"] == pytest.approx(-0.3 + 0.006 / 12, abs=1e-9)
+    assert result["join_step_spread_mv"] == pytest.approx(0.138, abs=1e-9)
+    assert result["join_left_mean_mv"] == pytest.approx(0.015, abs=1e-9)
+    assert result["join_left_spread_mv"] == pytest.approx(0.06, abs=1e-9)
+    rising = whole_post.whole_figures(charged(steps=[0.6] * 12))
+    assert rising["join_step_mean_mv"] == pytest.approx(0.6, abs=1e-9)
+    assert rising["join_step_spread_mv"] == pytest.approx(0, abs=1e-12)
+
+
+def test_join_spread_in_either_order():
+    print("checking the join spread with the largest step first and last")
+    steps = [0.1 * leg for leg in range(12)]
+    first = whole_post.whole_figures(charged(steps=steps))
+    second = whole_post.whole_figures(charged(steps=steps[::-1]))
+    assert first["join_step_spread_mv"] == pytest.approx(1.1, abs=1e-9)
+    assert second["join_step_spread_mv"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_join_missing_or_garbled_fails():
+    print("checking a log with a join step missing or failed")
+    values = charged()
+    values["join_step_mv"].pop()
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = charged()
+    values["join_left_mv"][7] = float("nan")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = charged()
+    del values["join_left_mv"]
     with pytest.raises(whole_post.MeasureError):
         whole_post.whole_figures(values)
 
