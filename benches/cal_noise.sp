@@ -52,8 +52,8 @@ xtrim9 s9 vtref 0 rng leg_trim
 xtrim10 s10 vtref 0 rng leg_trim
 xtrim11 s11 vtref 0 rng leg_trim
 
-* slow-mode capacitor of leg 1, its hold line high as in a calibration
-xslow1 calh 0 fast fastb vdd trk slow_hold
+* slow-mode capacitor of leg 1, its copy path open
+xslow1 calh 0 fast fastb 0 trk slow_hold
 vfast fast 0 {(1 - slow) * vdd}
 vfastb fastb 0 {slow * vdd}
 

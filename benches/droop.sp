@@ -57,10 +57,7 @@ xslow1 h1 0 fast fastb ghold1 trk slow_hold
 vfast fast 0 {(1 - slow) * vdd}
 vfastb fastb 0 {slow * vdd}
 
-* gate of leg 1's MXH, which keeps its charge while the leg holds, and the floating bottom plate of its
-* RANGE capacitor, both held by the control script in the leakage and gain runs
-vjoin join_force 0 dc 0
-rjoin join_force xslow1.join 1e12
+* floating bottom plate of leg 1's RANGE capacitor, held by the control script in the leakage run
 vhb hb_force 0 dc 0
 rhb hb_force xtrim1.hb 1e12
 
@@ -105,7 +102,6 @@ op
 let vhold_v = v(h1)
 set vhold = $&vhold_v
 set vsupply = $&v(vdd)
-set vjoin = $&v(xslow1.join)
 print vhold_v
 
 * hold leg 1 at the output, H1 held at its calibrated voltage
@@ -124,8 +120,6 @@ alter rforce2 = 1
 alter vforce2 dc = $vhold
 alter rforce = 1
 alter vforce dc = $vhold
-alter rjoin = 1
-alter vjoin dc = $vjoin
 
 * hold HB where the precharge leaves it at RANGE = 0
 * HB floats there, and the precharge from power-up lifts it with H. Its leakage flows out of H through

@@ -75,9 +75,11 @@ while rotation < rotations
   let rotation = rotation + 1
 end
 
-* hold-voltage step of each leg where its slow-mode capacitor joins, and the change that its calibration keeps
-* Leg 1 is under calibration when FAST falls in the middle of the last slot of rotation 2, so it joins there.
-* Every other leg joins as its first slow calibration starts in rotation 3.
+* hold-voltage step of each leg where the slow-mode capacitors join, and the change that its first slow
+* calibration keeps from its last fast one
+* Every capacitor joins where FAST falls, in the middle of the last slot of rotation 2. Leg 1 is under
+* calibration then, so its first slow calibration is that one.
+let tjoin = tfirst + 2*trot - tslot/2
 let leg = 0
 while leg < 12
   let place = leg - 2
@@ -85,10 +87,8 @@ while leg < 12
     let place = place + 12
   end
   let tcal = tfirst + 2*trot + place*tslot
-  let tjoin = tcal
   if leg = 1
     let tcal = tfirst + 2*trot - tslot
-    let tjoin = tcal + tslot/2
   end
   let tbefore = tjoin - 5n
   let tafter = tjoin + 0.3u

@@ -98,8 +98,8 @@ def charge_figures(values):
 
 
 def join_figures(values):
-    """Mean and spread over the legs of the hold-voltage step where each slow-mode capacitor joins, and of the
-    change that the leg's own calibration keeps from its last fast calibration."""
+    """Mean and spread over the legs of the hold-voltage step where the slow-mode capacitors join, and of the
+    change that each leg's first slow calibration keeps from its last fast one."""
     result = {}
     for name in ("join_step", "join_left"):
         steps = need_all(values, f"{name}_mv", LEGS)

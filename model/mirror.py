@@ -162,14 +162,16 @@ def droop_rate(params, fs_frac, slow):
     return per_volt * -params.leak_a / leg_current(params, fs_frac)
 
 
-def join_slow_capacitor(params, error, drooped):
-    """Error of a leg whose slow-mode capacitor joins its hold node as the leg's first slow calibration starts.
+def join_slow_capacitor(params, errors, drooped, calibrating):
+    """Errors of the held legs after the slow-mode capacitor joins their hold nodes.
 
-    The capacitor kept the hold voltage of the leg's last calibration, so only the share C_fast / C_slow of the
-    droop since then stays, and the calibration starts from there.
+    Each leg's slow-mode capacitor kept the hold voltage of the leg's last calibration, so when it joins,
+    only the share C_fast / C_slow of the droop since then stays. The leg under calibration is left to its loop.
     """
     keep = params.hold_cap_fast_f / params.hold_cap_slow_f
-    return error - drooped * (1 - keep)
+    held = np.arange(LEGS) != calibrating
+    joined = np.where(held, drooped * keep, drooped)
+    return errors - drooped + joined, joined
 
 
 # Noise held per calibration (estimate from .noise, absent from transient)
@@ -209,31 +211,23 @@ def simulate(params, fs_frac, rotations, generator=None, range_changes=()):
     errors = untrimmed + params.reach_pct / 100 / fs_frac
     drooped = np.zeros(LEGS)
     released = np.zeros(LEGS, dtype=bool)
-    joined = np.zeros(LEGS, dtype=bool)
     transfers = np.empty(slots)
     held = np.empty(slots)
     for slot, step in enumerate(plan):
         slow_now = ends_slow(step["window"])
-
-        # Each leg droops and keeps its hold charge on the capacitance it has now.
-        drift = np.where(joined, droop_rate(params, fs_frac, True), droop_rate(params, fs_frac, False)) * SLOT_S
-        charge = np.where(joined, hold_step(params, fs_frac, True), hold_step(params, fs_frac, False))
-        average = errors + drift / 2 + released * charge
+        drift = droop_rate(params, fs_frac, slow_now) * SLOT_S
+        average = errors + drift / 2 + released * hold_step(params, fs_frac, slow_now)
         others = [leg for leg in range(LEGS) if leg not in (step["in"], step["cal"])]
         transfers[slot] = np.sum(1 + average[others]) / (OUT_LEGS * (1 + average[step["in"]]))
         if slot > 0:
             transfers[slot] += change
         errors = errors + drift
         drooped = drooped + drift
-
-        # join the slow-mode capacitor at the CAL leg's first slow calibration, and part it at a fast one
-        # A leg under calibration when FAST falls joins mid-slot, from the hold voltage it has then.
-        leg = step["cal"]
-        if step["window"] == "slow" and not joined[leg]:
-            errors[leg] = join_slow_capacitor(params, errors[leg], drooped[leg])
-        joined[leg] = slow_now
+        if step["window"] == "fast_then_slow":
+            errors, drooped = join_slow_capacitor(params, errors, drooped, step["cal"])
 
         # calibrate the CAL leg
+        leg = step["cal"]
         windows, from_reference = calibration_windows(params, step["window"])
         error = untrimmed[leg] if from_reference else errors[leg]
         for duration, tau in windows:

@@ -85,10 +85,8 @@ def test_swapped_charge_sign_is_caught():
                        "hold_cap_f": [39e-12], "leg_a": [200e-6]}}
     into_out = fit.fit(benches(handover=handover(dq_in=0, dq_out=1e-13), **quiet), "tt", 1, 27)
     into_in = fit.fit(benches(handover=handover(dq_in=1e-14, dq_out=0), **quiet), "tt", 1, 27)
-    # Rotation 4, where every slow-mode capacitor has joined, so the hold step is common to every leg.
-    assert mirror.gain_error_pct(into_out, 0.9, rotation=4) == pytest.approx(1e-13 / (10 * 180e-6) / 4e-6 * 100,
-                                                                              rel=1e-3)
-    assert mirror.gain_error_pct(into_in, 0.9, rotation=4) == pytest.approx(-1e-14 / 180e-6 / 4e-6 * 100, rel=1e-3)
+    assert mirror.gain_error_pct(into_out, 0.9) == pytest.approx(1e-13 / (10 * 180e-6) / 4e-6 * 100, rel=1e-3)
+    assert mirror.gain_error_pct(into_in, 0.9) == pytest.approx(-1e-14 / 180e-6 / 4e-6 * 100, rel=1e-3)
 
 
 def test_residual_takes_the_larger_of_both_signs():

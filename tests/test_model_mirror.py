@@ -95,24 +95,11 @@ def test_droop_by_age_known_answer_and_sign():
 
 
 def test_hold_charge_common_to_every_leg_cancels():
-    print("checking that a like hold step of every leg leaves the transfer alone once all legs share a mode")
+    print("checking that a like hold step of every leg leaves the transfer alone")
     params = quiet(hold_charge_c=5e-15)
     assert mirror.hold_step(params, 1.0, True) == pytest.approx(-5e-15 / 3e-6 / 200e-6)
-    for rotation in (2, 4):
-        assert abs(mirror.gain_error_pct(params, 1.0, rotation=rotation)) < 1e-12
-        assert abs(mirror.gain_error_pct(params, 0.01, rotation=rotation)) < 1e-12
-
-
-def test_hold_charge_of_legs_not_yet_joined():
-    print("checking rotation 3, where the legs not yet joined keep their step on the small capacitor")
-    params = quiet(hold_charge_c=5e-15)
-    fast = mirror.hold_step(params, 1.0, False)
-    slow = mirror.hold_step(params, 1.0, True)
-    result = mirror.simulate(params, 1.0, 3)
-    # slot 25: leg 1 on IN joined mid-slot 24 and was last held slow; legs 3 to 0 on OUT are not joined yet
-    assert result["transfer"][25] - 1 == pytest.approx(fast - slow, rel=1e-3)
-    # slot 36: leg 0 on IN, legs 2 to 11 on OUT, all joined
-    assert result["transfer"][36] - 1 == pytest.approx(0, abs=1e-12)
+    assert abs(mirror.gain_error_pct(params, 1.0)) < 1e-12
+    assert abs(mirror.gain_error_pct(params, 0.01)) < 1e-12
 
 
 def test_noise_is_drawn_only_with_a_generator():
@@ -138,23 +125,10 @@ def test_input_outside_range_fails():
 def test_slow_capacitor_keeps_its_share_of_the_droop():
     print("checking the droop that stays when the slow-mode capacitor joins")
     params = quiet(hold_cap_fast_f=4e-12, hold_cap_slow_f=40e-12)
-    assert mirror.join_slow_capacitor(params, 0.5, 0.11) == pytest.approx(0.5 - 0.11 + 0.011)
-    assert mirror.join_slow_capacitor(params, 0.5, -0.11) == pytest.approx(0.5 + 0.11 - 0.011)
-    assert mirror.join_slow_capacitor(params, 0.5, 0.0) == 0.5
-
-
-def test_legs_droop_fast_until_their_own_join():
-    print("checking that each leg droops on its small capacitor until its first slow calibration")
-    params = quiet(leak_a=40e-12, tau_slow_s=1e-3)
-    result = mirror.simulate(params, 1.0, 4)
-    fast = mirror.droop_rate(params, 1.0, False) * SLOT
-    slow = mirror.droop_rate(params, 1.0, True) * SLOT
-    assert fast > 5 * slow > 0
-    # slot 25 has leg 1 on IN, joined mid-slot 24, and leg 2 on CAL; legs 3 to 0 on OUT are not joined yet
-    ages = [(25 - calibrated) for calibrated in range(14, 24)]
-    expected = 1 + np.mean([fast * (age - 0.5) for age in ages]) - slow * 0.5
-    assert result["transfer"][25] == pytest.approx(expected, rel=0.05)
-    # in rotation 4 every leg has joined, so the OUT legs droop ten times slower than in rotation 3
-    rotation_3 = mirror.rotation_transfer(result, 3) - 1
-    rotation_4 = mirror.rotation_transfer(result, 4) - 1
-    assert abs(rotation_4) < abs(rotation_3) / 3
+    errors = np.full(12, 0.5)
+    drooped = np.linspace(0.0, 0.11, 12)
+    joined_errors, joined = mirror.join_slow_capacitor(params, errors, drooped, calibrating=3)
+    assert joined[11] == pytest.approx(0.011)
+    assert joined_errors[11] == pytest.approx(0.5 - 0.11 + 0.011)
+    assert joined_errors[3] == 0.5
+    assert joined[3] == drooped[3]

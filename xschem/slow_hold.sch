@@ -16,20 +16,11 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1001 lab=X}
 C {lab_pin.sym} 0 30 0 0 {name=l1002 lab=VSS}
 T {133 x 133 um: 35 pF, loop 15 times slower than on CH alone at RANGE = 0} 20 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MXH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l1003 lab=JOIN}
+C {lab_pin.sym} 280 0 0 0 {name=l1003 lab=FASTB}
 C {lab_pin.sym} 320 0 0 0 {name=l1004 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l1005 lab=X}
 C {lab_pin.sym} 320 30 0 0 {name=l1006 lab=H}
-T {W/L 0.42/0.5: closed in the slow mode, smallest charge at the join} 340 -20 0 0 0.2 0.2 {}
-T {join at the leg's own calibration} 0 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=MXJ L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 -300 0 0 {name=l1019 lab=GH}
-C {lab_pin.sym} 320 -300 0 0 {name=l1020 lab=VSS}
-C {lab_pin.sym} 320 -330 0 0 {name=l1021 lab=FASTB}
-C {lab_pin.sym} 320 -270 0 0 {name=l1022 lab=JOIN}
-T {W/L 0.42/0.5: copies FASTB onto MXH's gate only while the leg's hold switch is closed, so CX joins
-at the leg's first slow calibration, and its loop settles the step. JOIN keeps its charge between
-calibrations, about GH less a threshold in the slow mode} 340 -320 0 0 0.2 0.2 {}
+T {W/L 0.42/0.5: closed in the slow mode, smallest charge at the mode change} 340 -20 0 0 0.2 0.2 {}
 T {copy of the hold voltage in the fast mode} 0 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 400 0 0 {name=MXG L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l1007 lab=GH}
