@@ -102,8 +102,19 @@ def drain_figures(values):
     return {"vout_in_mv": need(values, "nout_nin_mv"), "vcal_in_mv": need(values, "ncal_nin_mv")}
 
 
+def join_figures(values):
+    """Mean and spread over the legs of the hold-voltage step where the slow-mode capacitors join, and of the
+    change that each leg's first slow calibration keeps from its last fast one."""
+    result = {}
+    for name in ("join_step", "join_left"):
+        steps = need_all(values, f"{name}_mv", LEGS)
+        result[f"{name}_mean_mv"] = sum(steps) / LEGS
+        result[f"{name}_spread_mv"] = max(steps) - min(steps)
+    return result
+
+
 def whole_figures(values):
-    return figures(values) | charge_figures(values) | drain_figures(values)
+    return figures(values) | charge_figures(values) | drain_figures(values) | join_figures(values)
 
 
 def compliance_figures(values):
