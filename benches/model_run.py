@@ -51,9 +51,17 @@ let vout_in_mv = vout_in_v*1000
 print vout_in_mv
 """
 
-# DC ratio of the ten OUT legs to the IN leg in the regulator bench
+# Output current over the set-resistor voltage in the regulator bench, at its last point
+# The V-I loop holds the input leg's current, so only the ratio's relative change is used.
 LEG_RATIO = """
-let leg_ratio = v(out)/500/(10*i(vrss))
+if length(v(out)) > 1
+  meas tran out_last find v(out) at=40u
+  meas tran rtop_last find v(rtop) at=40u
+else
+  let out_last = v(out)
+  let rtop_last = v(rtop)
+end
+let leg_ratio = out_last/rtop_last
 print leg_ratio
 """
 
@@ -125,7 +133,7 @@ def handover_template(netlist_text):
 def regulator_template():
     """The regulator offset deck with the reference shift and the legs' DC ratio added."""
     template = (BENCHES / "reg_offset.sp").read_text()
-    return with_lines(template, INJECT.format(nin="xana.nin", nref="xana.nref_out"), LEG_RATIO)
+    return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), LEG_RATIO)
 
 
 def mismatch_header(header, seed, folder):
