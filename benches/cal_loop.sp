@@ -45,13 +45,15 @@ xtrim11 s11 vtref 0 rng leg_trim
 
 * input and output regulators, the calibration loop closed on leg 1
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
-xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+xrefout vdd 0 nin nref_out ref_filter
+xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 
 * calibration cascode, loop broken at its sense line, draining into CALH
-xcas vdd 0 ncal nsense calh vdref ib_cal rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xcas vdd 0 ncal nsense calh nref_cal ib_cal rng rngb cascode_reg
 vinj nsense ncal dc 0 ac 1
 iinj 0 nsense dc 0 ac 0
 

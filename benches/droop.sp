@@ -58,7 +58,8 @@ vfastb fastb 0 {slow * vdd}
 
 * output regulator and its load
 vmout nout_arr nout 0
-xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+xrefout vdd 0 nin nref_out ref_filter
+xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
 
@@ -89,7 +90,8 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
-xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 
 .control
 * calibrate leg 1 in the slow mode

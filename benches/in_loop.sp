@@ -44,10 +44,12 @@ xtrim10 s10 vtref 0 rng leg_trim
 xtrim11 s11 vtref 0 rng leg_trim
 
 * output and calibration regulators, the calibration loop closed on leg 1
-xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+xrefout vdd 0 nin nref_out ref_filter
+xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
-xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 
 * input cascode, loop broken at its sense line, into the set resistor

@@ -6,8 +6,10 @@ xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xset rtop rss 0 rng set_res
 xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
-xreg_out vdd 0 nout nout out vdref ib_out rng rngb cascode_out
-xreg_cal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xrefout vdd 0 nin nref_out ref_filter
+xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xrefcal vdd 0 nin nref_cal ref_filter
+xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 
 * legs, every trim at V_TREF
 xarray vdd 0 g nin nout ncal calh stds std_meter

@@ -44,11 +44,13 @@ xtrim11 s11 vtref 0 rng leg_trim
 
 * input and calibration regulators, the calibration loop closed on leg 1
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
-xregcal vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 
 * output cascode, OUT forced through 10 ohm from 0 V to VDD - 0.7 V
-xcas vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+xrefout vdd 0 nin nref_out ref_filter
+xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep out_f 0 0

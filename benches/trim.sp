@@ -49,7 +49,8 @@ vfast fast 0 {(1 - slow) * vdd}
 vfastb fastb 0 {slow * vdd}
 
 * output regulator and its load
-xregout vdd 0 nout nout out vdref ib_out rng rngb cascode_out
+xrefout vdd 0 nin nref_out ref_filter
+xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 rload out 0 500
 cload out 0 100p
 
@@ -78,7 +79,8 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
-xcas vdd 0 ncal ncal calh vdref ib_cal rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 
 .control
 * reach: leg current with the hold node at VTREF and with M_T off

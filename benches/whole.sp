@@ -15,6 +15,13 @@ vload out out_m 0
 rload out_m 0 500
 cload out_m 0 100p
 
+* drain nodes, and a knob on the OUT regulator's reference
+* The source sits across the reference filter's resistor, so it moves NREF_OUT by its current times that
+* resistance and adds no current to NIN.
+.param vos_inject_na=0
+iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
+.save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal)
+
 .control
 save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
@@ -40,6 +47,14 @@ meas tran ivdd_avg avg i(vdd) from=$&t3a to=$&t3b
 meas tran ivddl_avg avg i(vddl) from=$&t3a to=$&t3b
 meas tran vdd_volts avg v(vdd) from=$&t3a to=$&t3b
 meas tran vddl_volts avg v(vddl) from=$&t3a to=$&t3b
+
+* drain-voltage differences over rotation 3
+meas tran nin_avg avg v(xdut.xana.nin) from=$&t3a to=$&t3b
+meas tran nout_avg avg v(xdut.xana.nout) from=$&t3a to=$&t3b
+meas tran ncal_avg avg v(xdut.xana.ncal) from=$&t3a to=$&t3b
+let nout_nin_mv = (nout_avg - nin_avg)*1000
+let ncal_nin_mv = (ncal_avg - nin_avg)*1000
+print nout_nin_mv ncal_nin_mv
 
 * slot averages and transfer of every rotation, in order
 let rotation = 0

@@ -97,8 +97,13 @@ def charge_figures(values):
             "glitch_ua": max(glitches) * 1e6}
 
 
+def drain_figures(values):
+    """Mean drain-voltage differences of OUT and CAL against IN over rotation 3, in mV."""
+    return {"vout_in_mv": need(values, "nout_nin_mv"), "vcal_in_mv": need(values, "ncal_nin_mv")}
+
+
 def whole_figures(values):
-    return figures(values) | charge_figures(values)
+    return figures(values) | charge_figures(values) | drain_figures(values)
 
 
 def compliance_figures(values):

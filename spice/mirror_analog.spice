@@ -15,9 +15,13 @@ xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
 xset RTOP RSS VSS RNG set_res
 
 * drain regulation of IN, OUT and CAL
+* OUT and CAL take NIN as their reference through filters of their own, so that only the OUT regulator's
+* offset stands between NOUT and NIN, and NIN's step at a slot change is averaged out.
 xreg_in VDD VSS NIN NIN RTOP VDREF IB_IN RNG RNGB cascode_reg
-xreg_out VDD VSS NOUT NOUT OUT VDREF IB_OUT RNG RNGB cascode_out
-xreg_cal VDD VSS NCAL NCAL CALH VDREF IB_CAL RNG RNGB cascode_reg
+xref_out VDD VSS NIN NREF_OUT ref_filter
+xreg_out VDD VSS NOUT NOUT OUT NREF_OUT IB_OUT RNG RNGB cascode_out
+xref_cal VDD VSS NIN NREF_CAL ref_filter
+xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB cascode_reg
 
 * standard leg reference and park switch
 xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5

@@ -129,6 +129,8 @@ def charged(charges=None, glitches=None):
     values = healthy()
     values["slot_charge"] = list(charges or [-0.2e-12] * 12)
     values["slot_glitch"] = list(glitches or [20e-6] * 12)
+    values["nout_nin_mv"] = [0.5]
+    values["ncal_nin_mv"] = [-0.25]
     return values
 
 
@@ -195,3 +197,35 @@ def test_supply_current_against_ngspice(deck, tmp_path):
     result = whole_post.figures(values)
     assert values["iout_avg"][0] == pytest.approx(2.0e-3, rel=1e-3)
     assert result["iq_ma"] == pytest.approx(1.1 + 0.2, rel=1e-3)
+
+
+
+def test_drain_differences_known_answer_and_sign():
+    print("checking the drain-voltage differences of OUT and CAL against IN")
+    values = charged()
+    values["nout_nin_mv"] = [-110.0]
+    values["ncal_nin_mv"] = [42.0]
+    result = whole_post.whole_figures(values)
+    assert result["vout_in_mv"] == pytest.approx(-110.0, abs=1e-12)
+    assert result["vcal_in_mv"] == pytest.approx(42.0, abs=1e-12)
+
+
+def test_drain_differences_from_a_log():
+    print("reading the drain-voltage differences from ngspice's print lines")
+    values = whole_post.read_values("nout_nin_mv = 2.6012e+00\nncal_nin_mv = -1.5000e-01\n")
+    assert whole_post.drain_figures(values) == {"vout_in_mv": pytest.approx(2.6012), "vcal_in_mv": pytest.approx(-0.15)}
+
+
+def test_drain_differences_missing_or_garbled_fail():
+    print("checking drain-voltage differences that are missing, doubled or garbled")
+    values = charged()
+    del values["nout_nin_mv"]
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = charged()
+    values["ncal_nin_mv"] = [0.1, 0.2]
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.whole_figures(values)
+    values = whole_post.read_values("nout_nin_mv = failed\nncal_nin_mv = 0.1\n")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.drain_figures(values)
