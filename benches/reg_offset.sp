@@ -1,72 +1,84 @@
-Drain regulator offsets at DC, in one slot state
-.param hirange=1 fs_frac=0.9 vddl=1.8
+Drain regulator offsets at DC, one slot state
+.param hirange=1 fs_frac=0.9
 
-xana vdd vddl 0 rss vin out range pre fast
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 mirror_analog
-.include $ROOT/spice/mirror_analog.spice
-.include $ROOT/spice/leg_unit.spice
-
-* supplies, input and load
+* supplies and range
 vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vrss rss 0 0
+vrng rng_src 0 {hirange * vdd}
+rrng rng_src rng 1k
+vrngb rngb_src 0 {(1 - hirange) * vdd}
+rrngb rngb_src rngb 1k
+
+* bias
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+
+* V-I converter, input through its source resistance
 vvin vin_src 0 {fs_frac}
 rvin vin_src vin 1k
+xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xset rtop 0 0 rng set_res
+
+* legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every other trim at V_TREF
+xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0
++ 0 vdd 0 0 0 0 0 0 0 0 0 0
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ leg_array
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 h1 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
+
+* drain regulators and reference filters, wired as in mirror_analog
+xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xref_out vdd 0 nin nref_out ref_filter
+xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xref_cal vdd 0 nin nref_cal ref_filter
+xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+
+* load
 rload out 0 500
 
-* sequencer lines in the second half of slot 0: leg 0 on IN, leg 1 on CAL, the other ten on OUT, slow mode
-vline_high line_high 0 {vddl}
-vline_range range_src 0 {hirange*vddl}
-rrange range_src range 1k
-ra0 line_high a0 1k
-rb1 line_high b1 1k
-rpre pre 0 1k
-rfast fast 0 1k
-ra1 a1 0 1k
-ra2 a2 0 1k
-ra3 a3 0 1k
-ra4 a4 0 1k
-ra5 a5 0 1k
-ra6 a6 0 1k
-ra7 a7 0 1k
-ra8 a8 0 1k
-ra9 a9 0 1k
-ra10 a10 0 1k
-ra11 a11 0 1k
-rb0 b0 0 1k
-rb2 b2 0 1k
-rb3 b3 0 1k
-rb4 b4 0 1k
-rb5 b5 0 1k
-rb6 b6 0 1k
-rb7 b7 0 1k
-rb8 b8 0 1k
-rb9 b9 0 1k
-rb10 b10 0 1k
-rb11 b11 0 1k
-
-* hold nodes
-* A hold node whose switch is open has no DC path, so each is held at V_TREF through 1 Gohm, where a
-* precharge leaves it; the regulators' offsets do not depend on the trims.
-rhold0 xana.h0 xana.vtref 1g
-rhold2 xana.h2 xana.vtref 1g
-rhold3 xana.h3 xana.vtref 1g
-rhold4 xana.h4 xana.vtref 1g
-rhold5 xana.h5 xana.vtref 1g
-rhold6 xana.h6 xana.vtref 1g
-rhold7 xana.h7 xana.vtref 1g
-rhold8 xana.h8 xana.vtref 1g
-rhold9 xana.h9 xana.vtref 1g
-rhold10 xana.h10 xana.vtref 1g
-rhold11 xana.h11 xana.vtref 1g
+* starting point
+* Newton fails from the default start at some mismatch draws, so the drain, reference, set-resistor and
+* integrating nodes start near where they settle.
+.nodeset v(nin)={vdd - 0.9} v(nout)={vdd - 0.9} v(ncal)={vdd - 0.9} v(nref_out)={vdd - 0.9}
++ v(nref_cal)={vdd - 0.9} v(rtop)={fs_frac} v(calh)=1.1 v(h1)=1.1
 
 .control
 op
-let vout_in_mv = (v(xana.nout) - v(xana.nin))*1000
-let vcal_in_mv = (v(xana.ncal) - v(xana.nin))*1000
+
+* reject an operating point that is not settled
+* ngspice falls back to a transient operating point when Newton fails, and that one can leave the V-I loop
+* open or the reference filters charging. At DC no current flows in a filter, and 300 mV stands well above
+* the V-I converter's own offset (52 mV at ss_cold in 20 samples).
+let vi_error_mv = (v(rtop) - v(vin))*1000
+let filter_out_mv = abs(v(nref_out) - v(nin))*1000
+let filter_cal_mv = abs(v(nref_cal) - v(nin))*1000
+if abs(vi_error_mv) > 300
+  echo "reg_offset: the V-I loop is open at the operating point"
+  quit 1
+end
+if filter_out_mv > 0.01 or filter_cal_mv > 0.01
+  echo "reg_offset: a reference filter is still charging at the operating point"
+  quit 1
+end
+
+let vout_in_mv = (v(nout) - v(nin))*1000
+let vcal_in_mv = (v(ncal) - v(nin))*1000
 let vout_in_abs_mv = abs(vout_in_mv)
-let vin_dref_mv = (v(xana.nin) - v(xana.vdref))*1000
-print vout_in_mv vcal_in_mv vout_in_abs_mv vin_dref_mv
+let vin_dref_mv = (v(nin) - v(vdref))*1000
+print vout_in_mv vcal_in_mv vout_in_abs_mv vin_dref_mv vi_error_mv
 .endc
 .end
