@@ -54,6 +54,10 @@ rforce out_m out_f 10
 vsweep sweep 0 0
 eforce out_f 0 sweep 0 {vdd - 1.5}
 
+* KLU stopped the sweep on false solutions at ss_cold, 5.5 V, RANGE = 0, with a reference filter node 190 mV
+* off NIN, so this deck takes the Sparse solver.
+.option sparse
+
 .control
 dc vsweep 0 1 0.125
 let transfer = i(vload) / (10 * i(vrss))

@@ -58,27 +58,46 @@ rload out 0 500
 
 .control
 op
+let nin_volts = v(nin)
+let nout_volts = v(nout)
+let ncal_volts = v(ncal)
+let nref_out_volts = v(nref_out)
+let nref_cal_volts = v(nref_cal)
+let rtop_volts = v(rtop)
+let vin_volts = v(vin)
+let vdref_volts = v(vdref)
 
-* reject an operating point that is not settled
-* ngspice falls back to a transient operating point when Newton fails, and that one can leave the V-I loop
-* open or the reference filters charging. At DC no current flows in a filter, and 300 mV stands well above
-* the V-I converter's own offset (52 mV at ss_cold in 20 samples).
-let vi_error_mv = (v(rtop) - v(vin))*1000
-let filter_out_mv = abs(v(nref_out) - v(nin))*1000
-let filter_cal_mv = abs(v(nref_cal) - v(nin))*1000
-if abs(vi_error_mv) > 300
-  echo "reg_offset: the V-I loop is open at the operating point"
+* settle an operating point that Newton did not find
+* When Newton fails, ngspice falls back to a transient operating point, which can leave the V-I loop open
+* or a reference filter charging. At DC no current flows in a filter, and 300 mV stands well above the V-I
+* converter's own offset (52 mV at ss_cold in 20 samples). 40 us are 17 time constants of the filters.
+let vi_error = abs(rtop_volts - vin_volts)
+let filter_error = abs(nref_out_volts - nin_volts) + abs(nref_cal_volts - nin_volts)
+if vi_error > 0.3 or filter_error > 1e-5
+  echo "reg_offset: the operating point is not settled, so a transient of 40 us settles it"
+  tran 20n 40u
+  meas tran nin_volts find v(nin) at=40u
+  meas tran nout_volts find v(nout) at=40u
+  meas tran ncal_volts find v(ncal) at=40u
+  meas tran nref_out_volts find v(nref_out) at=40u
+  meas tran nref_cal_volts find v(nref_cal) at=40u
+  meas tran rtop_volts find v(rtop) at=40u
+  meas tran vin_volts find v(vin) at=40u
+  meas tran vdref_volts find v(vdref) at=40u
+end
+
+* reject a circuit that did not settle
+let vi_error_mv = (rtop_volts - vin_volts)*1000
+let filter_error_mv = (abs(nref_out_volts - nin_volts) + abs(nref_cal_volts - nin_volts))*1000
+if abs(vi_error_mv) > 300 or filter_error_mv > 0.01
+  echo "reg_offset: the circuit did not settle"
   quit 1
 end
-if filter_out_mv > 0.01 or filter_cal_mv > 0.01
-  echo "reg_offset: a reference filter is still charging at the operating point"
-  quit 1
-end
 
-let vout_in_mv = (v(nout) - v(nin))*1000
-let vcal_in_mv = (v(ncal) - v(nin))*1000
+let vout_in_mv = (nout_volts - nin_volts)*1000
+let vcal_in_mv = (ncal_volts - nin_volts)*1000
 let vout_in_abs_mv = abs(vout_in_mv)
-let vin_dref_mv = (v(nin) - v(vdref))*1000
+let vin_dref_mv = (nin_volts - vdref_volts)*1000
 print vout_in_mv vcal_in_mv vout_in_abs_mv vin_dref_mv vi_error_mv
 .endc
 .end
