@@ -130,9 +130,17 @@ def handover_template(netlist_text):
     return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), HOLD_STEP + HANDOVER_OFFSET)
 
 
-def regulator_template():
-    """The regulator offset deck with the reference shift and the legs' DC ratio added."""
+def regulator_template(moved=False):
+    """The regulator offset deck with the reference shift and the legs' DC ratio added.
+
+    A moved reference stands off NIN by design, so its run checks the settling of the CAL filter alone.
+    """
     template = (BENCHES / "reg_offset.sp").read_text()
+    if moved:
+        term = "abs(nref_out_volts - nin_volts) + "
+        if template.count(term) != 2:
+            raise BenchError("the regulator deck's settling checks have changed")
+        template = template.replace(term, "")
     return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), LEG_RATIO)
 
 
@@ -197,7 +205,7 @@ def main():
         decks[name] = compose(template, header, netlist, common | own)
     decks["handover_moved"] = compose(handover, header, netlist, common | {"vos_inject_na": MOVED_NA})
     decks["drain"] = compose(regulator, header, netlist, common)
-    decks["drain_moved"] = compose(regulator, header, netlist, common | {"vos_inject_na": MOVED_NA})
+    decks["drain_moved"] = compose(regulator_template(moved=True), header, netlist, common | {"vos_inject_na": MOVED_NA})
     for seed in HANDOVER_SEEDS:
         decks[f"handover_seed{seed}"] = compose(handover, mismatch_header(header, seed, folder), netlist, common)
     for seed in REGULATOR_SEEDS:
