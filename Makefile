@@ -41,7 +41,8 @@ typ: all
 corners: all
 	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop --corner ss_cold,ff_hot
 
-# ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run
+# ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run,
+# and the low range's ripple at ss_cold too, where the slow-mode join comes nearest its limit
 # MC_SEED draws another set of ten; mc-table pools the sets found under build/mc.
 MC_SAMPLES := 10
 MC_SEED ?= 1
@@ -50,6 +51,7 @@ MC_GAIN_HIGH_CORNER := ff_hot
 MC_GAIN_LOW_CORNER := ss_cold
 MC_RIPPLE_HIGH_CORNER := ff_hot
 MC_RIPPLE_LOW_CORNER := ff_hot
+MC_RIPPLE_LOW_COLD_CORNER := ss_cold
 MC_NOISE_PCT ?= 0
 mc: all
 	@status=0; \
@@ -57,13 +59,16 @@ mc: all
 	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=0.9 --out $(MC_OUT)/gain_low || status=1; \
 	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=1 --at fs_frac=1.0 --out $(MC_OUT)/ripple_high || status=1; \
 	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_COLD_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low_cold || status=1; \
 	exit $$status
 
 # every set of seeds under build/mc, per row, against half of each limit; MC_NOISE_PCT adds the noise estimate to the ripple
 mc-table:
 	@status=0; \
-	for row in gain_high gain_low ripple_high ripple_low; do \
-	    sets=$$(for folder in build/mc/seed*/$$row; do seed=$${folder#build/mc/seed}; echo "$${seed%%/*}=$$folder"; done); \
+	for batch in gain_high gain_low ripple_high ripple_low ripple_low_cold; do \
+	    row=$${batch%_cold}; \
+	    echo "== $$batch"; \
+	    sets=$$(for folder in build/mc/seed*/$$batch; do seed=$${folder#build/mc/seed}; echo "$${seed%%/*}=$$folder"; done); \
 	    python3 doc/mc_table.py $$row $$sets --noise-pct $(MC_NOISE_PCT) || status=1; \
 	    echo; \
 	done; \
