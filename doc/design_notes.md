@@ -389,3 +389,126 @@ The model's residual is the settled error of the trim bench divided by the six-s
 applies. Cause: model/fit.py held its own copy of that offset (2.1 and 4.2 %), so a change to the deck would
 have moved the fitted residual without any error. Fix: the trim deck prints sigma6_pct and the fit reads it,
 with a test that a missing or negative offset fails.
+
+## Regulator offsets set the spread of gain_low
+
+In ten mismatch seeds at ss_cold, RANGE = 0 and 90 % of full scale, seed 6 read a gain error of 0.381 %
+against 0.4 %, with V(NOUT) 110 mV above V(NIN). The earlier explanation, that the switch drivers set the
+spread through the net charge of each slot change, was wrong: moving only cascode_out's reference by -110 mV
+with the same seed took the error to 0.0098 %. Cause: at RANGE = 0 the input pairs of cascode_reg and
+cascode_out ran on MT0's 1 uA tail while each folding source carried about 10 uA, so the folding sources and
+the NMOS mirror reached the input with gains of 4.7 and 3.6. One regulator alone had an offset sigma of 16.5 mV
+at RANGE = 0 and 2.46 mV at RANGE = 1 (30 samples at DC). Fix: the diode that biases the folding sources takes
+a copy of the tail, switched by RNG as the tail is, so the folding current is about 1.1 times the tail in both
+ranges; the folding sources are W/L 10/10 and the pair W/L 20/4; cascode_out and the CAL regulator take NIN as
+their reference through a filter of their own (ref_filter, 460 kohm and 5 pF, tau about 2.3 us), so one offset
+remains between NOUT and NIN. V(NOUT) - V(NIN) now has a sigma of 1.3 to 1.6 mV at RANGE = 0 and 0.8 mV at
+RANGE = 1 (20 samples of the regulator bench at ss_cold and ff_hot).
+
+## Folding sources in triode at RANGE = 1
+
+A first sizing of MP1/MP2 at W/L 1/2 left them at a source-drain voltage of 0.5 V against a saturation voltage
+of 1.15 V at 10 uA. Fix: W/L 10/10 for MP1/MP2 and L 12 for MPB2.
+
+## Phase margin of the changed regulators at ff_hot
+
+A W/L 40/2 pair with a W/L 4/16 mirror gave 37 to 45 deg at ff_hot, RANGE = 1. Cause: the crossover rose to
+8 MHz while the mirror's pole fell. Fix: pair W/L 20/4 and mirror W/L 2/8. A W/L 80/8 pair, tried for the
+RANGE = 1 offset, took cal_pm to 36 deg and was not kept.
+
+## Gain error per mV of drain offset at RANGE = 1, ff_hot
+
+The whole bench with the OUT reference moved by a bench current gives -0.0034 % of full scale per mV of
+V(NOUT) - V(NIN) at RANGE = 0 (tt and ss_cold) and -0.0025 % at RANGE = 1, tt, but -0.0111 % at RANGE = 1,
+ff_hot, where each leg's PMOS sits at 0.52 V against a saturation voltage of 0.51 V. The budget's 0.01 % at
+3 sigma then asks for a sigma of 0.3 mV there, which no pair area reaches (W/L 40/4 and 80/8 gave 0.59 and
+0.56 mV). The row reg_offset_high stays unmet until the legs get more headroom (a V_DREF from a replica of a
+leg and its switch, or wider legs).
+
+## No model bin above L 20
+
+An NMOS at L 24 stopped ngspice with "Could not find a valid modelname". The kit's g5v0d10v5 bins end at L 20,
+so every device stays at or below it.
+
+## Regulator bench fell back to a transient operating point
+
+The first regulator bench held the sequencer lines in one slot state and fell back to a transient operating
+point with the V-I loop open, or with a reference filter 190 mV off NIN. Fix: the bench holds the leg gates
+directly, starts the integrating nodes near their settled values, settles any fallback in a 40 us transient
+(17 filter time constants) and fails a run that is still unsettled.
+
+## Output-path sweep on false KLU solutions
+
+The outpath sweep gave a shift of 5.6 % at ss_cold, 5.5 V, RANGE = 0, where separate operating points give
+1.0000024. Cause: KLU found false solutions along the DC sweep. Fix: that deck selects the Sparse solver.
+
+## Cascode bias switched with RANGE traded headroom for offset
+
+At ff_hot and 1 % of full scale, cascode_out's MPC2 sits below its saturation voltage (0.059 V against 0.173 V
+at RANGE = 0). Switching MPB2's current with RANGE fixed MPC2 (0.46 V more at 1 %) but left MP1/MP2 only
+0.1 V above saturation, which raised the offset sigma to 3.2 mV at RANGE = 0 and 2.1 mV at RANGE = 1. It was
+not kept, and no figure moves with MPC2 in triode at 1 %.
+
+## RANGE capacitor's switch leaked into the hold node
+
+At RANGE = 0 the precharge lifts CH2's bottom plate HB to about V_TREF, and the short MCH (W/L 2/0.5) then
+drained the hold node through CH2: 591 pA at ff_hot against the 41 pA that the droop bench read with HB held at
+0 V, an estimated droop error of 0.022 %. Fix: MCH at W/L 1/4 leaks 8.3 pA and still closes at 16 kohm. A
+switch from HB to H would only move the same leakage to another device. The droop bench now holds HB at the
+hold voltage at RANGE = 0 and adds its leakage: 49.6 pA and a droop error of 0.0019 % at ff_hot.
+
+## Whole bench started outside reset
+
+d_cosim gives every output 0 in the operating point, so PRE and FAST were low and no leg was on IN or CAL: the
+V-I loop was open, OUT sat at 2.7 V with 5.5 mA at RANGE = 0, and five of 36 CI runs reached their operating
+point through ngspice's transient fallback. Fix: the four lines that are high in reset (FAST, PRE, sel_in[0]
+and sel_cal[1]) leave the cosim wrapper inverted and pass a bridge with swapped levels, so the operating point
+starts at the reset word. An op followed by a tran in one ngspice run cannot be used instead, because the
+Icarus simulation cannot be reused.
+
+## A lost sel_in bit stayed until reset
+
+sel_in was a free one-hot shift ring, so a lost or doubled bit stayed until the next reset. Fix: sel_in is
+decoded from a 4-bit slot count at every slot change, and counts 11 to 15 restart at slot 0; sel_cal's early
+copy is sel_in rotated by one. The logic bench upsets sel_in and the count and sees them recover within three
+clock edges; the shift ring fails that case.
+
+## Per-leg join of the slow capacitor made rotation 3 worse
+
+At tt, RANGE = 0, seed 1 the hold voltages stepped by -0.23 to -0.37 mV where the slow-mode capacitors join
+together, a spread of 0.14 mV between legs. Joining each leg's capacitor at its own first slow calibration (one NMOS, MXJ, that
+copies FASTB onto MXH's gate while the hold switch is closed) raised the ripple of rotation 3 at RANGE = 0 at
+every corner:
+
+| Corner, seeds 1 and 2 | Join where FAST falls | Join per leg |
+|---|---|---|
+| tt, RANGE = 0 | 0.0040, 0.0137 % | 0.0130, 0.0316 % |
+| ss_cold, RANGE = 0 | 0.0084, 0.0127 % | 0.0132, 0.0352 % |
+| ff_hot, RANGE = 0 | 0.0123, 0.0118 % | 0.0165, 0.0196 % |
+| tt, RANGE = 1 | 0.0072, 0.0099 % | 0.0036, 0.0081 % |
+
+Cause: the step is mostly common to all legs. It comes from the offset of std_ref's hold-voltage follower
+(MB1 to MB4), which a mismatch draw moves by 1 to 2 mV, plus about -0.23 mV of hold-switch charge. Each leg's
+slow calibration removes a fraction f of the step, one leg per slot, so rotation 3 carries a ramp of about f
+times the step with a join where FAST falls and (1 - f) times it with a join per leg, and f is 0.36 to 0.5 at
+RANGE = 0. The per-leg join was therefore not kept, and the whole bench prints each leg's step where FAST falls
+(join_step_mv) and what its first slow calibration leaves (join_left_mv). The fix is a follower with a smaller
+offset, which is not done: its input pair sits on CALH, so a larger pair adds capacitance to the hold node.
+
+## The flow did not time the cold slow corner
+
+flow/config.mk timed ss_100C_1v60 and ff_n40C_1v95 only. Fix: a third corner, slow_cold, with the kit's
+ss_n40C_1v60, which is now the setup-critical one. The kit's Liberty stops at 1.60 V and 100 C on the slow side
+and at 1.95 V on the fast side, and the configuration says so.
+
+## The model could not fail its comparison
+
+model_match compared the model with the transistors at tt, nominal devices, RANGE = 1, where the transistors
+gave 0.0029 %, so a model with every mechanism off also passed. The model also kept only the legs' own
+mismatch, so its worst draws sat 15 to 30 times below the whole circuit's seeds. Fix: the model carries the
+drain offset V(NOUT) - V(NIN) with its sigma from mismatch samples of the regulator bench, the legs' gain per
+volt of that offset (a DC run of the regulator bench with the OUT reference moved), the charge that the
+offset moves at each slot change (the handover bench with the same shift), and each leg's own switching and
+hold charge (four mismatch samples of the handover bench). The model bench compares at RANGE = 0, 90 % of full
+scale, with the OUT reference lifted by 60 nA through its filter (about +28 mV), where a model without the
+drain terms misses by about 0.09 %.
