@@ -3,7 +3,10 @@ Design review
 
 The plan of handoff-mirror was reviewed before any design work by reading and hand calculation. Rows 17
 to 29 come from a later review of the built circuit (its netlists, waveforms over six rotations and noise
-estimate) and from the crossing runs. Each finding below names a case that fails, its severity, the fix
+estimate) and from the crossing runs. Rows 30 to 38 come from a review of the drawn and modelled IP, and rows
+39 to 42 from a review of the changed drain regulators by a reviewer who had no part in them, who worked a
+RANGE change, NIN's step at a slot change, the slowest corner and 4.5 V cold at full scale through the first
+cut with short runs of single blocks. Each finding below names a case that fails, its severity, the fix
 folded into the design, and the bench or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
@@ -202,9 +205,9 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - In ten seeds at ss_cold and RANGE = 0, seed 6 reads a gain error of 0.383 % against 0.4 %, with a low
        ripple. The transfer of the ten seeds follows the net charge of each slot change (correlation 0.99,
        0.44 % per pC), three times what the charge itself carries, and seed 6 has -0.86 pC.
-     - minor
-     - Not mended. The charge follows the mismatch of the switch drivers, which the handover bench does not
-       see with nominal devices; the effect behind the larger slope is not yet separated.
+     - serious (taken for minor at first)
+     - The charge was not the cause. The regulators' offsets moved V(NOUT) against V(NIN), and the charge
+       only followed that voltage (row 30).
      - make mc (gain_low batch)
    * - 29
      - RANGE changes while the circuit runs: the edge that sees the change already starts the first precharge
@@ -215,3 +218,99 @@ folded into the design, and the bench or run that covers it. A row whose test is
        change each way then gives, from the third rotation after it, the transfer of the same seed from reset
        within 0.00014.
      - logic bench (RANGE at every phase of a slot); whole bench with range_flip = 3, once outside CI
+   * - 30
+     - ss_cold, RANGE = 0, 90 % of full scale, seed 6 of make mc: 0.381 % against 0.4 %, with V(NOUT) 110 mV
+       above V(NIN). The regulators' input pairs ran on a 1 uA tail at RANGE = 0 while each folding source
+       carried about 10 uA, so one regulator's offset had a sigma of 16.5 mV.
+     - serious
+     - The folding current follows the tail in both ranges, the folding devices are sized for matching, and
+       cascode_out and the CAL regulator take NIN through their own filters, so one offset remains. Its sigma
+       is now 1.3 to 1.6 mV at RANGE = 0 (20 samples at ss_cold and ff_hot).
+     - regulator bench (reg_offset_low); whole bench prints V(NOUT) - V(NIN); make mc (gain_low batch)
+   * - 31
+     - model_match compared at tt, nominal devices, RANGE = 1, where a model with every mechanism off also
+       passes, and the model's worst mismatch draws sat 15 to 30 times below the transistor seeds.
+     - serious
+     - The model carries the drain offset and its sigma, the legs' gain per volt of it, the charge it moves at
+       a slot change, and each leg's own switching and hold charge, all fitted from block runs with mismatch
+       samples. model_match compares at RANGE = 0 with the OUT reference lifted by about 28 mV, where a model
+       without the drain terms misses by about 0.09 %.
+     - model bench (model_match); planted fault out_fold_length
+   * - 32
+     - At RANGE = 0 the precharge lifts CH2's bottom plate to about V_TREF, and MCH (W/L 2/0.5) then leaks
+       0.6 nA out of the hold node at ff_hot, an estimated droop error of 0.022 % against 0.005 %. The droop
+       bench held that plate at 0 V.
+     - serious
+     - MCH at W/L 1/4 (8.3 pA). The droop bench holds the plate at the hold voltage and counts its leakage.
+     - droop bench (droop_error) at ff_hot, RANGE = 0
+   * - 33
+     - The whole bench started with every sequencer line at 0, so the V-I loop was open in the operating point
+       and five of 36 CI runs fell back to a transient operating point.
+     - moderate
+     - The lines that are high in reset leave the cosim inverted and pass a bridge with swapped levels, so the
+       operating point starts at the reset word.
+     - every whole and compliance run in CI, with no transient fallback
+   * - 34
+     - sel_in was a one-hot shift ring, so a lost or doubled bit stayed until reset, and with no input leg the
+       output runs to 28 times full scale.
+     - moderate
+     - sel_in is decoded from a slot count at every slot change; counts out of range restart at slot 0.
+     - logic bench (slot_upset case: sel_in cleared, doubled, and the count pushed out of range)
+   * - 35
+     - At tt, RANGE = 0, seed 1 the hold voltages step by -0.23 to -0.37 mV where the slow capacitors join,
+       45 % of the step differing between legs.
+     - moderate
+     - Joining each leg at its own first slow calibration was built and measured, and it raised the ripple of
+       rotation 3 at RANGE = 0 at every corner (for example 0.0137 to 0.0316 % at tt, seed 2), because the step
+       is mostly common (the hold-voltage follower's offset) and each slow calibration removes only part of it.
+       The join stays where FAST falls. A follower with a smaller offset is not done.
+     - whole bench prints each leg's join step and what its first slow calibration keeps; make mc (ripple
+       batches)
+   * - 36
+     - The flow's configuration claimed -40 to 125 C but timed ss_100C_1v60 and ff_n40C_1v95 only.
+     - minor
+     - ss_n40C_1v60 is timed as a third corner, and the configuration names the kit's corners as they are.
+     - flow bench (flow_setup, flow_hold)
+   * - 37
+     - The README and the datasheet named the switch drivers as the cause of gain_low's spread, the README
+       repeated most of the datasheet, and the array and MIM areas differed between them.
+     - minor
+     - The cause is the regulators (row 30). The README keeps the IP, its diagram, the results and the set-up,
+       and the areas come from one calculation.
+     - reading
+   * - 38
+     - Ripple at full scale over make mc's seeds at RANGE = 0 had a mean plus three sigma near 0.031 % before
+       the noise estimate, against half the limit.
+     - moderate
+     - The per-leg difference that survives the calibration at rotation 3 is the join step of row 35, which
+       each slow calibration removes one leg per slot. Not reduced; make mc's figures are in the README.
+     - make mc (ripple batches at ff_hot and ss_cold)
+   * - 39
+     - With a new mismatch draw, the ripple of rotation 3 at ss_cold, RANGE = 0 reads 0.0479 % against 0.05 %;
+       3 of 8 draws gave 0.040 % or more. The regulators are not the cause: NOUT - NIN and NCAL - NIN stay
+       constant within 0.01 mV in every slot.
+     - moderate
+     - The same common join step as row 35. make mc runs the low range's ripple at ss_cold as well.
+     - make mc (ripple_low_cold batch); ripple row in CI
+   * - 40
+     - At ff_hot, RANGE = 1, the gain error moves by -0.0111 % per mV of V(NOUT) - V(NIN), because each leg sits
+       0.02 V above its saturation voltage, so the remaining offset's 3 sigma of about 2.4 mV costs 0.026 %
+       against the 0.01 % share.
+     - moderate
+     - Pair area cannot close it (W/L 40/4 and 80/8 gave 0.59 and 0.56 mV, the larger with cal_pm 36 deg). The
+       row reg_offset_high stands unmet in signoff/pending until the legs get more headroom.
+     - regulator bench (reg_offset_high), pending
+   * - 41
+     - reg_offset_low judges five samples against the 3-sigma value, so a design with twice the budget's sigma
+       passes with probability 0.93.
+     - minor
+     - Kept as the budget defines it; the 20-sample runs give a 3 sigma of 4.0 to 4.9 mV against 14.8 mV, and
+       the old design would pass all five samples with probability 0.03.
+     - regulator bench; make mc
+   * - 42
+     - At ff_hot and 1 % of full scale, cascode_out's MPC2 sits below its saturation voltage (0.059 V against
+       0.173 V at RANGE = 0).
+     - minor
+     - Switching MPB2's current with RANGE fixed it but raised the offset sigma to 3.2 mV, so it was not kept.
+       No figure moves at 1 %.
+     - outpath and out_loop at their corners
