@@ -54,13 +54,81 @@ most 9.9 us), which keeps the calibration noise low. The output reaches its accu
 after the first slot.
 
 RANGE is meant to be static. If it changes, the sequencer runs the same precharge and fast rotations again, and
-the output is accurate three rotations (144 us) after the change. In the whole circuit at tt, with RANGE
-flipped each way after rotation 3 (whole bench with range_flip = 3, commit 933de33), the transfer of each seed
-was back within 0.00014 of its value from reset from the third rotation after the change.
+the output is accurate three rotations (144 us) after the change.
 
 The set-resistor current is not trimmed. Every error in the tables below is taken against ten times the current
 in the set resistor, as the specification defines it. The absolute error of that current is given under
 "Set-resistor current".
+
+### Calibration modes
+
+Each leg is calibrated against the standard leg once per rotation (48 us). The loop runs fast (tau 0.31 to
+0.56 us at the CI corners) for the first two rotations after reset or a RANGE change, so that every leg
+settles from its precharge, and slow (tau 2.9 to 7.8 us) afterwards. Each leg's hold node carries 2.45 pF at
+RANGE = 0 and 4.25 pF at RANGE = 1, where a second capacitor joins through a switch in its bottom plate, because
+the leg's gain from trim current to leg current is about half as large at RANGE = 0. In the slow mode a 35 pF
+capacitor in slow_hold joins the hold node, so the held noise of each calibration falls by about the square
+root of the capacitance ratio (15 at RANGE = 0, 9 at RANGE = 1) at the same trim current. Before it joins, that
+capacitor has followed the hold voltage through one buffer in std_ref shared by all legs. The sequencer's FAST
+line selects the mode. It falls at a falling clock edge, where no hold switch moves, and every capacitor joins
+at that edge.
+
+The buffer's offset moves every leg by the same step where the capacitors join, 1 to 2 mV for some mismatch
+draws. The step is common, but each slow calibration removes only a part of it, one leg per slot, so rotation 3
+carries a slot-to-slot ramp that rotation 4 halves. This sets most of the ripple of rotation 3 at RANGE = 0
+(see "Accuracy over mismatch").
+
+The standard leg's trim replica takes V_TREF through a filter of 20 to 160 Mohm (over corners) and 40 pF, which
+follows V_TREF during the fast rotations and keeps the bias noise out of the slow loop afterwards.
+
+### Drain regulation
+
+The IN regulator holds NIN at V_DREF. The OUT and CAL regulators take NIN as their reference, each through a
+filter of its own (ref_filter, 460 kohm and 5 pF, tau about 2.3 us), which averages NIN's step at each slot
+change, so a single regulator offset stands between the output legs and the input leg. The gain error moves
+by about -0.0034 % of full scale per mV of V(NOUT) - V(NIN) at RANGE = 0 (tt and ss_cold), -0.0025 % at
+RANGE = 1, tt, and -0.0111 % at RANGE = 1, ff_hot, where the legs sit close to triode (whole bench, nominal
+devices, 90 % of full scale, OUT reference moved by a bench current through its filter; runs at commit
+be1eb09). The regulator bench holds one slot state at DC and gives these offsets of V(NOUT) - V(NIN) over 20
+mismatch samples (`signoff sim signoff/mirror.toml reg_offset --corner ss_cold,ff_hot --samples 20` at commit
+d701f9a):
+
+| Corner, RANGE | Mean | Sigma | Worst | Sigma of V(NCAL) - V(NIN) |
+|---|---|---|---|---|
+| ss_cold, 0 | -0.26 mV | 1.63 mV | 3.03 mV | 2.95 mV |
+| ff_hot, 0 | -1.04 mV | 1.33 mV | 3.33 mV | 2.66 mV |
+| ss_cold, 1 | 0.01 mV | 0.77 mV | 1.39 mV | 2.05 mV |
+| ff_hot, 1 | -0.16 mV | 0.79 mV | 1.58 mV | 2.09 mV |
+
+Before the change, one regulator alone had an offset sigma of 16.5 mV at RANGE = 0 and 2.46 mV at RANGE = 1.
+V(NCAL) - V(NIN) cancels to first order in the transfer, because every leg is calibrated at V(NCAL). At
+RANGE = 1, ff_hot, three sigma of the remaining offset still costs about 0.026 % against the plan's 0.01 %
+share, so the row reg_offset_high stands unmet until the legs get more headroom.
+
+### RANGE change
+
+RANGE is static in use, but the circuit must recover when it changes. On the circuit before the drain
+regulators were changed, the whole circuit ran eight rotations at
+tt, full scale, with RANGE flipped 1 us into rotation 4, each way (`signoff sim signoff/mirror.toml whole
+--corner tt --at hirange=1,0 --at fs_frac=1.0 --at rotations=8 --at range_flip=3 --samples 2` at commit
+933de33, extracted array, mismatch seeds 1 and 2). The sequencer sees the change two rising edges later, so the
+precharge rotation runs from slot 2 of rotation 4 to slot 1 of rotation 5 and the fast rotation to slot 1 of
+rotation 6. Each figure is taken against the set-resistor current of its own rotation.
+
+| Rotation | 2 mA to 200 uA, seed 1: transfer, ripple | seed 2 | 200 uA to 2 mA, seed 1 | seed 2 |
+|---|---|---|---|---|
+| 3 (before) | 1.00008, 0.0042 % | 0.99987, 0.0050 % | 1.00062, 0.011 % | 0.99905, 0.013 % |
+| 4 (change, precharge from slot 2) | 1.486, 939 % | 1.420, 877 % | 1.0074, 29.1 % | 1.0109, 29.5 % |
+| 5 (precharge to slot 1, then fast) | 0.99695, 3.14 % | 0.99133, 3.53 % | 1.00049, 0.32 % | 1.00038, 0.39 % |
+| 6 (fast to slot 1, then slow) | 1.00052, 0.039 % | 0.99833, 0.37 % | 1.00009, 0.0048 % | 0.99987, 0.0047 % |
+| 7 (slow) | 1.00060, 0.0073 % | 0.99892, 0.028 % | 1.00008, 0.0044 % | 0.99985, 0.0043 % |
+| 8 (slow) | 1.00060, 0.0069 % | 0.99892, 0.021 % | 1.00008, 0.0033 % | 0.99985, 0.0035 % |
+
+Rotation 4 mixes both ranges, so its figures only mark the change. From rotation 7 on, each run gives the
+transfer that the same seed gives from reset at the new range (1.00062 and 0.99905 at RANGE = 0, 1.00009 and
+0.99987 at RANGE = 1, CI run at a9b42d7) within 0.00014, and a ripple within the specification's 0.05 %. You should
+therefore allow three rotations (144 us) after a RANGE change before the output is used. The run of seed 2
+that starts at RANGE = 0 found its operating point through ngspice's transient fallback.
 
 ## Performance
 
@@ -147,6 +215,62 @@ The model bench compares the model with the whole circuit at tt, 90 % of full sc
 charge differences of the drawn array, so it predicts a smaller spread of gain_low and of the rotation-3
 ripple than the whole-circuit runs show, and its yields are optimistic for those rows.
 
+### Calibration noise and convergence
+
+| cal_noise, slow mode, rms of the leg (estimate) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| RANGE = 1 | 0.0018 % | 0.0017 % | 0.0027 % |
+| RANGE = 0 | 0.0026 % | 0.0025 % | 0.0027 % |
+
+Run: `signoff sim signoff/mirror.toml cal_noise --corner tt,ss_cold,ff_hot` at commit 1bf4ef0, extracted
+array. The bench integrates the noise of the voltage that the hold keeps, the capacitance-weighted mean of the
+hold node and the slow-mode capacitor, from 3 kHz (one rotation) up. In the fast mode the same estimate
+(`--at slow=0`) is 0.0025 to 0.0051 % at RANGE = 1 and 0.0097 to 0.0116 % at RANGE = 0. In silicon, the
+ripple at RANGE = 0 would grow by roughly 3.3 times the slow-mode figure, about 0.009 %, which no transient run
+shows.
+
+The whole circuit from reset over five rotations at RANGE = 0, tt, full scale (`signoff sim
+signoff/mirror.toml whole --corner tt --at hirange=0 --at fs_frac=1.0 --at rotations=5 --samples 2` at commit
+1bf4ef0, extracted array; benches/whole_post.py prints the ripple of each rotation, and the hold changes come
+from the hold voltages in the same logs) shows the slow loop converging after the mode change at the start of
+rotation 3 (circuit before the drain regulators and the reset start were changed):
+
+| Seed | Ripple of rotation 1 (precharge, fast) | 2 (fast) | 3 (slow) | 4 (slow) | 5 (slow) |
+|---|---|---|---|---|---|
+| 1 | 13.4 % | 0.016 % | 0.015 % | 0.0088 % | 0.0095 % |
+| 2 | 12.2 % | 0.041 % | 0.016 % | 0.012 % | 0.011 % |
+
+From rotation 3 to 4 the hold voltages moved by -0.11 to -0.01 mV (seed 1) and from rotation 4 to 5 by -0.08
+to +0.05 mV, so each slow calibration corrects a part of what the fast rotations left. Seed 2 moves all legs up
+together by 0.16 to 0.21 mV and then 0.04 to 0.12 mV, the remains of the common join step (Calibration modes).
+
+The droop bench (benches/droop.sp) holds one leg in its slow-mode hold state at DC, reads the leakage at its
+hold node and steps the hold voltage to get the leg's gain. At RANGE = 0 it holds the bottom plate of the RANGE
+capacitor at the hold voltage, where a precharge leaves it, and adds that plate's leakage through MCH. At 125 C
+the hold node leaks 49.6 pA, 8.3 pA of it through MCH, and the slow loop leaves 0.0019 % in steady state against
+its 0.005 % row (droop_error, ff_hot, RANGE = 0, `signoff sim signoff/mirror.toml droop trim cal_noise --corner
+tt,ss_cold,ff_hot` at commit 26cbc49). The MCH of W/L 2/0.5 used before leaked 591 pA under the same bench
+(0.022 %). At tt and ss_cold the leakage is about 0.1 pA.
+
+### Crossings
+
+`make crossings` runs the short block benches once, outside CI, at the crossings of the specification's ranges.
+The slow-and-cold crossing (ss, -40 C, 4.5 V) is the ss_cold corner of CI. Figures are from one `make
+crossings` at commit 1bf4ef0, extracted array, nominal devices, on the circuit before the drain regulators
+were changed. The crossings have not been run again since.
+
+| Crossing | Phase margins out, in, cal, vi (deg) | Handover overlap (ns), error, charge (%) | Trim tau fast, slow (us) | cal_noise, slow (%) | Droop error (%) | Other |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 4.5 V | 62.9, 58.5, 58.1, 76.6 | 1.32 to 2.01, 0.0078, 0.0086 | 0.30 to 0.49, 7.15 | 0.0024 to 0.0027 | 0.0018 | outpath 0.0012 %, start-up 1.75 us |
+| ff, -40 C, 5.5 V | 66.8, 62.3, 61.7, 77.1 | 1.21 to 1.65, 0.011, 0.0075 | 0.22 to 0.33, 4.76 | 0.0016 to 0.0027 | 0.000003 | outpath 0.00046 %, start-up 1.18 us |
+| ff devices, high res and cap, 5.5 V, 125 C | 66.6, 62.7, 62.2, 81.6 | 2.10 to 2.71, 0.019, 0.019 | 0.45 to 0.65, 9.59 | 0.0021 to 0.0026 | 0.0027 | outpath 0.0014 % |
+| ss devices, low res and cap, 4.5 V, -40 C | 66.6, 62.5, 61.8, 76.5 | 1.21 to 1.75, 0.0082, 0.0051 | 0.22 to 0.38, 5.45 | 0.0022 to 0.0026 | 0.000003 | outpath 0.00069 % |
+| tt, 5.5 V, OUT at 0 V | | | | | | outpath 0.00062 %, compliance 0.0010 % |
+| ff_hot, 5.5 V, OUT from 0 V | | | | | | compliance 0.0045 % |
+
+Every row is met at every crossing. The slow tau at the high-resistor, high-capacitor crossing (9.59 us) sets
+the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that it must reach.
+
 ## Set-resistor current
 
 The rows exclude the absolute error of the set-resistor current, which you must calibrate if the system needs
@@ -223,6 +347,26 @@ After a 1 us supply ramp the bias settles 1.63, 1.81 and 1.49 us after the ramp 
 at 4.97, 3.33 and 7.92 uA. It overshoots to 76 to 97 uA during the ramp. With a 1 ms ramp it has settled
 before the ramp ends.
 
+## Sequencer
+
+The sequencer counts the slots and decodes sel_in from that count at every slot change, so an upset of the
+slot state lasts until the next slot change at most. tb/sequencer_bench.py drives rtl/sequencer.sv in Icarus
+through cocotb at 250 kHz and checks every output after every clock edge against a Python model of the leg cycle (tb/sequencer_model.py): sel_in one-hot, sel_cal
+on leg s + 1 through slot s and on leg s in its first half, each leg's Gray order, B falling only mid-slot, PRE
+in reset and in the first half of every slot of the rotation after reset or a RANGE change, and FAST. RANGE
+changes in each half of each of the twelve slots, in reset, inside the precharge and fast rotations and as
+pulses that no edge samples. A further case clears sel_in, doubles one of its bits and pushes the slot count out
+of range, and sees each recover within three clock edges. The bench first found that PRE lasted 13 slots after a RANGE change, which is
+mended (RANGE change, above). tb/reset_tb.sv holds RST_N low from time zero with CLK running
+and checks all 26 output bits for X or Z at 192 edges after release.
+
+flow/run_flow.py runs the stock OpenROAD flow of sky130hd on the sequencer, one thread, with three Liberty
+corners of the kit, slow at 100 C and 1.60 V, slow at -40 C and 1.60 V, and fast at -40 C and 1.95 V, a 5 %
+derate at each and a hold margin of 0.1 ns. The kit's Liberty stops at 1.60 V and 100 C on the slow side, so
+the logic supply's 1.62 V and 125 C corner is timed at those.
+The SDC constrains every output against both clock edges, because the lines change at either edge. It reads
+the slack from the flow's final report and the violations from its detailed-routing report.
+
 ## Layout
 
 ![leg_array layout](leg_array.png)
@@ -231,10 +375,10 @@ leg_array takes 402.5 x 222.7 um (89,640 um2), as drawn by layout/leg_array.tcl 
 layout-plot` at commit 933de33. Each leg is drawn as two halves of two fingers (W 50, L 4) in
 one row mirrored about its centre, so every leg and the standard leg share one centroid, with a dummy half at
 each end. The degeneration resistors stand in one row with dummies, the standard resistor in the middle. The
-hold capacitors, slow-mode capacitors and the trim filter capacitor lie outside the array and take about
-0.276 mm2 of MIM in all (12 legs of 0.0202 mm2, std_ref 0.0214 mm2 and the loop compensation capacitors,
-summed from the capacitor sizes in the netlists of commit 933de33), so
-plan for them in the floorplan.
+hold capacitors, slow-mode capacitors, the filter capacitors and the loop compensation capacitors lie outside
+the array and take 0.276 mm2 of MIM in all: 12 legs of 0.0198 mm2, std_ref 0.0214 mm2, vi_amp 0.0056 mm2,
+the two reference filters 0.0050 mm2, bias_gen 0.0038 mm2 and the three regulators 0.0027 mm2, summed from
+the capacitor sizes in the netlists of commit 39c758b. Plan for them in the floorplan.
 
 ## Not run
 

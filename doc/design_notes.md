@@ -107,6 +107,29 @@ feed, and OUT still carries exactly the legs' sum. The well's junction to the su
 worst shift 0.0012 % (outpath at every corner, both ranges, 4.5 and 5.5 V). The output-loop phase margin fell
 from 76.0 to 69.6 deg at ff_hot, RANGE = 1.
 
+The output-path bench (benches/outpath.sp, nominal devices,
+90 % of full scale, OUT forced through 10 ohm) gives this transfer before and after that change:
+
+| Corner | RANGE | VDD | Before, OUT = 0 V | Before, OUT = VDD - 1.5 V | After, OUT = 0 V | After, OUT = VDD - 1.5 V |
+|---|---|---|---|---|---|---|
+| tt | 1 | 4.5 V | 1.00005 | 1.00000 | 1.00000 | 1.00000 |
+| tt | 1 | 5.5 V | 1.00303 | 1.00000 | 1.00000 | 1.00000 |
+| tt | 0 | 4.5 V | 1.00013 | 1.00000 | 1.00001 | 1.00000 |
+| tt | 0 | 5.5 V | 1.00524 | 1.00000 | 1.00001 | 1.00000 |
+| ss_cold | 1 | 4.5 V | 1.00007 | 1.00000 | 1.00000 | 1.00000 |
+| ss_cold | 1 | 5.5 V | 1.00352 | 1.00000 | 1.00000 | 1.00000 |
+| ss_cold | 0 | 4.5 V | 1.00014 | 1.00000 | 1.00001 | 1.00000 |
+| ss_cold | 0 | 5.5 V | 1.00551 | 1.00000 | 1.00001 | 1.00000 |
+| ff_hot | 1 | 4.5 V | 1.00004 | 1.00000 | 1.00000 | 1.00000 |
+| ff_hot | 1 | 5.5 V | 1.00251 | 1.00000 | 1.00000 | 1.00000 |
+| ff_hot | 0 | 4.5 V | 1.00012 | 1.00001 | 1.00001 | 1.00001 |
+| ff_hot | 0 | 5.5 V | 1.00491 | 1.00000 | 1.00001 | 1.00001 |
+
+"Before" comes from `signoff sim signoff/mirror.toml outpath --corner tt,ss_cold,ff_hot --at vdd=4.5,5.5 --at
+hirange=1,0` on the schematic with the cascode's body on VDD. "After" comes from the outpath bench in the
+CI run at a9b42d7. The compliance bench run once at 5.5 V (`make crossings` at commit 1bf4ef0, mismatch off) gave a shift of
+0.00095 and 0.0010 % at tt and 0.0045 and 0.0017 % at ff_hot (RANGE = 1 and 0).
+
 ## Calibration-loop noise above its budget
 
 The .noise estimate of the held noise per calibration was 0.0176 % rms of the leg at RANGE = 0 and 0.0074 % at
