@@ -330,9 +330,12 @@ against the standard leg from the legs bench.
 | Loop | Phase margin at VIN 0.01, 0.1, 1.0 V, RANGE = 1 | RANGE = 0 |
 |---|---|---|
 | V-I converter (vi_loop) | 88.3, 83.3, 79.1 deg | 89.7, 89.9, 91.6 deg |
-| IN regulator (in_loop) | 63.6, 79.9, 82.6 deg | 66.9, 85.6, 88.1 deg |
-| CAL regulator (cal_loop) | 63.0, 80.0, 82.7 deg | 66.6, 85.4, 88.0 deg |
-| Output loop, 100 pF (out_loop) | 67.5, 80.2, 82.0 deg | 70.8, 85.6, 87.7 deg |
+| IN regulator (in_loop) | 65.8, 79.1, 81.5 deg | 72.0, 80.7, 84.0 deg |
+| CAL regulator (cal_loop) | 64.2, 79.6, 82.0 deg | 62.8, 82.3, 85.0 deg |
+| Output loop, 100 pF (out_loop) | 68.4, 79.4, 81.0 deg | 67.3, 82.1, 84.2 deg |
+
+The loop curves and this table come from `signoff sim signoff/mirror.toml vi_loop in_loop cal_loop out_loop
+--corner tt --at hirange=1,0 --at write_data=1` at commit 39c758b, with the changed drain regulators.
 
 ![V-I loop](vi_loop.png)
 ![IN regulator loop](in_loop.png)
