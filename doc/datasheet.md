@@ -189,31 +189,45 @@ figures are estimates from .noise.
 
 The Python model (model/) predicts the output of each slot from parameters fitted to block runs at the same
 corner: the untrimmed leg spread (legs bench), the switching charge and overlap split at a slot change and the
-hold-switch step (handover bench), the calibration tau and residual in both modes (trim bench), the hold-node
-leakage at the corner's temperature (droop bench) and the held calibration noise (cal_noise bench). Its noise is
-an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
-The figures below come from `make model` at commits 933de33 and f3895de, which printed the same figures,
-with noise, 1,000 rotations for each ripple and 10,000 mismatch draws (seed 20261224) for each yield.
+hold-switch step (handover bench), each leg's own switching and hold charge (four mismatch samples of the
+handover bench), the drain offset V(NOUT) - V(NIN) and its sigma (the regulator bench, nominal and eight
+mismatch samples), the legs' gain per volt of that offset and the charge it moves at a slot change (the
+regulator and handover benches with the OUT reference moved), the calibration tau and residual in both modes
+(trim bench), the hold-node leakage (droop bench) and the held calibration noise (cal_noise bench). Its noise
+is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The model does not carry the common join step of the slow-mode capacitors (Calibration modes). The
+figures below come from `make model` at commit 39c758b, with noise, 1,000 rotations for each ripple and
+10,000 mismatch draws (seed 20261224) for each yield.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Ripple in steady state with noise, RANGE = 1, mean and worst rotation | 0.0066, 0.0119 % | 0.0066, 0.0120 % | 0.0102, 0.0189 % | 0.05 % |
-| Ripple in steady state with noise, RANGE = 0, mean and worst rotation | 0.0112, 0.0216 % | 0.0107, 0.0207 % | 0.0115, 0.0219 % | 0.05 % |
-| Largest tone at f_clk / 12 = 20.83 kHz and its harmonics | 0.00014 % | 0.00013 % | 0.00017 % | |
-| Yield of gain_high, worst draw | 100 %, 0.0027 % | 100 %, 0.0049 % | 100 %, 0.0040 % | 0.2 % |
-| Yield of gain_low, worst draw | 100 %, 0.0167 % | 100 %, 0.0119 % | 100 %, 0.0171 % | 0.4 % |
-| Yield of ripple in rotation 3 with noise, worst draw | 100 %, 0.0467 % | 100 %, 0.0445 % | 100 %, 0.0489 % | 0.05 % |
-| Gain error at 1 % of full scale, RANGE = 1 and 0, as % of full scale | -0.0010, -0.0156 % | -0.0002, -0.0131 % | -0.0013, -0.0153 % | |
+| Ripple in steady state with noise, RANGE = 1, mean and worst rotation | 0.0106, 0.0194 % | 0.0119, 0.0209 % | 0.0112, 0.0207 % | 0.05 % |
+| Ripple in steady state with noise, RANGE = 0, mean and worst rotation | 0.0221, 0.0359 % | 0.0245, 0.0379 % | 0.0196, 0.0335 % | 0.05 % |
+| Largest tone at f_clk / 12 = 20.83 kHz and its harmonics, RANGE = 0 | 0.0045 % | 0.0052 % | 0.0038 % | |
+| Yield of gain_high, worst draw | 100 %, 0.027 % | 100 %, 0.019 % | 100 %, 0.135 % | 0.2 % |
+| Yield of gain_low, worst draw | 100 %, 0.059 % | 100 %, 0.059 % | 100 %, 0.053 % | 0.4 % |
+| Yield of ripple in rotation 3 with noise, worst draw | 99.94 %, 0.055 % | 99.74 %, 0.058 % | 99.86 %, 0.058 % | 0.05 % |
+| Signed gain error at 90 %, RANGE = 1, mean and sigma | +0.0007, 0.0067 % | +0.0030, 0.0040 % | +0.0032, 0.0340 % | |
+| Signed gain error at 90 %, RANGE = 0, mean and sigma | -0.0138, 0.0125 % | -0.0096, 0.0136 % | -0.0100, 0.0119 % | |
+| Gain error at 1 % of full scale, RANGE = 1 and 0, as % of full scale | -0.0010, -0.0143 % | -0.0002, -0.0120 % | -0.0011, -0.0125 % | |
 
-The ripple of rotation 3 comes closest to its limit because rotation 3 follows the fast rotations, whose larger
-held noise has only been half corrected by then. In steady state the ripple falls to about a quarter of the
-limit. The gain error at low input is set by the fixed charge of the drain switches, so as a fraction of the
-reading it grows as the input falls (-1.56 % of reading at 1 % of full scale, RANGE = 0, tt).
+With each leg's own switching and hold charge and the drain offset drawn, the model's ripple of rotation 3 with
+noise exceeds 0.05 % in 0.06 to 0.26 % of the draws, so it predicts that a few parts in a thousand miss the
+ripple row in silicon, from the calibration noise that no transient run carries. The spread of gain_high at
+ff_hot is the drain offset's sigma (2.5 mV over the model's eight samples) through the legs' steep gain there
+(-0.0133 % per mV at DC). The gain error at low input is set by the fixed charge of the drain switches, so as a
+fraction of the reading it grows as the input falls (-1.4 % of reading at 1 % of full scale, RANGE = 0, tt).
 
-The model bench compares the model with the whole circuit at tt, 90 % of full scale, RANGE = 1
-(model_match). The model leaves out the leg-to-leg mismatch of the switching charge and the slot-to-slot
-charge differences of the drawn array, so it predicts a smaller spread of gain_low and of the rotation-3
-ripple than the whole-circuit runs show, and its yields are optimistic for those rows.
+The model bench compares the model with the whole circuit at tt, 90 % of full scale, RANGE = 0, with the OUT
+regulator's reference lifted by 60 nA through its filter, about +28 mV, where the transistors give about
+-0.108 % and a model without the drain terms would give about -0.014 % (model_match). It prints the ripple of
+both. With nominal devices the model's ripple of rotation 3 is near 0.00002 %, against about 0.009 % on the
+transistors, because it leaves out the common join step.
+
+The planted fault out_fold_length draws one folding source of the output regulator at L 8 instead of L 10. It
+moves V(NOUT) - V(NIN) to +26.8 mV at tt, RANGE = 0, which the row reg_offset_low catches, and it moves the
+model's gain error at 90 % of full scale from -0.014 % to -0.144 % (`signoff sim signoff/mirror.toml model
+--corner tt --at compare=0` on a patched copy of commit b37434e).
 
 ### Calibration noise and convergence
 
