@@ -306,8 +306,9 @@ hirange=1,0 --at vstep=2.5`. Each figure is read at OUT = 0 V.
 
 ## Curves
 
-All curves were simulated with nominal devices and the extracted array, by `make datasheet` at commit 933de33
-unless a caption says otherwise.
+All curves were simulated with nominal devices and the extracted array. The output current, the hold voltages
+and the bias start-up come from `make datasheet` at commit 933de33, before the drain regulators were changed;
+the loops and the model's curves were made again at commit 39c758b.
 
 ### Output current against OUT voltage
 
@@ -320,7 +321,7 @@ VDD - 1.5 V, and the current falls by 0.1 % at about VDD - 0.95 V.
 
 ![Gain error against input](model_gain.png)
 
-The model without noise, rotation 3 after reset, at tt, ss_cold and ff_hot (`make model` at commit f3895de).
+The model without noise, rotation 3 after reset, at tt, ss_cold and ff_hot (`make model` at commit 39c758b).
 The fixed charge of the drain switches sets the error at low input.
 
 ### Ripple spectrum (model, with noise)
@@ -328,7 +329,7 @@ The fixed charge of the drain switches sets the error at low input.
 ![Ripple spectrum](model_spectrum.png)
 
 The slot averages of 1,000 rotations at tt, full scale, with the held noise drawn from the .noise estimate
-(`make model` at commit f3895de). The dots mark the tones at f_clk / 12 and its harmonics.
+(`make model` at commit 39c758b). The dots mark the tones at f_clk / 12 and its harmonics.
 
 ### Hold voltages from reset
 
