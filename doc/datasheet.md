@@ -185,6 +185,32 @@ means the schematics of every block with leg_array taken from its capacitance-on
 in ngspice carry no device noise, so no figure from the whole circuit holds calibration noise. The noise
 figures are estimates from .noise.
 
+### Accuracy over mismatch
+
+Twenty fixed mismatch seeds (two sets of ten, `make mc` and `make mc MC_SEED=2` at commit 39c758b, extracted
+array) at the worst corner of each row give these spreads; the README lists every seed's signed error and
+V(NOUT) - V(NIN).
+
+| Figure over 20 seeds | Mean | Sigma | \|mean\| + 3 sigma | With the noise estimate | Half the limit |
+|---|---|---|---|---|---|
+| Signed gain error at 90 %, 2 mA range, ff_hot | +0.0049 % | 0.0183 % | 0.060 % | | 0.1 % |
+| Signed gain error at 90 %, 200 uA range, ss_cold | -0.0096 % | 0.0107 % | 0.042 % | | 0.2 % |
+| Ripple, 2 mA range, ff_hot | 0.0122 % | 0.0039 % | 0.024 % | 0.033 % | 0.025 % |
+| Ripple, 200 uA range, ff_hot | 0.0167 % | 0.0066 % | 0.037 % | 0.045 % | 0.025 % |
+| Ripple, 200 uA range, ss_cold | 0.0181 % | 0.0083 % | 0.043 % | 0.051 % | 0.025 % |
+
+The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot) to each ripple.
+Every seed meets every row; the ripple's margin is set by the common join step (Calibration modes).
+
+| Signed gain error at 90 % | make mc, 20 seeds: mean, sigma | Model, 10,000 draws: mean, sigma |
+|---|---|---|
+| 2 mA range, ff_hot | +0.0049 %, 0.0183 % | +0.0032 %, 0.0340 % |
+| 200 uA range, ss_cold | -0.0096 %, 0.0107 % | -0.0096 %, 0.0136 % |
+
+The model's sigma at ff_hot in the 2 mA range is 1.9 times that of the transistors, because its drain-offset
+sigma from eight samples of the regulator bench (2.5 mV) is larger than the 1.6 mV of the whole runs, and its
+gain per mV at DC (-0.0133 %) is steeper than the whole bench's (-0.0111 %).
+
 ### Model figures
 
 The Python model (model/) predicts the output of each slot from parameters fitted to block runs at the same
@@ -405,8 +431,8 @@ the capacitor sizes in the netlists of commit 39c758b. Plan for them in the floo
 - No whole-circuit run with mismatch at the crossings of process, supply, temperature and passives. The short
   block benches ran there with nominal devices (`make crossings`).
 - No periodic noise analysis. Every noise figure is a .noise estimate carried by the model.
-- The model leaves out the leg-to-leg mismatch of the switching charge at a slot change, so its yield of
-  gain_low is optimistic. That mismatch sets the spread of gain_low in the whole-circuit runs (0.383 % at
-  ss_cold, seed 6 of ten).
+- The model leaves out the common join step of the slow-mode capacitors, so it does not reproduce the ripple of
+  rotation 3 with nominal devices.
+- The crossings have not been run since the drain regulators changed.
 - The sequencer layout from the OpenROAD flow is judged for timing and routing only. It is not placed beside
   the analog blocks, and no whole-circuit run uses its extracted netlist.
