@@ -535,3 +535,18 @@ offset moves at each slot change (the handover bench with the same shift), and e
 hold charge (four mismatch samples of the handover bench). The model bench compares at RANGE = 0, 90 % of full
 scale, with the OUT reference lifted by 60 nA through its filter (about +28 mV), where a model without the
 drain terms misses by about 0.09 %.
+
+## Regulator rows ran at tt alone
+
+The first CI run of the regulator offset rows judged five samples at tt only, because a row with samples runs at
+the typical corner unless it names its corners, and reg_offset_high passed there at 0.89 mV against 0.90 mV.
+Fix: both rows name tt, ss_cold and ff_hot. At ff_hot reg_offset_high reads 1.03 mV and stands in
+signoff/pending.
+
+## Untrimmed spread on new mismatch draws
+
+The same CI run read 0.508 % for the untrimmed spread of twelve legs at RANGE = 0, sample 1, against its 0.5 %
+row, where earlier draws gave 0.24 to 0.43 %. Cause: the changed regulators, the reference filters and the
+longer MCH put devices ahead of the array in the netlist, so every sample draws anew; the leg devices did not
+change. Not mended: the row stands in signoff/pending, and the trim reach that it protects is met with 6.8 %
+against 4.2 %.
