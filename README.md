@@ -82,8 +82,8 @@ which now stand in signoff/pending (Open items), and the regulator rows now run 
 | Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.81 us, 3.33 uA | ss_cold | schematic |
 | Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.0024 and 0.0020 % | ff_hot, 5.5 V | extracted |
 | Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.0007 % | ff_hot, RANGE = 0, 5.5 V | extracted |
-| V(NOUT) - V(NIN), 200 uA range, each of 5 samples (reg_offset_low) | at most 14.8 mV | 1.55 mV (2.21 mV over three corners) | tt, seed 3 | schematic |
-| V(NOUT) - V(NIN), 2 mA range, each of 5 samples (reg_offset_high) | at most 0.90 mV | 0.89 mV (1.03 mV at ff_hot, pending) | tt, seed 3 | schematic |
+| V(NOUT) - V(NIN), 200 uA range, each of 5 samples (reg_offset_low) | at most 14.8 mV | 1.55 mV (2.21 mV over three corners) | tt, seed 3 | extracted |
+| V(NOUT) - V(NIN), 2 mA range, each of 5 samples (reg_offset_high) | at most 0.90 mV | 0.89 mV (1.03 mV at ff_hot, pending) | tt, seed 3 | extracted |
 | Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.35 to 2.50 ns | ff_hot, ss_cold | extracted |
 | Handover error (handover_error) | at most 0.02 % | 0.012 % | tt, RANGE = 0 | extracted |
 | Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.56 and 3.24 ns | ff_hot | extracted |
