@@ -250,11 +250,13 @@ of 120 s at tt and 180 s at ss_cold.
 | a9b42d7 | 2 (`taskset -c 0,1`) | 40.0 min | 79.1 min | 0 |
 | 39c758b | 2 (`taskset -c 0,1`), six other cores busy with make mc and make model | 62.4 min | 123.1 min | 1 |
 | 9a46722 | 8 | 16.9 min | 124.6 min | 0 |
+| 4f20696 (docs after 9a46722) | 2 (`taskset -c 0,1`), idle machine, `git clone . /tmp/clean` without shared/ beside it | 61.5 min | 121.4 min | 0 |
 
 The run at 9a46722 ended SIGNOFF PASS for leg_array and SIGNOFF OPEN for mirror, open only on the two rows in
 signoff/pending, with all four planted faults caught. At 39c758b, runs on the other six cores slowed each ngspice run, as on 8 cores (design note "CI took 152.5 CPU
-minutes on 8 cores"), so its CPU time is high, and the 8-core run at 9a46722 is inflated the same way; no quiet
-2-core run of this circuit was made. Most of the time is the 36 whole-circuit runs of the locked rows;
+minutes on 8 cores"), so its CPU time is high, and the 8-core run at 9a46722 is inflated the same way. The quiet 2-core run at 4f20696 took 121.4 CPU minutes
+and 61.5 minutes of wall time, within the 150 and 120 that a 2-core CI machine allows; with no shared/ beside
+that clone, its lock check was not applicable. Most of the time is the 36 whole-circuit runs of the locked rows;
 the model bench, with its mismatch samples, adds about 10 CPU minutes.
 
 ## Repository
