@@ -1,7 +1,7 @@
 Whole circuit at full scale with the output forced across its compliance range
-.param hirange=1 fs_frac=1.0 vddl=1.8 range_flip=0
+.param hirange=1 fs_frac=1.0 vddl=1.8 range_flip=0 wake=0
 
-xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
+xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
 .include $ROOT/spice/mirror_analog.spice
 .include $ROOT/spice/leg_unit.spice

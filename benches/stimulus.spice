@@ -18,6 +18,12 @@ xclk clk_a 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 vrst rst_src 0 pwl(0 0 1u 0 1.002u {vddl})
 rrst rst_src rst_a 1k
 xrst rst_a 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+* enable through a kit buffer
+* With wake = 1 the IP starts powered down and EN rises at 1 us, when reset is released otherwise.
+ven en_src 0 pwl(0 {(1 - wake)*vddl} 1u {(1 - wake)*vddl} 1.002u {vddl})
+ren en_src en_a 1k
+xen en_a 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+calarm alarm 0 50f
 * RANGE flips 1 us into the rotation after rotation range_flip; 0 keeps it static
 .param range_flip_s={range_flip > 0 ? 10u + range_flip*48u + 1u : 1}
 vrange range_src 0 pwl(0 {hirange*vddl} {range_flip_s} {hirange*vddl} {range_flip_s + 2n} {(1 - hirange)*vddl})

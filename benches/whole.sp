@@ -1,9 +1,9 @@
 Whole circuit from reset, calibrated transfer over rotation 3
-.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3 range_flip=0
+.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3 range_flip=0 wake=0
 .csparam rotations = {rotations}
 .csparam tstop = {10u + rotations*48u + 0.2u}
 
-xdut vdd vddl 0 rss vin out range clk rst_n handoff_mirror
+xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
 .include $ROOT/spice/mirror_analog.spice
 .include $ROOT/spice/leg_unit.spice

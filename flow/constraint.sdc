@@ -13,7 +13,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs from the 1.8 V logic, launched on the rising edge
-set inputs [list [get_ports rst_n] [get_ports range_hi]]
+set inputs [list [get_ports rst_n] [get_ports en] [get_ports range_hi] [get_ports alarm_in]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -max $io_budget -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs

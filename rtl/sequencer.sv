@@ -3,15 +3,19 @@
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        range_hi,
+    input  logic        alarm_in,
     output logic [11:0] sel_in,
     output logic [11:0] sel_cal,
     output logic        pre,
-    output logic        fast
+    output logic        fast,
+    output logic        alarm
 );
 
     localparam int LEGS = 12;
 
+    logic       reset_n;
     logic [1:0] reset_sync;
     logic       running;
     logic [3:0] slot;
@@ -29,10 +33,17 @@ module sequencer (
     logic [LEGS-1:0] cal_next;
     logic [LEGS-1:0] cal_late;
     logic       first_half;
+    logic       alarm_rise;
+    logic       alarm_fall;
+    logic       alarm_armed;
+    logic       range_moving;
+
+    // Power-down holds the reset
+    assign reset_n = rst_n & en;
 
     // Reset release on a rising edge
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign running = reset_sync[1];
@@ -42,8 +53,8 @@ module sequencer (
 
     // Slot rotation
     // sel_in is decoded afresh from the count at every slot change, so a lost or doubled bit lasts one slot.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             slot        <= 4'd0;
             sel_in      <= LEGS'(1);
             toggle_rise <= 1'b0;
@@ -57,8 +68,8 @@ module sequencer (
     assign cal_next = {sel_in[LEGS-2:0], sel_in[LEGS-1]};
 
     // Mid-slot copies on the falling edge
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) begin
             cal_late       <= LEGS'(2);
             toggle_fall    <= 1'b0;
             precharge_late <= 1'b1;
@@ -71,8 +82,8 @@ module sequencer (
         end
 
     // Precharge rotation after reset or a range change
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             range_sync     <= 2'b00;
             range_last     <= 1'b0;
             precharge_left <= 4'(LEGS);
@@ -109,5 +120,26 @@ module sequencer (
     // Fast calibration through the precharge rotation and the one after it
     // The mode ends at a falling edge, away from every hold-switch edge.
     assign fast       = ~running | fast_slot | fast_late;
+
+    // Alarm samples at both edges
+    // Two edges apart is 2 us, far beyond any settling of a metastable sample, so no synchroniser is added.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) alarm_rise <= 1'b0;
+        else          alarm_rise <= alarm_in;
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) alarm_fall <= 1'b0;
+        else          alarm_fall <= alarm_in;
+
+    // Arm from the first rising edge after the fast rotations
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) alarm_armed <= 1'b0;
+        else          alarm_armed <= ~fast;
+
+    // Mask from the moment RANGE moves until the slot logic has taken it
+    assign range_moving = (range_hi != range_last) | (range_sync[0] != range_last) | (range_sync[1] != range_last);
+
+    // Alarm after two high samples in a row
+    assign alarm = alarm_rise & alarm_fall & alarm_armed & ~fast & ~range_moving;
 
 endmodule

@@ -1,23 +1,26 @@
 // Sequencer for ngspice d_cosim
 `timescale 1ns / 1ps
 module sequencer_cosim (
-    input  logic [2:0]  din,
-    output logic [25:0] dout
+    input  logic [4:0]  din,
+    output logic [26:0] dout
 );
 
     // fast, pre, sel_cal[1] and sel_in[0]
-    localparam logic [25:0] RESET_HIGH = 26'h300_2001;
+    localparam logic [26:0] RESET_HIGH = 27'h300_2001;
 
-    logic [25:0] lines;
+    logic [26:0] lines;
 
     sequencer core (
         .clk      (din[0]),
         .rst_n    (din[1]),
         .range_hi (din[2]),
+        .en       (din[3]),
+        .alarm_in (din[4]),
         .sel_in   (lines[11:0]),
         .sel_cal  (lines[23:12]),
         .pre      (lines[24]),
-        .fast     (lines[25])
+        .fast     (lines[25]),
+        .alarm    (lines[26])
     );
 
     // d_cosim starts every output at 0 in the operating point, so the lines that are high in reset leave

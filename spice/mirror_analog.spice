@@ -1,6 +1,6 @@
 * Analog core of handoff-mirror
 
-.subckt mirror_analog VDD VDDL VSS RSS VIN OUT RANGE PRE FAST
+.subckt mirror_analog VDD VDDL VSS RSS VIN OUT RANGE PRE FAST EN ALM
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11
 + B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11
 
@@ -8,6 +8,10 @@
 xrange_shift VDD VDDL VSS RANGE RNG RNGB level_shift
 xpre_shift VDD VDDL VSS PRE PRE5 PRE5B level_shift
 xfast_shift VDD VDDL VSS FAST FAST5 FAST5B level_shift
+xen_shift VDD VDDL VSS EN EN5 EN5B level_shift
+
+* alarm line held low
+xalm_tie ALM VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias and V-I converter
 xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen

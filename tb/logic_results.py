@@ -5,7 +5,7 @@ import re
 import xml.etree.ElementTree as ElementTree
 
 BENCH_TESTS = ("reset_and_rotations", "range_at_every_phase", "range_restarts", "reset_while_running",
-               "slot_upset")
+               "slot_upset", "enable_mid_slot", "alarm_filter", "alarm_during_range_change")
 
 
 class ResultError(Exception):

@@ -10,7 +10,7 @@ from sequencer_model import LEGS, SequencerModel, gray_step_ok, leg_states, one_
 
 PERIOD_NS = 4000
 HALF_NS = PERIOD_NS // 2
-OUTPUTS = ("sel_in", "sel_cal", "pre", "fast")
+OUTPUTS = ("sel_in", "sel_cal", "pre", "fast", "alarm")
 LOGGED_FAILURES = 20
 # An upset of the slot state must be gone within one rotation.
 RECOVERY_EDGES = 2 * LEGS
@@ -32,10 +32,14 @@ class Bench:
         self.failures = 0
         self.upset_name = None
         self.upset_edges = 0
+        self.reset_level = 0
+        self.enable_level = 1
 
     async def start(self, range_level=0):
         self.dut.clk.value = 0
         self.dut.rst_n.value = 0
+        self.dut.en.value = 1
+        self.dut.alarm_in.value = 0
         self.dut.range_hi.value = range_level
         self.model.set_range(range_level)
         await Timer(1, unit="ns")
@@ -151,13 +155,33 @@ class Bench:
     async def reset(self, low, time_ns=None):
         if time_ns is not None:
             await self.run_until(time_ns)
-        self.dut.rst_n.value = 0 if low else 1
-        if low:
+        self.reset_level = 0 if low else 1
+        self.dut.rst_n.value = self.reset_level
+        await self.follow_reset()
+
+    async def enable(self, level, time_ns=None):
+        if time_ns is not None:
+            await self.run_until(time_ns)
+        self.enable_level = level
+        self.dut.en.value = level
+        await self.follow_reset()
+
+    async def follow_reset(self):
+        held = not (self.reset_level and self.enable_level)
+        if held and not self.model.in_reset:
             self.model.assert_reset()
-        else:
+        elif not held and self.model.in_reset:
             self.model.release_reset()
         await ReadOnly()
-        self.check("reset" if low else "release")
+        self.check("reset" if held else "release")
+
+    async def set_alarm(self, level, time_ns=None):
+        if time_ns is not None:
+            await self.run_until(time_ns)
+        self.dut.alarm_in.value = level
+        self.model.set_alarm(level)
+        await ReadOnly()
+        self.check("alarm")
 
     async def upset(self, name, change, time_ns, restart=False):
         """Deposit a new value on a state signal, which the logic must overwrite by itself.
@@ -303,4 +327,79 @@ async def slot_upset(dut):
     await bench.set_range(1, edge_time(bench, 1, 300))
     await bench.upset("slot", lambda count: 15, edge_time(bench, 3, 700), restart=True)
     await bench.run_slots(3 * LEGS)
+    bench.record()
+
+
+@cocotb.test()
+async def enable_mid_slot(dut):
+    bench = Bench(dut, "enable_mid_slot")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.set_alarm(1, bench.now + 300)
+    await bench.run_slots(2 * LEGS + 6)
+
+    # drop EN in the first half of a slot and in the second, then wake up mid-slot
+    for offset in (1200, HALF_NS + 900):
+        await bench.enable(0, edge_time(bench, 1, offset))
+        await bench.run_slots(3)
+        await bench.enable(1, bench.now + 1700)
+        await bench.run_slots(2 * LEGS + 4)
+
+    # EN low with RST_N low, then RST_N released first
+    await bench.reset(low=True, time_ns=edge_time(bench, 1, 600))
+    await bench.enable(0, bench.now + 2500)
+    await bench.reset(low=False, time_ns=bench.now + 4000)
+    await bench.run_slots(2)
+    await bench.enable(1, bench.now + 300)
+    await bench.run_slots(2 * LEGS + 3)
+    bench.record()
+
+
+@cocotb.test()
+async def alarm_filter(dut):
+    bench = Bench(dut, "alarm_filter")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.run_slots(2 * LEGS + 4)
+
+    # a pulse across one rising edge, then one across one falling edge, never passes
+    for centre in (0, HALF_NS):
+        start = edge_time(bench, 1, centre - 500)
+        await bench.set_alarm(1, start)
+        await bench.set_alarm(0, start + 1000)
+        await bench.run_slots(2)
+
+    # a pulse across two edges passes for one half-period
+    start = edge_time(bench, 1, -300)
+    await bench.set_alarm(1, start)
+    await bench.set_alarm(0, start + HALF_NS + 600)
+    await bench.run_slots(2)
+
+    # a held alarm stays up across slot changes and falls with its input
+    await bench.set_alarm(1, edge_time(bench, 1, 1300))
+    await bench.run_slots(LEGS + 1)
+    await bench.set_alarm(0, edge_time(bench, 1, 2900))
+    await bench.run_slots(3)
+    bench.record()
+
+
+@cocotb.test()
+async def alarm_during_range_change(dut):
+    bench = Bench(dut, "alarm_during_range_change")
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.run_slots(2 * LEGS + 4)
+
+    # a held alarm is masked from the RANGE change through the two fast rotations after it
+    await bench.set_alarm(1, edge_time(bench, 1, 1000))
+    await bench.run_slots(3)
+    for offset in (100, HALF_NS + 1500):
+        await bench.set_range(bench.model.range_level ^ 1, edge_time(bench, 1, offset))
+        await bench.run_slots(2 * LEGS + 5)
+
+    # a RANGE pulse between two rising edges drops the alarm only while it lasts
+    start = edge_time(bench, 1, 200)
+    await bench.set_range(bench.model.range_level ^ 1, start)
+    await bench.set_range(bench.model.range_level ^ 1, start + PERIOD_NS - 500)
+    await bench.run_slots(3)
     bench.record()

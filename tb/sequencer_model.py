@@ -17,6 +17,7 @@ class SequencerModel:
 
     def __init__(self):
         self.range_level = 0
+        self.alarm_level = 0
         self.assert_reset()
 
     def assert_reset(self):
@@ -26,6 +27,11 @@ class SequencerModel:
         self.first_half = False
         self.rotation_slot = 0
         self.range_samples = []
+        self.range_sync = [0, 0]
+        self.range_last = 0
+        self.alarm_rise = 0
+        self.alarm_fall = 0
+        self.alarm_armed = 0
 
     def release_reset(self):
         self.in_reset = False
@@ -35,6 +41,9 @@ class SequencerModel:
     def set_range(self, level):
         self.range_level = int(level)
 
+    def set_alarm(self, level):
+        self.alarm_level = int(level)
+
     @property
     def running(self):
         return not self.in_reset and self.edges_since_release >= SYNC_EDGES
@@ -42,6 +51,13 @@ class SequencerModel:
     def rising(self):
         if self.in_reset:
             return
+
+        # alarm sample, arming and the range registers, from the values before the edge
+        self.alarm_armed = 1 - self.expected()["fast"]
+        self.alarm_rise = self.alarm_level
+        self.range_last = self.range_sync[1] if self.running else self.range_sync[0]
+        self.range_sync = [self.range_level, self.range_sync[0]]
+
         self.edges_since_release += 1
         self.range_samples.append(self.range_level)
         if self.edges_since_release <= SYNC_EDGES:
@@ -61,12 +77,22 @@ class SequencerModel:
             self.rotation_slot += 1
 
     def falling(self):
+        if self.in_reset:
+            return
+        self.alarm_fall = self.alarm_level
         if self.running:
             self.first_half = False
 
+    def range_moving(self):
+        return any(level != self.range_last for level in (self.range_level, *self.range_sync))
+
+    def alarm(self, fast):
+        held = self.alarm_rise and self.alarm_fall and self.alarm_armed
+        return int(bool(held) and not fast and not self.range_moving())
+
     def expected(self):
         if not self.running:
-            return {"sel_in": 1, "sel_cal": 1 << 1, "pre": 1, "fast": 1}
+            return {"sel_in": 1, "sel_cal": 1 << 1, "pre": 1, "fast": 1, "alarm": self.alarm(1)}
 
         leg = self.slot % LEGS
         following = (self.slot + 1) % LEGS
@@ -77,7 +103,7 @@ class SequencerModel:
         position = self.rotation_slot
         pre = int(self.first_half and position <= PRECHARGE_SLOTS)
         fast = int(position < FAST_SLOTS or (position == FAST_SLOTS and self.first_half))
-        return {"sel_in": 1 << leg, "sel_cal": sel_cal, "pre": pre, "fast": fast}
+        return {"sel_in": 1 << leg, "sel_cal": sel_cal, "pre": pre, "fast": fast, "alarm": self.alarm(fast)}
 
 
 def leg_states(sel_in, sel_cal):

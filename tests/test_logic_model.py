@@ -25,7 +25,7 @@ def released():
 
 def test_reset_holds_slot_zero_with_pre():
     model = SequencerModel()
-    assert model.expected() == {"sel_in": 1, "sel_cal": 2, "pre": 1, "fast": 1}
+    assert model.expected() == {"sel_in": 1, "sel_cal": 2, "pre": 1, "fast": 1, "alarm": 0}
     model.rising()
     assert model.slot == 0
 
@@ -66,3 +66,59 @@ def test_gray_steps_and_one_hot():
     assert gray_step_ok((0, 0), (0, 1)) and gray_step_ok((1, 0), (0, 0))
     assert not gray_step_ok((0, 0), (1, 1)) and not gray_step_ok((0, 1), (0, 0))
     assert one_hot(1 << 11) and not one_hot(0) and not one_hot(0b101)
+
+
+def test_alarm_masked_until_the_third_rotation():
+    model = released()
+    model.set_alarm(1)
+    trace = run(model, 40)
+    alarm_slots = sorted({step["slot"] for step in trace if step["alarm"]})
+    assert alarm_slots[0] == 2 * LEGS + 1
+    assert all(step["alarm"] for step in trace if step["slot"] > 2 * LEGS + 1)
+
+
+def test_alarm_of_one_edge_does_not_pass():
+    model = released()
+    run(model, 30)
+    model.set_alarm(1)
+    model.rising()
+    model.set_alarm(0)
+    model.falling()
+    assert model.expected()["alarm"] == 0
+    model.rising()
+    assert model.expected()["alarm"] == 0
+
+
+def test_alarm_rises_on_the_second_edge_and_falls_on_the_first_low_one():
+    model = released()
+    run(model, 30)
+    model.set_alarm(1)
+    model.rising()
+    assert model.expected()["alarm"] == 0
+    model.falling()
+    assert model.expected()["alarm"] == 1
+    model.set_alarm(0)
+    model.rising()
+    assert model.expected()["alarm"] == 0
+
+
+def test_range_change_masks_the_alarm_at_once():
+    model = released()
+    run(model, 30)
+    model.set_alarm(1)
+    run(model, 1)
+    assert model.expected()["alarm"] == 1
+    model.set_range(1)
+    assert model.expected()["alarm"] == 0
+    trace = run(model, 2 * LEGS + 4)
+    alarm_steps = [index for index, step in enumerate(trace) if step["alarm"]]
+    assert alarm_steps and alarm_steps[0] >= 2 * (2 * LEGS + 2)
+
+
+def test_reset_clears_the_alarm():
+    model = released()
+    run(model, 30)
+    model.set_alarm(1)
+    run(model, 1)
+    model.assert_reset()
+    assert model.expected()["alarm"] == 0
