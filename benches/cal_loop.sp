@@ -46,7 +46,7 @@ xtrim11 s11 vtref 0 rng leg_trim
 * input and output regulators, the calibration loop closed on leg 1
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 rload out 0 500
 cload out 0 100p
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref

@@ -64,7 +64,7 @@ rhb hb_force xtrim1.hb 1e12
 * output regulator and its load
 vmout nout_arr nout 0
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 rload out 0 500
 cload out 0 100p
 

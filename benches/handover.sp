@@ -75,7 +75,7 @@ vmout nout_arr nout 0
 vmcal ncal_arr ncal 0
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 xrefcal vdd 0 nin nref_cal ref_filter
 xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 vload out out_m 0

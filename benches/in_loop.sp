@@ -45,7 +45,7 @@ xtrim11 s11 vtref 0 rng leg_trim
 
 * output and calibration regulators, the calibration loop closed on leg 1
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 rload out 0 500
 cload out 0 100p
 xrefcal vdd 0 nin nref_cal ref_filter

@@ -7,7 +7,7 @@ xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xset rtop rss 0 rng set_res
 xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xrefout vdd 0 nin nref_out ref_filter
-xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xreg_out vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 xrefcal vdd 0 nin nref_cal ref_filter
 xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 

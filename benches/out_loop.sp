@@ -51,11 +51,15 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk
 
 * output cascode, loop broken at its sense line, and the load on OUT
 xrefout vdd 0 nin nref_out ref_filter
-xcas vdd 0 nout nsense out nref_out ib_out rng rngb cascode_out
+xcas vdd 0 nout nsense out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 vinj nsense nout dc 0 ac 1
 iinj 0 nsense dc 0 ac 0
 rload out 0 500
 cload out 0 100p
+
+* output alarm, enabled
+vddl vddl 0 {vddl}
+xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
 
 .csparam write_data = {write_data}
 

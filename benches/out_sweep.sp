@@ -50,10 +50,14 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk
 
 * output cascode, OUT forced through 10 ohm from 0 V to VDD - 0.7 V
 xrefout vdd 0 nin nref_out ref_filter
-xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep out_f 0 0
+
+* output alarm, enabled
+vddl vddl 0 {vddl}
+xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
 
 .csparam vtop = {vdd - 0.7}
 .csparam vstep = {vstep}

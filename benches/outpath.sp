@@ -48,11 +48,15 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk
 
 * output cascode, OUT forced through 10 ohm from 0 V to VDD - 1.5 V
 xrefout vdd 0 nin nref_out ref_filter
-xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep sweep 0 0
 eforce out_f 0 sweep 0 {vdd - 1.5}
+
+* output alarm, enabled
+vddl vddl 0 {vddl}
+xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
 
 * KLU stopped the sweep on false solutions at ss_cold, 5.5 V, RANGE = 0, with a reference filter node 190 mV
 * off NIN, so this deck takes the Sparse solver.

@@ -43,7 +43,7 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk
 * drain regulators and reference filters, wired as in mirror_analog
 xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xref_out vdd 0 nin nref_out ref_filter
-xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xreg_out vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 xref_cal vdd 0 nin nref_cal ref_filter
 xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 

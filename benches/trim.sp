@@ -50,7 +50,7 @@ vfastb fastb 0 {slow * vdd}
 
 * output regulator and its load
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 rload out 0 500
 cload out 0 100p
 

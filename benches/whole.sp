@@ -1,7 +1,13 @@
 Whole circuit from reset, calibrated transfer over rotation 3
-.param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3 range_flip=0 wake=0
+.param hirange=1 fs_frac=1.0 vddl=1.8 range_flip=0 wake=0
+* open_load = 1 opens the load for 7.5 us from the start of rotation 4 and runs five rotations
+.param open_load=0
+.param rotations={3 + 2*open_load}
 .csparam rotations = {rotations}
 .csparam tstop = {10u + rotations*48u + 0.2u}
+.csparam open_load = {open_load}
+.csparam vtrip = {vdd - 1.0}
+.csparam vhalf = {vddl / 2}
 
 xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
@@ -11,9 +17,14 @@ xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/benches/stimulus.spice
 
 * load: 500 ohm and 100 pF
+* The resistor returns 0.5 us before the slot change at 162 us, so that the leg leaving OUT for CAL
+* there meets NOUT on its way back. The switch is the bench's load, outside the IP.
 vload out out_m 0
-rload out_m 0 500
+sload out_m load_r load_ctl 0 load_switch
+.model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+rload load_r 0 500
 cload out_m 0 100p
+vload_ctl load_ctl 0 pwl(0 1 154u 1 154.01u {1 - open_load} 161.5u {1 - open_load} 161.51u 1)
 
 * drain nodes, and a knob on the OUT regulator's reference
 * The source sits across the reference filter's resistor, so it moves NREF_OUT by its current times that
@@ -26,6 +37,9 @@ iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
 save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
+if open_load > 0
+  save v(out) v(alarm) v(xdut.xana.alm)
+end
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
 * which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
 set xtrtol=7
@@ -141,6 +155,23 @@ while slot < 12
   end
   print slot_charge slot_glitch
   let slot = slot + 1
+end
+
+* open load in rotation 4: delays of ALM and ALARM from OUT passing VDD - 1.0 V, NOUT against NIN
+if open_load > 0
+  meas tran out_pass when v(out) = $&vtrip rise=1 from=154u
+  meas tran alm_rise when v(xdut.xana.alm) = $&vhalf rise=1 from=154u
+  meas tran alarm_rise when v(alarm) = $&vhalf rise=1 from=154u
+  meas tran alarm_fall when v(alarm) = $&vhalf fall=1 from=161.5u
+  meas tran nin_open avg v(xdut.xana.nin) from=154u to=161.5u
+  meas tran nout_peak max v(xdut.xana.nout) from=154u to=161.5u
+  meas tran nout_low min v(xdut.xana.nout) from=161.5u to=170u
+  let alm_delay_us = (alm_rise - out_pass) * 1e6
+  let alarm_delay_us = (alarm_rise - out_pass) * 1e6
+  let alarm_fall_us = (alarm_fall - 161.5u) * 1e6
+  let nout_peak_mv = (nout_peak - nin_open) * 1e3
+  let nout_dip_mv = (nout_low - nin_open) * 1e3
+  print open_load alm_delay_us alarm_delay_us alarm_fall_us nout_peak_mv nout_dip_mv
 end
 .endc
 .end

@@ -113,8 +113,19 @@ def join_figures(values):
     return result
 
 
+def recovery_figures(values, result):
+    """Gain error and ripple over rotation 5, the second rotation after an open load that returns in rotation 4,
+    with the arithmetic of rotation 3; nothing for a run without an open load."""
+    if "open_load" not in values or need(values, "open_load") == 0:
+        return {}
+    if "transfer_rot5" not in result:
+        raise MeasureError("an open-load run needs five rotations")
+    return {"gain_err_rec_pct": abs(result["transfer_rot5"] - 1) * 100, "ripple_rec_pct": result["ripple_rot5_pct"]}
+
+
 def whole_figures(values):
-    return figures(values) | charge_figures(values) | drain_figures(values) | join_figures(values)
+    result = figures(values)
+    return result | charge_figures(values) | drain_figures(values) | join_figures(values) | recovery_figures(values, result)
 
 
 def compliance_figures(values):

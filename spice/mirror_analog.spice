@@ -10,9 +10,6 @@ xpre_shift VDD VDDL VSS PRE PRE5 PRE5B level_shift
 xfast_shift VDD VDDL VSS FAST FAST5 FAST5B level_shift
 xen_shift VDD VDDL VSS EN EN5 EN5B level_shift
 
-* alarm line held low
-xalm_tie ALM VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * bias and V-I converter
 xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen
 xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
@@ -23,9 +20,14 @@ xset RTOP RSS VSS RNG set_res
 * offset stands between NOUT and NIN, and NIN's step at a slot change is averaged out.
 xreg_in VDD VSS NIN NIN RTOP VDREF IB_IN RNG RNGB cascode_reg
 xref_out VDD VSS NIN NREF_OUT ref_filter
-xreg_out VDD VSS NOUT NOUT OUT NREF_OUT IB_OUT RNG RNGB cascode_out
+xreg_out VDD VSS NOUT NOUT OUT NREF_OUT IB_OUT RNG RNGB GC_OUT IB_ALARM cascode_out
 xref_cal VDD VSS NIN NREF_CAL ref_filter
 xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB cascode_reg
+
+* output alarm
+* The shunt takes the legs' current from NOUT once the output cascode's gate falls a threshold below
+* its working value, and ALM rises when that current passes the detector's own unit current.
+xalarm VDD VDDL VSS NOUT GC_OUT IB_ALARM EN5 ALM out_alarm
 
 * standard leg reference and park switch
 xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5
@@ -63,6 +65,7 @@ cw_nout NOUT VSS 0.1p
 cw_ncal NCAL VSS 0.1p
 cw_calh CALH VSS 0.1p
 cw_rtop RTOP VSS 0.1p
+cw_gc_out GC_OUT VSS 20f
 cw_h0 H0 VSS 30f
 cw_h1 H1 VSS 30f
 cw_h2 H2 VSS 30f

@@ -272,3 +272,58 @@ def test_drain_differences_missing_or_garbled_fail():
     values = whole_post.read_values("nout_nin_mv = failed\nncal_nin_mv = 0.1\n")
     with pytest.raises(whole_post.MeasureError):
         whole_post.drain_figures(values)
+
+
+def opened(rotations=5, slots=None, iout_rot5=1.8e-3):
+    values = healthy(rotations=rotations, slots=slots)
+    values["iout_rotation"][-1] = iout_rot5
+    values["open_load"] = [1.0]
+    return values
+
+
+def test_recovery_known_answer():
+    print("checking the gain error and ripple of rotation 5 after an open load")
+    values = opened(slots={(5, 3): 1.8009e-3, (5, 9): 1.7991e-3}, iout_rot5=1.8036e-3)
+    result = whole_post.recovery_figures(values, whole_post.figures(values))
+    assert result["gain_err_rec_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert result["ripple_rec_pct"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_recovery_is_unsigned_and_takes_ripple_in_either_order():
+    print("checking a low rotation 5 and the slot order of its ripple")
+    first = opened(slots={(5, 3): 1.8009e-3, (5, 9): 1.7991e-3}, iout_rot5=0.9e-3)
+    second = opened(slots={(5, 3): 1.7991e-3, (5, 9): 1.8009e-3}, iout_rot5=0.9e-3)
+    for values in (first, second):
+        result = whole_post.recovery_figures(values, whole_post.figures(values))
+        assert result["gain_err_rec_pct"] == pytest.approx(50, abs=1e-6)
+        assert result["ripple_rec_pct"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_recovery_reads_rotation_5_not_rotation_3():
+    print("checking that a disturbed rotation 4 leaves the recovery figures alone")
+    values = opened(slots={(4, 0): 2.4e-3})
+    values["iout_rotation"][3] = 2.0e-3
+    result = whole_post.whole_figures(values | {"slot_charge": [-0.2e-12] * 12, "slot_glitch": [20e-6] * 12,
+                                                 "nout_nin_mv": [0.5], "ncal_nin_mv": [-0.25],
+                                                 "join_step_mv": [-0.3] * 12, "join_left_mv": [0.01] * 12})
+    assert result["gain_err_rec_pct"] == pytest.approx(0, abs=1e-12)
+    assert result["ripple_rec_pct"] == pytest.approx(0, abs=1e-12)
+    assert result["ripple_rot4_pct"] > 10
+
+
+def test_recovery_absent_without_an_open_load():
+    print("checking that a run without the open load has no recovery figures")
+    values = healthy()
+    assert whole_post.recovery_figures(values, whole_post.figures(values)) == {}
+    values["open_load"] = [0.0]
+    assert whole_post.recovery_figures(values, whole_post.figures(values)) == {}
+
+
+def test_recovery_short_or_garbled_run_fails():
+    print("checking an open-load run of three rotations and a garbled flag")
+    values = opened(rotations=3)
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.recovery_figures(values, whole_post.figures(values))
+    values = whole_post.read_values("open_load = failed\n")
+    with pytest.raises(whole_post.MeasureError):
+        whole_post.recovery_figures(values, {})

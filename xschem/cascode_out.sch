@@ -13,6 +13,8 @@ C {ipin.sym} -1200 -760 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -1200 -720 0 0 {name=p7 lab=IB}
 C {ipin.sym} -1200 -680 0 0 {name=p8 lab=RNG}
 C {ipin.sym} -1200 -640 0 0 {name=p9 lab=RNGB}
+C {iopin.sym} -1200 -600 0 0 {name=p10 lab=GC}
+C {opin.sym} -1200 -560 0 0 {name=p11 lab=IB_ALARM}
 T {bias} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MB L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IB}
@@ -162,3 +164,10 @@ C {lab_pin.sym} 380 700 0 0 {name=l93 lab=RNG}
 C {lab_pin.sym} 420 700 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 420 670 0 0 {name=l95 lab=VBP1}
 C {lab_pin.sym} 420 730 0 0 {name=l96 lab=SB1}
+T {alarm bias} 0 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1050 0 0 {name=MBA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 1050 0 0 {name=l97 lab=IB}
+C {lab_pin.sym} 20 1050 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 20 1020 0 0 {name=l99 lab=IB_ALARM}
+C {lab_pin.sym} 20 1080 0 0 {name=l100 lab=VSS}
+T {2 uA sink for the output alarm} 40 1030 0 0 0.2 0.2 {}

@@ -38,5 +38,11 @@ T {RNG} 75 54 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=RNGB dir=in}
 T {RNGB} 75 74 0 1 0.2 0.2 {}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=GC dir=inout}
+T {GC} 75 94 0 1 0.2 0.2 {}
+L 4 80 120 100 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=IB_ALARM dir=out}
+T {IB_ALARM} 75 114 0 1 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} -40 125 0 0 0.2 0.2 {}

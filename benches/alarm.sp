@@ -1,0 +1,123 @@
+Output alarm with an open load and at the compliance limit
+.param hirange = 0 fs_frac = 0.05
+* open = 1 opens the load at 1 us and returns it at 24 us; open = 0 holds OUT at VDD - vtop
+.param open = 1
+.param vtop = {fs_frac > 1.0 ? 1.6 : 1.5}
+* write_data = 1 writes OUT, NOUT, GC and ALM against time into alarm.dat in the run folder
+.param write_data = 0
+
+* supplies and range
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vrng rng_src 0 {hirange * vdd}
+rrng rng_src rng 1k
+vrngb rngb_src 0 {(1 - hirange) * vdd}
+rrngb rngb_src rngb 1k
+
+* bias
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+
+* V-I converter, input through its source resistance
+vvin vin_src 0 {fs_frac}
+rvin vin_src vin 1k
+xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xrset rtop rss 0 rng set_res
+vrss rss 0 0
+
+* legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
+xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0
++ 0 vdd 0 0 0 0 0 0 0 0 0 0
++ vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ leg_array
+xtrim0 s0 vtref 0 rng leg_trim
+xtrim1 s1 h1 0 rng leg_trim
+xtrim2 s2 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng leg_trim
+xtrim4 s4 vtref 0 rng leg_trim
+xtrim5 s5 vtref 0 rng leg_trim
+xtrim6 s6 vtref 0 rng leg_trim
+xtrim7 s7 vtref 0 rng leg_trim
+xtrim8 s8 vtref 0 rng leg_trim
+xtrim9 s9 vtref 0 rng leg_trim
+xtrim10 s10 vtref 0 rng leg_trim
+xtrim11 s11 vtref 0 rng leg_trim
+
+* input and calibration regulators, the calibration loop closed on leg 1
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xrefcal vdd 0 nin nref_cal ref_filter
+xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
+
+* output cascode and alarm, as in mirror_analog
+* The alarm's NOUT pin passes a 0 V source, so that every current it takes from NOUT is read.
+xrefout vdd 0 nin nref_out ref_filter
+xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
+valarm nout nout_alarm 0
+xalarm vdd vddl 0 nout_alarm gc_out ib_alarm vdd alm out_alarm
+calm alm 0 20f
+
+* load: 100 pF, and OUT held at VDD - vtop through 10 ohm until the load opens
+* The switch is the bench's load, outside the IP.
+cload out 0 100p
+vload out out_m 0
+sload out_m out_f ctl 0 load_switch
+.model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+rforce out_f out_v 10
+vforce out_v 0 {vdd - vtop}
+vctl ctl 0 pwl(0 1 1u 1 1.01u {1 - open} 24u {1 - open} 24.01u 1)
+
+.csparam open = {open}
+.csparam write_data = {write_data}
+.csparam vtrip = {vdd - 1.0}
+.csparam vhalf = {vddl / 2}
+.csparam full_scale = {0.2m + 1.8m * hirange}
+
+.control
+save v(out) v(nout) v(nin) v(gc_out) v(alm) i(valarm) i(vload) i(vrss)
+
+* held at the compliance limit
+op
+let shunt_na = i(valarm) * 1e9
+let shunt_ppm = abs(i(valarm)) / full_scale * 1e6
+let alm_volts = v(alm)
+let gc_volts = v(gc_out)
+let iout_ma = i(vload) * 1e3
+print shunt_na shunt_ppm alm_volts gc_volts iout_ma
+
+* open load, then the load's return
+if open > 0
+  tran 10n 32u 0 50n
+
+  * delay from OUT passing VDD - 1.0 V to ALM rising
+  meas tran out_pass when v(out) = $&vtrip rise=1
+  meas tran alm_rise when v(alm) = $&vhalf rise=1
+  let delay_us = (alm_rise - out_pass) * 1e6
+
+  * drain voltage of OUT against IN, in the open and after the return
+  meas tran gc_working find v(gc_out) at=0.9u
+  meas tran gc_open find v(gc_out) at=23.9u
+  meas tran nin_open avg v(nin) from=1u to=24u
+  meas tran nout_peak max v(nout) from=1u to=24u
+  meas tran nout_open find v(nout) at=23.9u
+  meas tran nout_low min v(nout) from=24u to=32u
+  meas tran alm_fall when v(alm) = $&vhalf fall=1 from=24u
+  let nout_peak_mv = (nout_peak - nin_open) * 1e3
+  let nout_open_mv = (nout_open - nin_open) * 1e3
+  let nout_open_abs_mv = abs(nout_open_mv)
+  let nout_dip_mv = (nout_low - nin_open) * 1e3
+  let gc_drop = gc_working - gc_open
+  let fall_us = (alm_fall - 24u) * 1e6
+  print delay_us nout_peak_mv nout_open_mv nout_open_abs_mv nout_dip_mv gc_drop fall_us
+
+  if write_data > 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata alarm.dat v(out) v(nout) v(gc_out) v(alm)
+  end
+end
+.endc
+.end
