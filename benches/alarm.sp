@@ -1,6 +1,6 @@
 Output alarm with an open load and at the compliance limit
 .param hirange = 0 fs_frac = 0.05
-* open = 1 opens the load at 1 us and returns it at 24 us; open = 0 holds OUT at VDD - vtop
+* open = 1 opens the load at 1 us and returns it at 24 us, and open = 0 holds OUT at VDD - vtop
 .param open = 1
 .param vtop = {fs_frac > 1.0 ? 1.6 : 1.5}
 * write_data = 1 writes OUT, NOUT, GC and ALM against time into alarm.dat in the run folder
@@ -57,18 +57,24 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk
 xrefout vdd 0 nin nref_out ref_filter
 xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm cascode_out
 valarm nout nout_alarm 0
-xalarm vdd vddl 0 nout_alarm gc_out ib_alarm vdd alm out_alarm
+xalarm vdd vddl 0 nout_alarm out gc_out ib_alarm vdd 0 alm out_alarm
 calm alm 0 20f
 
-* load: 100 pF, and OUT held at VDD - vtop through 10 ohm until the load opens
-* The switch is the bench's load, outside the IP.
+* load of 100 pF, OUT held at VDD - vtop through 1 ohm until the load opens
+* The switch belongs to the load, outside the IP.
 cload out 0 100p
 vload out out_m 0
 sload out_m out_f ctl 0 load_switch
 .model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
-rforce out_f out_v 10
+rforce out_f out_v 1
 vforce out_v 0 {vdd - vtop}
 vctl ctl 0 pwl(0 1 1u 1 1.01u {1 - open} 24u {1 - open} 24.01u 1)
+
+* starting point
+* Newton fails from the default start at ss_cold with 200 uA, and the transient that ngspice falls back on
+* settles elsewhere, so the drain, reference, set-resistor and integrating nodes start near where they settle.
+.nodeset v(nin)={vdd - 0.9} v(nout)={vdd - 0.9} v(ncal)={vdd - 0.9} v(nref_out)={vdd - 0.9}
++ v(nref_cal)={vdd - 0.9} v(rtop)={fs_frac} v(calh)=1.1 v(h1)=1.1
 
 .csparam open = {open}
 .csparam write_data = {write_data}
@@ -77,41 +83,61 @@ vctl ctl 0 pwl(0 1 1u 1 1.01u {1 - open} 24u {1 - open} 24.01u 1)
 .csparam full_scale = {0.2m + 1.8m * hirange}
 
 .control
-save v(out) v(nout) v(nin) v(gc_out) v(alm) i(valarm) i(vload) i(vrss)
+save v(out) v(nout) v(nin) v(gc_out) v(alm) v(xalarm.vth) i(valarm) i(vload) i(vrss)
 
 * held at the compliance limit
+* trip_margin_mv is how far OUT stands below the comparator's threshold VTH.
 op
+let drain_error_mv = (v(nout) - v(nin)) * 1e3
+if abs(drain_error_mv) > 20
+  echo "alarm: the operating point did not settle, V(NOUT) - V(NIN) is $&drain_error_mv mV"
+  quit 1
+end
 let shunt_na = i(valarm) * 1e9
 let shunt_ppm = abs(i(valarm)) / full_scale * 1e6
 let alm_volts = v(alm)
+let trip_margin_mv = (v(xalarm.vth) - v(out)) * 1e3
 let gc_volts = v(gc_out)
 let iout_ma = i(vload) * 1e3
-print shunt_na shunt_ppm alm_volts gc_volts iout_ma
+print shunt_na shunt_ppm alm_volts trip_margin_mv gc_volts iout_ma
 
 * open load, then the load's return
 if open > 0
   tran 10n 32u 0 50n
 
-  * delay from OUT passing VDD - 1.0 V to ALM rising
-  meas tran out_pass when v(out) = $&vtrip rise=1
+  * time from OUT passing VDD - 1.0 V to ALM high, 0 where ALM rises first
+  * With the shunt on, OUT climbs slowly and may not reach VDD - 1.0 V in the window at all.
   meas tran alm_rise when v(alm) = $&vhalf rise=1
-  let delay_us = (alm_rise - out_pass) * 1e6
+  meas tran out_at_alm find v(out) at=alm_rise
+  let late_us = 0
+  if out_at_alm > vtrip
+    meas tran out_pass when v(out) = $&vtrip rise=1
+    let late_us = (alm_rise - out_pass) * 1e6
+  end
+  let alm_open_us = (alm_rise - 1u) * 1e6
 
-  * drain voltage of OUT against IN, in the open and after the return
+  * NOUT against NIN in the open and after the return
   meas tran gc_working find v(gc_out) at=0.9u
   meas tran gc_open find v(gc_out) at=23.9u
   meas tran nin_open avg v(nin) from=1u to=24u
   meas tran nout_peak max v(nout) from=1u to=24u
+  meas tran nout_least min v(nout) from=1u to=24u
   meas tran nout_open find v(nout) at=23.9u
   meas tran nout_low min v(nout) from=24u to=32u
   meas tran alm_fall when v(alm) = $&vhalf fall=1 from=24u
   let nout_peak_mv = (nout_peak - nin_open) * 1e3
+  let nout_swing_mv = nout_peak_mv
+  if nin_open - nout_least > nout_peak - nin_open
+    let nout_swing_mv = (nin_open - nout_least) * 1e3
+  end
   let nout_open_mv = (nout_open - nin_open) * 1e3
   let nout_open_abs_mv = abs(nout_open_mv)
   let nout_dip_mv = (nout_low - nin_open) * 1e3
+  let nout_dip_abs_mv = abs(nout_dip_mv)
   let gc_drop = gc_working - gc_open
   let fall_us = (alm_fall - 24u) * 1e6
-  print delay_us nout_peak_mv nout_open_mv nout_open_abs_mv nout_dip_mv gc_drop fall_us
+  print late_us alm_open_us nout_peak_mv nout_swing_mv nout_open_mv nout_open_abs_mv nout_dip_mv nout_dip_abs_mv
+  print gc_drop fall_us
 
   if write_data > 0
     set wr_singlescale

@@ -59,7 +59,7 @@ cload out 0 100p
 
 * output alarm, enabled
 vddl vddl 0 {vddl}
-xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
+xalarm vdd vddl 0 nout out gc_out ib_alarm vdd 0 alm out_alarm
 
 .csparam write_data = {write_data}
 

@@ -57,7 +57,7 @@ vsweep out_f 0 0
 
 * output alarm, enabled
 vddl vddl 0 {vddl}
-xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
+xalarm vdd vddl 0 nout out gc_out ib_alarm vdd 0 alm out_alarm
 
 .csparam vtop = {vdd - 0.7}
 .csparam vstep = {vstep}

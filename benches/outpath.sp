@@ -56,7 +56,7 @@ eforce out_f 0 sweep 0 {vdd - 1.5}
 
 * output alarm, enabled
 vddl vddl 0 {vddl}
-xalarm vdd vddl 0 nout gc_out ib_alarm vdd alm out_alarm
+xalarm vdd vddl 0 nout out gc_out ib_alarm vdd 0 alm out_alarm
 
 * KLU stopped the sweep on false solutions at ss_cold, 5.5 V, RANGE = 0, with a reference filter node 190 mV
 * off NIN, so this deck takes the Sparse solver.

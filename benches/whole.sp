@@ -18,7 +18,7 @@ xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 
 * load: 500 ohm and 100 pF
 * The resistor returns 0.5 us before the slot change at 162 us, so that the leg leaving OUT for CAL
-* there meets NOUT on its way back. The switch is the bench's load, outside the IP.
+* there meets NOUT on its way back. The switch belongs to the load, outside the IP.
 vload out out_m 0
 sload out_m load_r load_ctl 0 load_switch
 .model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
@@ -38,7 +38,7 @@ save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
 if open_load > 0
-  save v(out) v(alarm) v(xdut.xana.alm)
+  save v(out) v(alarm) v(xdut.alm)
 end
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
 * which doubled the time points at the slot edges. Keeping 7 moved no figure by more than 0.0014 % of full scale.
@@ -157,10 +157,10 @@ while slot < 12
   let slot = slot + 1
 end
 
-* open load in rotation 4: delays of ALM and ALARM from OUT passing VDD - 1.0 V, NOUT against NIN
+* alarm delays and NOUT against NIN around the open load
 if open_load > 0
   meas tran out_pass when v(out) = $&vtrip rise=1 from=154u
-  meas tran alm_rise when v(xdut.xana.alm) = $&vhalf rise=1 from=154u
+  meas tran alm_rise when v(xdut.alm) = $&vhalf rise=1 from=154u
   meas tran alarm_rise when v(alarm) = $&vhalf rise=1 from=154u
   meas tran alarm_fall when v(alarm) = $&vhalf fall=1 from=161.5u
   meas tran nin_open avg v(xdut.xana.nin) from=154u to=161.5u

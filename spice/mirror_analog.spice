@@ -25,9 +25,9 @@ xref_cal VDD VSS NIN NREF_CAL ref_filter
 xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB cascode_reg
 
 * output alarm
-* The shunt takes the legs' current from NOUT once the output cascode's gate falls a threshold below
-* its working value, and ALM rises when that current passes the detector's own unit current.
-xalarm VDD VDDL VSS NOUT GC_OUT IB_ALARM EN5 ALM out_alarm
+* Once OUT comes within about 0.4 V of NOUT, a copy of the output cascode on the same gate takes the legs'
+* current from NOUT to VSS, and ALM rises when that current passes the detector's own unit current.
+xalarm VDD VDDL VSS NOUT OUT GC_OUT IB_ALARM EN5 EN5B ALM out_alarm
 
 * standard leg reference and park switch
 xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5
