@@ -76,7 +76,7 @@ mc-table:
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSS_SIM := signoff sim signoff/crossings/crossings.toml
-CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise droop
+CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise droop alarm
 crossings: all
 	@status=0; \
 	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5 || status=1; \
