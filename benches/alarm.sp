@@ -71,10 +71,12 @@ vforce out_v 0 {vdd - vtop}
 vctl ctl 0 pwl(0 1 1u 1 1.01u {1 - open} 24u {1 - open} 24.01u 1)
 
 * starting point
-* Newton fails from the default start at ss_cold with 200 uA, and the transient that ngspice falls back on
-* settles elsewhere, so the drain, reference, set-resistor and integrating nodes start near where they settle.
+* Newton fails from the default start at some corners, and the transient that ngspice falls back on
+* settles elsewhere, so the drain, reference, set-resistor and integrating nodes and the shunt's idle
+* source and drain start near where they settle.
 .nodeset v(nin)={vdd - 0.9} v(nout)={vdd - 0.9} v(ncal)={vdd - 0.9} v(nref_out)={vdd - 0.9}
 + v(nref_cal)={vdd - 0.9} v(rtop)={fs_frac} v(calh)=1.1 v(h1)=1.1
++ v(xalarm.ss)={vdd - 1.7} v(xalarm.dd)=0.1
 
 .csparam open = {open}
 .csparam write_data = {write_data}

@@ -171,7 +171,8 @@ if open_load > 0
   let alarm_fall_us = (alarm_fall - 161.5u) * 1e6
   let nout_peak_mv = (nout_peak - nin_open) * 1e3
   let nout_dip_mv = (nout_low - nin_open) * 1e3
-  print open_load alm_delay_us alarm_delay_us alarm_fall_us nout_peak_mv nout_dip_mv
+  let open_load_run = open_load
+  print open_load_run alm_delay_us alarm_delay_us alarm_fall_us nout_peak_mv nout_dip_mv
 end
 .endc
 .end

@@ -116,7 +116,7 @@ def join_figures(values):
 def recovery_figures(values, result):
     """Gain error and ripple over rotation 5, the second rotation after an open load that returns in rotation 4,
     with the arithmetic of rotation 3; nothing for a run without an open load."""
-    if "open_load" not in values or need(values, "open_load") == 0:
+    if "open_load_run" not in values or need(values, "open_load_run") == 0:
         return {}
     if "transfer_rot5" not in result:
         raise MeasureError("an open-load run needs five rotations")

@@ -277,7 +277,7 @@ def test_drain_differences_missing_or_garbled_fail():
 def opened(rotations=5, slots=None, iout_rot5=1.8e-3):
     values = healthy(rotations=rotations, slots=slots)
     values["iout_rotation"][-1] = iout_rot5
-    values["open_load"] = [1.0]
+    values["open_load_run"] = [1.0]
     return values
 
 
@@ -315,7 +315,7 @@ def test_recovery_absent_without_an_open_load():
     print("checking that a run without the open load has no recovery figures")
     values = healthy()
     assert whole_post.recovery_figures(values, whole_post.figures(values)) == {}
-    values["open_load"] = [0.0]
+    values["open_load_run"] = [0.0]
     assert whole_post.recovery_figures(values, whole_post.figures(values)) == {}
 
 
@@ -324,6 +324,6 @@ def test_recovery_short_or_garbled_run_fails():
     values = opened(rotations=3)
     with pytest.raises(whole_post.MeasureError):
         whole_post.recovery_figures(values, whole_post.figures(values))
-    values = whole_post.read_values("open_load = failed\n")
+    values = whole_post.read_values("open_load_run = failed\n")
     with pytest.raises(whole_post.MeasureError):
         whole_post.recovery_figures(values, {})
