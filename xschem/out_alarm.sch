@@ -49,8 +49,8 @@ C {lab_pin.sym} 380 150 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 420 150 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 420 120 0 0 {name=l23 lab=VTH}
 C {lab_pin.sym} 420 180 0 0 {name=l24 lab=VSS}
-T {diode like the one under V_DREF in bias_gen at twice its density.
-VTH sits 0.39 to 0.45 V below NOUT at every corner and passive end} 440 -20 0 0 0.2 0.2 {}
+T {diode of the kind that sets V_DREF in bias_gen, at a higher density,
+so VTH tracks NOUT and sits 0.27 to 0.37 V below it over the corners and passive ends} 440 -20 0 0 0.2 0.2 {}
 T {comparator} 800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MT L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l25 lab=NB}
@@ -134,8 +134,8 @@ T {half the shunt current against 1 uA, so it trips at 2 uA} 1640 130 0 0 0.2 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CDET model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l79 lab=DET}
 C {lab_pin.sym} 1600 330 0 0 {name=l80 lab=VSS}
-T {about 1 pF: DET falls at once but rises at 1 V/us, so ALM holds
-for about 2 us through a load that keeps OUT at the threshold} 1620 280 0 0 0.2 0.2 {}
+T {about 1 pF, so DET falls at once but rises at about 1 V/us,
+and ALM falls 1 to 3 us after the load returns} 1620 280 0 0 0.2 0.2 {}
 T {output to VDDL} 2000 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MI1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l81 lab=DET}
