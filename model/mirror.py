@@ -308,3 +308,19 @@ def gain_error_pct(params, fs_frac, rotation=3):
     """Signed gain error over a rotation without noise, (transfer - 1) in %."""
     result = simulate(params, fs_frac, rotation)
     return (rotation_transfer(result, rotation) - 1) * 100
+
+
+# Wake-up
+
+# RST_N and EN pass two rising-edge flip-flops before the slot count moves.
+SYNC_EDGES = 2
+
+
+def wake_start_s(first_rise_s, period_s=SLOT_S):
+    """Time from EN rising to the start of rotation 3, with the first rising clock edge first_rise_s after EN.
+
+    The reset synchroniser takes two periods, then the precharge and fast rotations run their 24 slots.
+    """
+    if not 0 < first_rise_s <= period_s:
+        raise ValueError(f"the first rising edge must come within one period of EN, not {first_rise_s} s")
+    return first_rise_s + (SYNC_EDGES + FAST_SLOTS) * period_s

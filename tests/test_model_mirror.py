@@ -190,3 +190,17 @@ def test_device_draws_follow_their_sigmas():
     assert np.std([draw.mismatch_pct for draw in draws]) == pytest.approx(0.2, rel=0.05)
     still = mirror.draw_device_mismatch(quiet(), 0.0, generator)
     assert still.leg_charge_in_c == [0.0] * 12 and still.drain_offset_v == 0.0
+
+
+def test_wake_start_known_answer():
+    # EN at 1 us, first rising edge at 2 us: the precharge rotation starts at 10 us and rotation 3 at 106 us
+    assert mirror.wake_start_s(1e-6) == pytest.approx(105e-6)
+    assert mirror.wake_start_s(4e-6) == pytest.approx(108e-6)
+    assert mirror.wake_start_s(1e-6, period_s=8e-6) == pytest.approx(209e-6)
+
+
+def test_wake_start_refuses_a_late_first_edge():
+    with pytest.raises(ValueError):
+        mirror.wake_start_s(5e-6)
+    with pytest.raises(ValueError):
+        mirror.wake_start_s(0.0)
