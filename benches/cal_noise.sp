@@ -15,14 +15,14 @@ vrngb rngb_src 0 {(1 - hirange) * vdd}
 rrngb rngb_src rngb 1k
 
 * bias
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 
 * V-I converter at full scale, input through its source resistance
 vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
-xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xvi vdd 0 vin rtop g ib_vi rng rngb vdd 0 vi_amp
 xrset rtop 0 0 rng set_res
-xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 0.2p
 
@@ -39,18 +39,18 @@ xlegs vdd 0 g nin nout ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 rng leg_trim
-xtrim1 s1 calh 0 rng leg_trim
-xtrim2 s2 vtref 0 rng leg_trim
-xtrim3 s3 vtref 0 rng leg_trim
-xtrim4 s4 vtref 0 rng leg_trim
-xtrim5 s5 vtref 0 rng leg_trim
-xtrim6 s6 vtref 0 rng leg_trim
-xtrim7 s7 vtref 0 rng leg_trim
-xtrim8 s8 vtref 0 rng leg_trim
-xtrim9 s9 vtref 0 rng leg_trim
-xtrim10 s10 vtref 0 rng leg_trim
-xtrim11 s11 vtref 0 rng leg_trim
+xtrim0 s0 vtref 0 rng vdd leg_trim
+xtrim1 s1 calh 0 rng vdd leg_trim
+xtrim2 s2 vtref 0 rng vdd leg_trim
+xtrim3 s3 vtref 0 rng vdd leg_trim
+xtrim4 s4 vtref 0 rng vdd leg_trim
+xtrim5 s5 vtref 0 rng vdd leg_trim
+xtrim6 s6 vtref 0 rng vdd leg_trim
+xtrim7 s7 vtref 0 rng vdd leg_trim
+xtrim8 s8 vtref 0 rng vdd leg_trim
+xtrim9 s9 vtref 0 rng vdd leg_trim
+xtrim10 s10 vtref 0 rng vdd leg_trim
+xtrim11 s11 vtref 0 rng vdd leg_trim
 
 * slow-mode capacitor of leg 1, its copy path open
 xslow1 calh 0 fast fastb 0 trk slow_hold
@@ -59,18 +59,18 @@ vfastb fastb 0 {slow * vdd}
 
 * output regulator and its load
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb vdd cascode_out
 rload out 0 500
 cload out 0 100p
 
 * standard leg, CALH sink, park switch open
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk fast std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk fast vdd std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0
 xrefcal vdd 0 nin nref_cal ref_filter
-xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 
 * test current into CALH, the input of .noise and .ac
 itest 0 calh dc 0 ac 1

@@ -18,12 +18,12 @@ rpre pre_src pre 1k
 .ic v(h0)={htrim} v(h1)={htrim} v(h2)={htrim}
 
 * bias
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 
 * V-I converter at full scale, input through its source resistance
 vvin vin_src 0 dc 1.0
 rvin vin_src vin 1k
-xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xvi vdd 0 vin rtop g ib_vi rng rngb vdd 0 vi_amp
 xset rtop 0 0 rng set_res
 * wire loads outside the array, as in mirror_analog
 cwire g 0 0.2p
@@ -51,33 +51,33 @@ xarr vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8
 + vdd vdd gcal0 gcal1 gcal2 vdd vdd vdd vdd vdd vdd vdd vdd vdd gout0 gout1 gout2 0 0 0 0 0 0 0 0 0
 + ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 gdum0 gdum1 gdum2 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim3 s3 vtref 0 rng leg_trim
-xtrim4 s4 vtref 0 rng leg_trim
-xtrim5 s5 vtref 0 rng leg_trim
-xtrim6 s6 vtref 0 rng leg_trim
-xtrim7 s7 vtref 0 rng leg_trim
-xtrim8 s8 vtref 0 rng leg_trim
-xtrim9 s9 vtref 0 rng leg_trim
-xtrim10 s10 vtref 0 rng leg_trim
-xtrim11 s11 vtref 0 rng leg_trim
+xtrim3 s3 vtref 0 rng vdd leg_trim
+xtrim4 s4 vtref 0 rng vdd leg_trim
+xtrim5 s5 vtref 0 rng vdd leg_trim
+xtrim6 s6 vtref 0 rng vdd leg_trim
+xtrim7 s7 vtref 0 rng vdd leg_trim
+xtrim8 s8 vtref 0 rng vdd leg_trim
+xtrim9 s9 vtref 0 rng vdd leg_trim
+xtrim10 s10 vtref 0 rng vdd leg_trim
+xtrim11 s11 vtref 0 rng vdd leg_trim
 
 * leg units of legs 0 to 2
-xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 vdd 0 trk rng leg_unit
-xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 vdd 0 trk rng leg_unit
-xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 vdd 0 trk rng leg_unit
+xleg0 vdd vddl 0 a0 b0 s0 h0 gin0 gcal0 gout0 ghold0 gdum0 vdd 0 trk rng vdd leg_unit
+xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 vdd 0 trk rng vdd leg_unit
+xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 vdd 0 trk rng vdd leg_unit
 
 * standard leg, CALH sink and park switch
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
 
 * drain regulators with ammeters on their nodes
 vmin nin_arr nin 0
 vmout nout_arr nout 0
 vmcal ncal_arr ncal 0
-xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrefout vdd 0 nin nref_out ref_filter
-xregout vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xregout vdd 0 nout nout out nref_out ib_out rng rngb vdd cascode_out
 xrefcal vdd 0 nin nref_cal ref_filter
-xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 vload out out_m 0
 rload out_m 0 500
 cload out_m 0 100p

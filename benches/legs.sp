@@ -2,14 +2,14 @@ Untrimmed leg currents against the standard leg
 .param hirange=1
 
 * bias and V-I converter at full scale
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
-xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
+xvi vdd 0 vin rtop g ib_vi rng rngb vdd 0 vi_amp
 xset rtop rss 0 rng set_res
-xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrefout vdd 0 nin nref_out ref_filter
-xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xreg_out vdd 0 nout nout out nref_out ib_out rng rngb vdd cascode_out
 xrefcal vdd 0 nin nref_cal ref_filter
-xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 
 * legs, every trim at V_TREF
 xarray vdd 0 g nin nout ncal calh stds std_meter
@@ -20,22 +20,22 @@ xarray vdd 0 g nin nout ncal calh stds std_meter
 + gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 gout8 gout9 gout10 gout11
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd leg_array
-xtrim0 s0 vtref 0 rng leg_trim
-xtrim1 s1 vtref 0 rng leg_trim
-xtrim2 s2 vtref 0 rng leg_trim
-xtrim3 s3 vtref 0 rng leg_trim
-xtrim4 s4 vtref 0 rng leg_trim
-xtrim5 s5 vtref 0 rng leg_trim
-xtrim6 s6 vtref 0 rng leg_trim
-xtrim7 s7 vtref 0 rng leg_trim
-xtrim8 s8 vtref 0 rng leg_trim
-xtrim9 s9 vtref 0 rng leg_trim
-xtrim10 s10 vtref 0 rng leg_trim
-xtrim11 s11 vtref 0 rng leg_trim
+xtrim0 s0 vtref 0 rng vdd leg_trim
+xtrim1 s1 vtref 0 rng vdd leg_trim
+xtrim2 s2 vtref 0 rng vdd leg_trim
+xtrim3 s3 vtref 0 rng vdd leg_trim
+xtrim4 s4 vtref 0 rng vdd leg_trim
+xtrim5 s5 vtref 0 rng vdd leg_trim
+xtrim6 s6 vtref 0 rng vdd leg_trim
+xtrim7 s7 vtref 0 rng vdd leg_trim
+xtrim8 s8 vtref 0 rng vdd leg_trim
+xtrim9 s9 vtref 0 rng vdd leg_trim
+xtrim10 s10 vtref 0 rng vdd leg_trim
+xtrim11 s11 vtref 0 rng vdd leg_trim
 
 * standard leg, its sink and the park switch
 * Hold line 0 is held high so that the park switch stays open and CALH follows the bench source.
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
 vstd std_meter stdd 0
 vcalh calh_src 0 1.2
 rcalh calh_src calh 1k

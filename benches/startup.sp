@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vrng rng 0 pwl(0 0 {tramp} {vdd})
 vrngb rngb 0 0
 
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 
 * receivers: the NMOS diode of each block, and the reference loads
 vsense ib_vi rx_vi 0

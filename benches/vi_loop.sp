@@ -10,7 +10,7 @@ vrng rng 0 {hirange * vdd}
 vrngb rngb 0 {(1 - hirange) * vdd}
 
 * bias with its other receivers
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 xrx_out ib_out ib_out 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2
 xrx_cal ib_cal ib_cal 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2
 xrx_std ib_std ib_std 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2
@@ -20,7 +20,7 @@ vsrc vsrc 0 dc 1.0
 rsrc vsrc vin 1k
 
 * op-amp, loop broken at the common gate
-xamp vdd 0 vin rtop ga ib_vi rng rngb vi_amp
+xamp vdd 0 vin rtop ga ib_vi rng rngb vdd 0 vi_amp
 vinj g ga dc 0 ac 1
 iinj 0 g dc 0 ac 0
 * wire load of the common gate outside the array, as in mirror_analog
@@ -39,7 +39,7 @@ vncal ncal 0 {vdd - 0.9}
 vstdd stdd 0 {vdd - 0.9}
 
 * input cascode and set resistor
-xcas vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xcas vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrset rtop 0 0 rng set_res
 
 .csparam write_data = {write_data}

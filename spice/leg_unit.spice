@@ -1,6 +1,6 @@
 * Leg unit control
 
-.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM FAST FASTB TRK RNG
+.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM FAST FASTB TRK RNG EN5
 
 * line shifters
 xshift_a VDD VDDL VSS A LINEA LINEAB level_shift
@@ -14,7 +14,7 @@ xdrive_b VDD VSS LINEB B0B B1 B2B B3 gate_drive
 xdecode VDD VSS A0B A1 A2B B1 B2B B3 GIN GCAL GOUT GHOLD GDUM switch_decode
 
 * trim transconductor and hold capacitor
-xtrim S H VSS RNG leg_trim
+xtrim S H VSS RNG EN5 leg_trim
 
 * slow-mode capacitor
 xslow H VSS FAST FASTB GHOLD TRK slow_hold

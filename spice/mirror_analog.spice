@@ -1,31 +1,32 @@
 * Analog core of handoff-mirror
 
-.subckt mirror_analog VDD VDDL VSS RSS VIN OUT RANGE PRE FAST
+.subckt mirror_analog VDD VDDL VSS RSS VIN OUT RANGE PRE FAST EN ALM
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11
 + B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11
 
-* range, precharge and mode lines to 5 V
+* range, precharge, mode and enable lines to 5 V
 xrange_shift VDD VDDL VSS RANGE RNG RNGB level_shift
 xpre_shift VDD VDDL VSS PRE PRE5 PRE5B level_shift
 xfast_shift VDD VDDL VSS FAST FAST5 FAST5B level_shift
+xen_shift VDD VDDL VSS EN EN5 EN5B level_shift
 
 * bias and V-I converter
-xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen
-xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
+xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF EN5 EN5B bias_gen
+xvi VDD VSS VIN RTOP G IB_VI RNG RNGB EN5 EN5B vi_amp
 xset RTOP RSS VSS RNG set_res
 
 * drain regulation of IN, OUT and CAL
 * OUT and CAL take NIN as their reference through filters of their own, so that only the OUT regulator's
 * offset stands between NOUT and NIN, and NIN's step at a slot change is averaged out.
-xreg_in VDD VSS NIN NIN RTOP VDREF IB_IN RNG RNGB cascode_reg
+xreg_in VDD VSS NIN NIN RTOP VDREF IB_IN RNG RNGB EN5 cascode_reg
 xref_out VDD VSS NIN NREF_OUT ref_filter
-xreg_out VDD VSS NOUT NOUT OUT NREF_OUT IB_OUT RNG RNGB cascode_out
+xreg_out VDD VSS NOUT NOUT OUT NREF_OUT IB_OUT RNG RNGB EN5 cascode_out
 xref_cal VDD VSS NIN NREF_CAL ref_filter
-xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB cascode_reg
+xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB EN5 cascode_reg
 
 * standard leg reference and park switch
 xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5
-+ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11 RNG TRK FAST5 std_ref
++ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11 RNG TRK FAST5 EN5 std_ref
 
 * drawn core
 xarray VDD VSS G NIN NOUT NCAL CALH STDS STDD
@@ -38,18 +39,18 @@ xarray VDD VSS G NIN NOUT NCAL CALH STDS STDD
 + GDUM0 GDUM1 GDUM2 GDUM3 GDUM4 GDUM5 GDUM6 GDUM7 GDUM8 GDUM9 GDUM10 GDUM11 leg_array
 
 * leg control and trim
-xleg0 VDD VDDL VSS A0 B0 S0 H0 GIN0 GCAL0 GOUT0 GHOLD0 GDUM0 FAST5 FAST5B TRK RNG leg_unit
-xleg1 VDD VDDL VSS A1 B1 S1 H1 GIN1 GCAL1 GOUT1 GHOLD1 GDUM1 FAST5 FAST5B TRK RNG leg_unit
-xleg2 VDD VDDL VSS A2 B2 S2 H2 GIN2 GCAL2 GOUT2 GHOLD2 GDUM2 FAST5 FAST5B TRK RNG leg_unit
-xleg3 VDD VDDL VSS A3 B3 S3 H3 GIN3 GCAL3 GOUT3 GHOLD3 GDUM3 FAST5 FAST5B TRK RNG leg_unit
-xleg4 VDD VDDL VSS A4 B4 S4 H4 GIN4 GCAL4 GOUT4 GHOLD4 GDUM4 FAST5 FAST5B TRK RNG leg_unit
-xleg5 VDD VDDL VSS A5 B5 S5 H5 GIN5 GCAL5 GOUT5 GHOLD5 GDUM5 FAST5 FAST5B TRK RNG leg_unit
-xleg6 VDD VDDL VSS A6 B6 S6 H6 GIN6 GCAL6 GOUT6 GHOLD6 GDUM6 FAST5 FAST5B TRK RNG leg_unit
-xleg7 VDD VDDL VSS A7 B7 S7 H7 GIN7 GCAL7 GOUT7 GHOLD7 GDUM7 FAST5 FAST5B TRK RNG leg_unit
-xleg8 VDD VDDL VSS A8 B8 S8 H8 GIN8 GCAL8 GOUT8 GHOLD8 GDUM8 FAST5 FAST5B TRK RNG leg_unit
-xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 FAST5 FAST5B TRK RNG leg_unit
-xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 FAST5 FAST5B TRK RNG leg_unit
-xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 FAST5 FAST5B TRK RNG leg_unit
+xleg0 VDD VDDL VSS A0 B0 S0 H0 GIN0 GCAL0 GOUT0 GHOLD0 GDUM0 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg1 VDD VDDL VSS A1 B1 S1 H1 GIN1 GCAL1 GOUT1 GHOLD1 GDUM1 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg2 VDD VDDL VSS A2 B2 S2 H2 GIN2 GCAL2 GOUT2 GHOLD2 GDUM2 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg3 VDD VDDL VSS A3 B3 S3 H3 GIN3 GCAL3 GOUT3 GHOLD3 GDUM3 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg4 VDD VDDL VSS A4 B4 S4 H4 GIN4 GCAL4 GOUT4 GHOLD4 GDUM4 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg5 VDD VDDL VSS A5 B5 S5 H5 GIN5 GCAL5 GOUT5 GHOLD5 GDUM5 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg6 VDD VDDL VSS A6 B6 S6 H6 GIN6 GCAL6 GOUT6 GHOLD6 GDUM6 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg7 VDD VDDL VSS A7 B7 S7 H7 GIN7 GCAL7 GOUT7 GHOLD7 GDUM7 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg8 VDD VDDL VSS A8 B8 S8 H8 GIN8 GCAL8 GOUT8 GHOLD8 GDUM8 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 FAST5 FAST5B TRK RNG EN5 leg_unit
 
 * estimated wire loads outside the drawn array
 * The array's own wiring comes from its extraction; these are the routes from the array to the blocks around it.

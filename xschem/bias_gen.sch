@@ -15,6 +15,8 @@ C {opin.sym} -300 280 0 0 {name=p8 lab=IB_CAL}
 C {opin.sym} -300 320 0 0 {name=p9 lab=IB_STD}
 C {opin.sym} -300 360 0 0 {name=p10 lab=VDREF}
 C {opin.sym} -300 400 0 0 {name=p11 lab=VTREF}
+C {ipin.sym} -300 440 0 0 {name=p12 lab=EN5}
+C {ipin.sym} -300 480 0 0 {name=p13 lab=EN5B}
 T {beta multiplier core} -20 10 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 120 0 0 {name=MP1 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 100 120 0 0 {name=l1 lab=NP}
@@ -47,11 +49,12 @@ C {lab_pin.sym} 1460 120 0 0 {name=l19 lab=VSS}
 T {12 kohm sets the 5 uA unit} 1540 160 0 0 0.2 0.2 {}
 T {start-up} -20 230 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 340 0 0 {name=MS1a L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 100 340 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 100 340 0 0 {name=l20 lab=EN5B}
 C {lab_pin.sym} 140 370 0 1 {name=l21 lab=SU1}
 C {lab_pin.sym} 140 310 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 140 340 0 1 {name=l23 lab=VDD}
-T {stack of six weak pull-ups, under 1 uA} 180 380 0 0 0.2 0.2 {}
+T {stack of six weak pull-ups, under 1 uA;
+the first gate on EN5B stops it in power-down} 180 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 340 0 0 {name=MS1b L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 340 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 480 370 0 1 {name=l25 lab=SU2}
@@ -237,3 +240,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1880 0 0 {name=CT W=45 L=45 MF=1 model=cap
 C {lab_pin.sym} 800 1850 0 1 {name=l148 lab=VTREF}
 C {lab_pin.sym} 800 1910 0 1 {name=l149 lab=VSS}
 T {about 4 pF, holds VTREF through the park steps} 860 1920 0 0 0.2 0.2 {}
+T {power-down} -20 2030 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 2140 0 0 {name=MEP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 100 2140 0 0 {name=l150 lab=EN5}
+C {lab_pin.sym} 140 2110 0 0 {name=l151 lab=VDD}
+C {lab_pin.sym} 140 2170 0 0 {name=l152 lab=NP}
+C {lab_pin.sym} 140 2140 0 0 {name=l153 lab=VDD}
+T {holds NP at VDD, so every
+PMOS mirror is off} 160 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 2140 0 0 {name=MEG L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 440 2140 0 0 {name=l154 lab=EN5B}
+C {lab_pin.sym} 480 2110 0 0 {name=l155 lab=NG}
+C {lab_pin.sym} 480 2170 0 0 {name=l156 lab=VSS}
+C {lab_pin.sym} 480 2140 0 0 {name=l157 lab=VSS}
+T {holds NG at VSS, so every
+NMOS mirror and the VDREF
+divider are off} 500 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2140 0 0 {name=MES L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 780 2140 0 0 {name=l158 lab=EN5B}
+C {lab_pin.sym} 820 2110 0 0 {name=l159 lab=SU}
+C {lab_pin.sym} 820 2170 0 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 820 2140 0 0 {name=l161 lab=VSS}
+T {keeps MS3 off against the held NG;
+L 1 leaks far less than the stack
+sources at start-up} 840 2120 0 0 0.2 0.2 {}

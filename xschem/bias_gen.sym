@@ -18,11 +18,13 @@ B 5 117.5 17.5 122.5 22.5 {name=IB_CAL dir=out}
 B 5 117.5 37.5 122.5 42.5 {name=IB_STD dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=VDREF dir=out}
 B 5 117.5 77.5 122.5 82.5 {name=VTREF dir=out}
+B 5 -122.5 117.5 -117.5 122.5 {name=EN5 dir=in}
+B 5 -122.5 137.5 -117.5 142.5 {name=EN5B dir=in}
 L 4 -100 -20 100 -20 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -20 -100 120 {}
-L 4 100 -20 100 120 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} 100 -40 0 0 0.2 0.2 {}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -35,7 +37,11 @@ T {RNGB} -95 54 0 0 0.15 0.15 {}
 L 4 -120 80 -100 80 {}
 T {IB_VI} -95 74 0 0 0.15 0.15 {}
 L 4 -120 100 -100 100 {}
+L 4 -120 120 -100 120 {}
+L 4 -120 140 -100 140 {}
 T {IB_IN} -95 94 0 0 0.15 0.15 {}
+T {EN5} -95 114 0 0 0.15 0.15 {}
+T {EN5B} -95 134 0 0 0.15 0.15 {}
 L 4 120 0 100 0 {}
 T {IB_OUT} 95 -6 0 1 0.15 0.15 {}
 L 4 120 20 100 20 {}

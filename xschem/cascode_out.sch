@@ -13,6 +13,7 @@ C {ipin.sym} -1200 -760 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -1200 -720 0 0 {name=p7 lab=IB}
 C {ipin.sym} -1200 -680 0 0 {name=p8 lab=RNG}
 C {ipin.sym} -1200 -640 0 0 {name=p9 lab=RNGB}
+C {ipin.sym} -1200 -600 0 0 {name=p10 lab=EN5}
 T {bias} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MB L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IB}
@@ -162,3 +163,11 @@ C {lab_pin.sym} 380 700 0 0 {name=l93 lab=RNG}
 C {lab_pin.sym} 420 700 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 420 670 0 0 {name=l95 lab=VBP1}
 C {lab_pin.sym} 420 730 0 0 {name=l96 lab=SB1}
+T {power-down} 2800 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MEC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l97 lab=EN5}
+C {lab_pin.sym} 2820 -30 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 2820 30 0 0 {name=l99 lab=GC}
+C {lab_pin.sym} 2820 0 0 0 {name=l100 lab=VDD}
+T {holds GC at VDD, so the cascode is off;
+L 1 keeps its leakage into GC near a picoamp} 2840 -20 0 0 0.2 0.2 {}

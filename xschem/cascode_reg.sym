@@ -37,6 +37,9 @@ B 5 97.5 57.5 102.5 62.5 {name=RNG dir=in}
 T {RNG} 75 54 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=RNGB dir=in}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=EN5 dir=in}
+T {EN5} 75 94 0 1 0.2 0.2 {}
 T {RNGB} 75 74 0 1 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} -40 125 0 0 0.2 0.2 {}

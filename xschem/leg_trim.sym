@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -40 {}
+L 4 60 -40 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
@@ -23,5 +23,8 @@ T {S} -55 -26 0 0 0.2 0.2 {}
 T {H} -55 -6 0 0 0.2 0.2 {}
 T {VSS} -55 14 0 0 0.2 0.2 {}
 T {RNG} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=EN5 dir=in}
+T {EN5} -55 54 0 0 0.2 0.2 {}
 T {@symname} -30 -60 0 0 0.2 0.2 {}
-T {@name} -30 65 0 0 0.2 0.2 {}
+T {@name} -30 85 0 0 0.2 0.2 {}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l20 lab=SR}
 T {same as leg_trim} 440 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RTR W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 470 0 0 {name=l21 lab=SR}
-C {lab_pin.sym} 400 530 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 400 530 0 0 {name=l22 lab=RB}
 C {lab_pin.sym} 380 500 0 0 {name=l23 lab=VSS}
 T {CALH sink, cascoded 1:1} 800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MN3 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -273,6 +273,7 @@ T {closed while PRE is high} 1340 780 0 0 0.2 0.2 {}
 C {ipin.sym} -1200 -120 0 0 {name=p22 lab=RNG}
 C {ipin.sym} -1200 -40 0 0 {name=p24 lab=FAST}
 C {iopin.sym} -1200 -80 0 0 {name=p23 lab=TRK}
+C {ipin.sym} -1200 0 0 0 {name=p25 lab=EN5}
 T {degeneration of the NMOS pair, shorted in part at RANGE = 1} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 420 0 0 {name=l1001 lab=DG1}
@@ -396,3 +397,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2000 0 0 {name=CF model=cap_mim_m3_1 W=14
 C {lab_pin.sym} 1700 1970 0 0 {name=l2321 lab=VTF}
 C {lab_pin.sym} 1700 2030 0 0 {name=l2322 lab=VSS}
 T {40 pF: its kT/C falls mostly below the band of the slow loop} 1720 1980 0 0 0.2 0.2 {}
+T {power-down switch} 3400 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 0 0 0 {name=MEN L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3380 0 0 0 {name=l2323 lab=EN5}
+C {lab_pin.sym} 3420 -30 0 0 {name=l2324 lab=RB}
+C {lab_pin.sym} 3420 30 0 0 {name=l2325 lab=VSS}
+C {lab_pin.sym} 3420 0 0 0 {name=l2326 lab=VSS}
+T {as in leg_trim, so the standard's I_TRIM
+still matches the legs'; opens M_TR in
+power-down, where VTF may still hold charge} 3440 -20 0 0 0.2 0.2 {}

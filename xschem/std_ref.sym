@@ -44,6 +44,7 @@ T {GH0} -75 194 0 0 0.2 0.2 {}
 L 4 -100 220 -80 220 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=GH1 dir=in}
 T {GH1} -75 214 0 0 0.2 0.2 {}
+T {EN5} -75 234 0 0 0.2 0.2 {}
 L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=GH2 dir=in}
 T {GH2} 75 14 0 1 0.2 0.2 {}
@@ -82,6 +83,8 @@ B 5 97.5 237.5 102.5 242.5 {name=TRK dir=inout}
 T {TRK} 75 234 0 1 0.2 0.2 {}
 L 4 80 260 100 260 {}
 B 5 97.5 257.5 102.5 262.5 {name=FAST dir=in}
+L 4 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=EN5 dir=in}
 T {FAST} 75 254 0 1 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} -40 265 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=G}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=IB}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=RNG}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=RNGB}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=EN5}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=EN5B}
 T {bias} -20 10 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 120 0 0 {name=MB1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 100 120 0 0 {name=l1 lab=IB}
@@ -101,3 +103,19 @@ C {lab_pin.sym} 1840 750 0 1 {name=l55 lab=NC2}
 C {lab_pin.sym} 1840 810 0 1 {name=l56 lab=O1}
 C {lab_pin.sym} 1840 780 0 1 {name=l57 lab=VSS}
 T {range switch, O1 sits near 0.9 V} 1880 820 0 0 0.2 0.2 {}
+T {power-down} -20 930 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 1040 0 0 {name=MEG L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 100 1040 0 0 {name=l58 lab=EN5}
+C {lab_pin.sym} 140 1010 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 140 1070 0 0 {name=l60 lab=G}
+C {lab_pin.sym} 140 1040 0 0 {name=l61 lab=VDD}
+T {holds G at VDD, so no leg conducts;
+about 1 us to lift the 20 pF} 160 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 1040 0 0 {name=MEO L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 440 1040 0 0 {name=l62 lab=EN5B}
+C {lab_pin.sym} 480 1010 0 0 {name=l63 lab=O1}
+C {lab_pin.sym} 480 1070 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 480 1040 0 0 {name=l65 lab=VSS}
+T {holds the second stage off, so M6
+never fights MEG; its leakage on O1
+is an input offset of microvolts} 500 1020 0 0 0.2 0.2 {}
