@@ -2,6 +2,8 @@ Whole circuit from reset, calibrated transfer over rotation 3
 .param hirange=1 fs_frac=1.0 vddl=1.8 rotations=3 range_flip=0 wake=0
 .csparam rotations = {rotations}
 .csparam tstop = {10u + rotations*48u + 0.2u}
+.csparam wake = {wake}
+.csparam vddl_half = {vddl/2}
 
 xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
@@ -23,7 +25,7 @@ iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
 .save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal)
 
 .control
-save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
+save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(en) v(xdut.a0) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
@@ -55,6 +57,15 @@ meas tran ncal_avg avg v(xdut.xana.ncal) from=$&t3a to=$&t3b
 let nout_nin_mv = (nout_avg - nin_avg)*1000
 let ncal_nin_mv = (ncal_avg - nin_avg)*1000
 print nout_nin_mv ncal_nin_mv
+
+* wake-up: EN rising to the start of rotation 3, where leg 0's input line rises for the second time
+* The line is taken from the sequencer's own output, so a late start after EN shows here.
+if wake > 0
+  meas tran en_rise when v(en)=$&vddl_half rise=1
+  meas tran rotation3_start when v(xdut.a0)=$&vddl_half rise=2
+  let wake_start_us = (rotation3_start - en_rise)*1e6
+  print wake_start_us
+end
 
 * slot averages and transfer of every rotation, in order
 let rotation = 0
