@@ -2,15 +2,19 @@ Bias start-up from a supply ramp
 .param ramp_us = 1
 * write_data = 1 writes the bias current and supply into startup.dat in the run folder
 .param write_data = 0
+.param wake = 0
 .param tramp = {ramp_us * 1u}
 .param tstop = {ramp_us * 1u + 40u}
 
-* supply ramp from zero, range pins follow it
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vrng rng 0 pwl(0 0 {tramp} {vdd})
+* supply ramp from zero, range and enable pins follow it
+* With wake = 1 the supply is up from the start with EN low, and EN rises where the ramp would end.
+vdd vdd 0 pwl(0 {wake*vdd} {tramp} {vdd})
+vrng rng 0 pwl(0 {wake*vdd} {tramp} {vdd})
 vrngb rngb 0 0
+ven5 en5 0 pwl(0 0 {tramp} {(1 - wake)*vdd} {tramp + 10n} {vdd})
+ven5b en5b 0 pwl(0 {wake*vdd} {tramp} {wake*vdd} {tramp + 10n} 0)
 
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref en5 en5b bias_gen
 
 * receivers: the NMOS diode of each block, and the reference loads
 vsense ib_vi rx_vi 0
@@ -22,17 +26,21 @@ xrx_std ib_std ib_std 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
 cdref vdref 0 3p
 ctref vtref 0 5p
 
-* start from all nodes at zero so that a dead state would show
 * Gear integration keeps trapezoidal ringing out of the measured branch current.
 .option method = gear
-.tran 10n {tstop} uic
 
 .csparam tramp = {tramp}
 .csparam tstop = {tstop}
 .csparam write_data = {write_data}
+.csparam wake = {wake}
 
 .control
-run
+* start from all nodes at zero so that a dead state would show, or from the powered-down operating point
+if wake > 0
+  tran 10n $&tstop
+else
+  tran 10n $&tstop uic
+end
 let twindow = tstop - 5u
 meas tran ifinal avg i(vsense) from = $&twindow to = $&tstop
 let error = abs(i(vsense) - ifinal) - 0.01 * abs(ifinal)

@@ -25,7 +25,7 @@ iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
 .save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal)
 
 .control
-save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(en) v(xdut.a0) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
+save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(en) v(xdut.a1) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
 * Keep the usual truncation tolerance. With any XSPICE device in the deck ngspice cuts trtol from 7 to 1,
@@ -58,11 +58,12 @@ let nout_nin_mv = (nout_avg - nin_avg)*1000
 let ncal_nin_mv = (ncal_avg - nin_avg)*1000
 print nout_nin_mv ncal_nin_mv
 
-* wake-up: EN rising to the start of rotation 3, where leg 0's input line rises for the second time
-* The line is taken from the sequencer's own output, so a late start after EN shows here.
+* wake-up: EN rising to the start of rotation 3
+* Leg 1 takes IN at the first slot after reset, so its input line rises where each rotation window begins, for
+* the third time at rotation 3. The line comes from the sequencer, so a late start after EN shows here.
 if wake > 0
   meas tran en_rise when v(en)=$&vddl_half rise=1
-  meas tran rotation3_start when v(xdut.a0)=$&vddl_half rise=2
+  meas tran rotation3_start when v(xdut.a1)=$&vddl_half rise=3
   let wake_start_us = (rotation3_start - en_rise)*1e6
   print wake_start_us
 end
