@@ -39,7 +39,7 @@ typ: all
 
 # every bench at the slow and fast corners
 corners: all
-	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop --corner ss_cold,ff_hot
+	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop powerdown --corner ss_cold,ff_hot
 
 # ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run,
 # and the low range's ripple at ss_cold too, where the slow-mode join comes nearest its limit
