@@ -262,5 +262,5 @@ C {lab_pin.sym} 820 2110 0 0 {name=l159 lab=SU}
 C {lab_pin.sym} 820 2170 0 0 {name=l160 lab=VSS}
 C {lab_pin.sym} 820 2140 0 0 {name=l161 lab=VSS}
 T {keeps MS3 off against the held NG;
-L 1 leaks far less than the stack
-sources at start-up} 840 2120 0 0 0.2 0.2 {}
+minimum width at L 1, so the stack
+still lifts SU at start-up} 840 2120 0 0 0.2 0.2 {}

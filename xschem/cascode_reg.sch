@@ -168,4 +168,4 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 2820 30 0 0 {name=l101 lab=GC}
 C {lab_pin.sym} 2820 0 0 0 {name=l102 lab=VDD}
 T {holds GC at VDD, so the cascode is off;
-L 1 keeps its leakage into GC near a picoamp} 2840 -20 0 0 0.2 0.2 {}
+minimum width at L 1 for the least leakage into GC} 2840 -20 0 0 0.2 0.2 {}

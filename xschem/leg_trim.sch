@@ -44,6 +44,6 @@ C {lab_pin.sym} 1380 0 0 0 {name=l107 lab=EN5}
 C {lab_pin.sym} 1420 -30 0 0 {name=l108 lab=RB}
 C {lab_pin.sym} 1420 30 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l110 lab=VSS}
-T {W/L 8/0.5 at the foot of RT: about 0.2 kohm on, under 1 % of the degeneration.
-Open in power-down, so a charged hold node draws no trim current,
-and nothing of it faces H} 1440 -20 0 0 0.2 0.2 {}
+T {W/L 8/0.5 at the foot of RT, where nothing of it faces H: its on-resistance
+moves the trim reach and tau by under 1 %. Open in power-down, so a charged
+hold node draws no trim current} 1440 -20 0 0 0.2 0.2 {}

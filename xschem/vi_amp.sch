@@ -110,20 +110,20 @@ C {lab_pin.sym} 140 1010 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 140 1070 0 0 {name=l60 lab=G}
 C {lab_pin.sym} 140 1040 0 0 {name=l61 lab=VDD}
 T {holds G at VDD, so no leg conducts;
-about 1 us to lift the 20 pF} 160 1020 0 0 0.2 0.2 {}
+minimum size, as nothing fights it once O1 is low} 160 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 1040 0 0 {name=MEO L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1040 0 0 {name=l62 lab=EN5B}
 C {lab_pin.sym} 480 1010 0 0 {name=l63 lab=O1}
 C {lab_pin.sym} 480 1070 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 480 1040 0 0 {name=l65 lab=VSS}
 T {holds the second stage off, so M6
-never fights MEG; its leakage on O1
-is an input offset of microvolts} 500 1020 0 0 0.2 0.2 {}
+never fights MEG; minimum size on
+the high-impedance O1} 500 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1040 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 780 1040 0 0 {name=l66 lab=RNGB}
 C {lab_pin.sym} 820 1010 0 0 {name=l67 lab=NZ}
 C {lab_pin.sym} 820 1070 0 0 {name=l68 lab=NC2}
 C {lab_pin.sym} 820 1040 0 0 {name=l69 lab=VDD}
-T {shorts CC2 at RNG = 1, so its plate NC2 never floats;
-G falls from VDD at every wake-up, and a floating NC2
-was kicked below VSS and fed O1 through MSW for 100 us} 840 1020 0 0 0.2 0.2 {}
+T {shorts CC2 at RNG = 1, so its plate NC2 never floats.
+G falls from VDD at every wake-up, and a floating NC2 was
+kicked below VSS and loaded O1 through MSW for over 100 us} 840 1020 0 0 0.2 0.2 {}
