@@ -8,6 +8,8 @@ Whole circuit from reset, calibrated transfer over rotation 3
 .csparam open_load = {open_load}
 .csparam vtrip = {vdd - 1.0}
 .csparam vhalf = {vddl / 2}
+.csparam wake = {wake}
+.csparam vddl_half = {vddl/2}
 
 xdut vdd vddl 0 rss vin out range clk rst_n en alarm handoff_mirror
 .include $ROOT/spice/handoff_mirror.spice
@@ -34,7 +36,7 @@ iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
 .save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal)
 
 .control
-save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
+save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(en) v(xdut.a1) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
 + v(xdut.xana.h4) v(xdut.xana.h5) v(xdut.xana.h6) v(xdut.xana.h7) v(xdut.xana.h8) v(xdut.xana.h9)
 + v(xdut.xana.h10) v(xdut.xana.h11)
 if open_load > 0
@@ -69,6 +71,16 @@ meas tran ncal_avg avg v(xdut.xana.ncal) from=$&t3a to=$&t3b
 let nout_nin_mv = (nout_avg - nin_avg)*1000
 let ncal_nin_mv = (ncal_avg - nin_avg)*1000
 print nout_nin_mv ncal_nin_mv
+
+* wake-up: EN rising to the start of rotation 3
+* Leg 1 takes IN at the first slot after reset, so its input line rises where each rotation window begins, for
+* the third time at rotation 3. The line comes from the sequencer, so a late start after EN shows here.
+if wake > 0
+  meas tran en_rise when v(en)=$&vddl_half rise=1
+  meas tran rotation3_start when v(xdut.a1)=$&vddl_half rise=3
+  let wake_start_us = (rotation3_start - en_rise)*1e6
+  print wake_start_us
+end
 
 * slot averages and transfer of every rotation, in order
 let rotation = 0

@@ -44,5 +44,8 @@ T {GC} 75 94 0 1 0.2 0.2 {}
 L 4 80 120 100 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=IB_ALARM dir=out}
 T {IB_ALARM} 75 114 0 1 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=EN5 dir=in}
+T {EN5} -75 114 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} -40 125 0 0 0.2 0.2 {}
