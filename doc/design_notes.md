@@ -550,3 +550,54 @@ row, where earlier draws gave 0.24 to 0.43 %. Cause: the changed regulators, the
 longer MCH put devices ahead of the array in the netlist, so every sample draws anew; the leg devices did not
 change. Not mended: the row stands in signoff/pending, and the trim reach that it protects is met with 6.8 %
 against 4.2 %.
+
+## Power-down left the IP running
+
+With EN gating only the sequencer's reset, the IP kept delivering 2.40 mA and drew 3.56 mA at tt, RANGE = 1:
+bias_gen, vi_amp and the regulators do not depend on the sequencer. Fix: in power-down the reference and its
+start-up are held off, G and the three cascode gates are pulled to VDD, vi_amp's first-stage output is held
+low so that its second stage is off, and the sources of every M_T and of std_ref's M_TR are opened, since a
+charged hold node would otherwise keep twelve trim currents flowing through the legs' degeneration.
+
+## Set current crept after a wake-up
+
+At tt, RANGE = 1, the set current was 0.6 % low in rotation 1 after EN rose and still 0.05 % low in rotation 3,
+and the ripple of rotation 3 rose from 0.007 % to 0.020 %. Cause: the plate NC2 of vi_amp's RANGE capacitor
+floats at RANGE = 1, and when G falls from VDD it is kicked to -0.61 V, so its switch loads the first stage's
+output. Fix: a switch shorts that capacitor at RANGE = 1.
+
+## Any added device draws the mismatch samples anew
+
+The power-down switches put devices ahead of the array in the netlist, so every mismatch sample of the block
+benches is a new draw. reg_offset_high then read a sigma of 1.65 mV over 20 samples at ff_hot against 0.79 mV
+before; a run with the new pull-up of cascode_out removed gave the same figures, so the draws and not the
+devices moved it. The drain reference clamp stands last in mirror_analog for this reason.
+
+## Open-load shunt on a gate follower leaked and failed recovery
+
+The first shunt from NOUT was driven by the output cascode's gate through a PMOS follower. It leaked 1.32 uA
+(0.066 % of full scale) at ff_hot, 120 %, RANGE = 1, and after an open load the gate had to fall 1.0 to 1.4 V
+before the shunt took over, so NOUT dropped to 2.47 V at the return and the ripple of the second rotation after
+it read 0.080 % at tt, RANGE = 0. Fix: the shunt is a copy of the output cascode on the same gate, switched in
+from its source side by a comparator that sees OUT within about 0.3 V of NOUT; the ripple then reads 0.008 %.
+
+## Alarm threshold from a current times a resistor spread to the compliance edge
+
+A comparator offset made from a bias current times a res_high_po gave thresholds from 0.38 to 0.62 V over the
+corners, and a held load made the shunt cycle near 1 MHz at ff_hot. Fix: the threshold VTH comes from a PMOS
+diode of the kind that sets V_DREF and sits 0.27 to 0.37 V below NOUT at every corner.
+
+## Alarm comparator and switch faults of the first cut
+
+An NMOS pair with its inputs near VDD - 1 V could not pull its output below about 2.7 V, so the inverter after
+it reached only 0.43 V; a PMOS common-source second stage with a current-sink load fixed it. A switch on the
+shunt's drain side swung that drain from NOUT to ground when it closed, and its overlap pulled the gate down by
+0.16 V and NOUT by 273 mV; the switch sits on the source side now, and NOUT moves by at most 79 mV at 5 % of
+full scale.
+
+## False operating points in hand-written decks
+
+A diode area copied from a schematic (area=6.3e14, scaled by signoff only inside library cells) became a 630 m2
+diode in a hand-written deck and a false 1.67 mA operating point; hand decks give the area in um2. The shunt's
+idle source and drain are high-impedance nodes, and the alarm bench's operating point failed at tt, 100 %,
+RANGE = 0 until it set them with .nodeset.
