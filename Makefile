@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps netlists rtl typ corners mc mc-table crossings plots test signoff gds layout layout-plot pex model logic datasheet clean
+.PHONY: all deps netlists rtl typ corners mc mc-table crossings plots modes-plots test signoff gds layout layout-plot pex model logic datasheet clean
 
 all: netlists rtl gds
 
@@ -96,6 +96,25 @@ plots: all deps
 	        $(PLOTS)/legs/spec/legs/tt_hirange_$${range}_sample_1/run.log doc/hold_range$$range.png \
 	        --title "tt, 5.0 V, 27 C, RANGE = $$range, mismatch sample 1 of make plots; each bench draws its own mismatch"; \
 	done
+
+# datasheet curves of power-down, the open-load alarm and the gain over the input range, tt, nominal devices
+# Each sim judges rows at temperatures and levels that those rows do not name, so its status is not used.
+# Every plot script fails on a missing run, a missing figure or a garbled data file.
+JOBS ?= 2
+MODES := build/signoff/modes
+MODES_SIM := signoff sim -j $(JOBS) $(CONFIG)
+GAIN_LEVELS := 0.01,0.05,0.1,0.25,0.5,0.75,0.9,1.0,1.1,1.2
+modes-plots: all deps
+	-$(MODES_SIM) powerdown --corner tt --samples 0 --at temp=-40,27,85,125 --at hirange=1,0 --out $(MODES)/powerdown
+	python3 doc/plot_powerdown.py $(MODES)/powerdown/spec/powerdown/*/ --output doc/powerdown_iq.png \
+	    --title "powerdown bench, EN low, VIN = 1.2 V, CLK running, tt, 5.0 V, nominal devices, extracted leg_array"
+	-$(MODES_SIM) alarm --corner tt --samples 0 --at open=1 --at write_data=1 --at hirange=1,0 --at fs_frac=0.05,1.0 \
+	    --out $(MODES)/alarm
+	python3 doc/plot_alarm.py $(MODES)/alarm/spec/alarm/*/ --output doc/alarm_open.png \
+	    --title "alarm bench, 100 pF load open from 1 to 24 us, ALM before the sequencer's filter, tt, 5.0 V, 27 C, nominal devices"
+	-$(MODES_SIM) whole --corner tt --samples 0 --at fs_frac=$(GAIN_LEVELS) --at hirange=1,0 --out $(MODES)/whole
+	python3 doc/plot_gain_input.py $(MODES)/whole/spec/whole/*/ --output doc/gain_input.png \
+	    --title "whole bench, gain error over rotation 3, tt, 5.0 V, 27 C, nominal devices, extracted leg_array"
 
 # Python packages of the scripts and tests
 deps:

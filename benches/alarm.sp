@@ -3,7 +3,7 @@ Output alarm with an open load and at the compliance limit
 * open = 1 opens the load at 1 us and returns it at 24 us, and open = 0 holds OUT at VDD - vtop
 .param open = 1
 .param vtop = {fs_frac > 1.0 ? 1.6 : 1.5}
-* write_data = 1 writes OUT, NOUT, GC and ALM against time into alarm.dat in the run folder
+* write_data = 1 writes OUT, NOUT, NIN, GC and ALM against time into alarm.dat in the run folder
 .param write_data = 0
 
 * supplies and range
@@ -144,7 +144,7 @@ if open > 0
   if write_data > 0
     set wr_singlescale
     set wr_vecnames
-    wrdata alarm.dat v(out) v(nout) v(gc_out) v(alm)
+    wrdata alarm.dat v(out) v(nout) v(nin) v(gc_out) v(alm)
   end
 end
 .endc

@@ -62,8 +62,12 @@ def load_corners(config):
     return corners
 
 
-def run_conditions(text, corners):
-    """Corner, supply, temperature, mismatch and parameters of a run, from the head of the deck that signoff wrote."""
+def run_conditions(text, corners, swept_temperature=False):
+    """Corner, supply, temperature, mismatch and parameters of a run, from the head of the deck that signoff wrote.
+
+    With swept_temperature, --at has moved the temperature as well, so the corner is named by its process and
+    passives alone.
+    """
     lines = text.splitlines()
     head = r"\* run at (\w+), (" + NUMBER + r") V, (" + NUMBER + r") C(?:, res (\w+), cap (\w+))?\s*$"
     match = re.match(head, lines[0] if lines else "")
@@ -74,7 +78,7 @@ def run_conditions(text, corners):
 
     # name the corner by its process, temperature and passives, since --at may move the supply
     names = [name for name, corner in corners.items()
-             if corner["process"] == process and math.isclose(corner["temp"], temp)
+             if corner["process"] == process and (swept_temperature or math.isclose(corner["temp"], temp))
              and corner.get("res", "typical") == res and corner.get("cap", "typical") == cap]
     if len(names) != 1:
         raise MeasureError(f"{len(names)} corners fit {process}, {temp:g} C, res {res}, cap {cap}, not one")
@@ -95,7 +99,7 @@ def run_conditions(text, corners):
     return conditions
 
 
-def read_runs(folders, config):
+def read_runs(folders, config, swept_temperature=False):
     """Conditions of each run folder, as a list of (conditions, folder) in the order given."""
     corners = load_corners(config)
     runs = []
@@ -103,7 +107,7 @@ def read_runs(folders, config):
         deck = folder / "run.sp"
         if not deck.is_file():
             raise MeasureError(f"{folder} holds no run.sp")
-        runs.append((run_conditions(deck.read_text(), corners), folder))
+        runs.append((run_conditions(deck.read_text(), corners, swept_temperature), folder))
     if not runs:
         raise MeasureError("no run folder was given")
     return runs
@@ -115,7 +119,7 @@ def pick(runs, corner=None, **params):
     for conditions, folder in runs:
         if corner is not None and conditions["corner"] != corner:
             continue
-        values = conditions["params"] | {"vdd": conditions["vdd"]}
+        values = conditions["params"] | {"vdd": conditions["vdd"], "temp": conditions["temp"]}
         if all(name in values and math.isclose(values[name], value) for name, value in params.items()):
             found.append((conditions, folder))
     wanted = ", ".join([corner or "any corner"] + [f"{name} = {value:g}" for name, value in params.items()])
@@ -171,7 +175,7 @@ def finish(figure, axes, title, path, tool):
     save(figure, path, tool)
 
 
-def plot_main(argv, about, runs_help, collect, plot, tool):
+def plot_main(argv, about, runs_help, collect, plot, tool, swept_temperature=False):
     """Read the run folders named on the command line, collect their curves and plot them; 1 on a bad input."""
     parser = argparse.ArgumentParser(description=about)
     parser.add_argument("runs", nargs="+", help=runs_help)
@@ -180,7 +184,7 @@ def plot_main(argv, about, runs_help, collect, plot, tool):
     parser.add_argument("--config", default=CONFIG, help="sign-off configuration that defines the corners")
     args = parser.parse_args(argv[1:])
     try:
-        curves = collect(read_runs(args.runs, args.config))
+        curves = collect(read_runs(args.runs, args.config, swept_temperature))
     except (OSError, MeasureError) as error:
         print(f"{tool}: {error}", file=sys.stderr)
         return 1

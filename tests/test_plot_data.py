@@ -1,5 +1,6 @@
 """Tests of the run folders and data files of the datasheet plots"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,10 +16,13 @@ HEADS = {"tt": "tt, {vdd:g} V, 27 C", "ss_cold": "ss, {vdd:g} V, -40 C, res high
          "ff_hot": "ff, {vdd:g} V, 125 C, res low, cap low"}
 
 
-def write_run(folder, corner="tt", vdd=5.0, mismatch=0, **params):
-    """A run folder whose run.sp begins as signoff writes it."""
+def write_run(folder, corner="tt", vdd=5.0, mismatch=0, temp=None, **params):
+    """A run folder whose run.sp begins as signoff writes it, at the corner's temperature or at temp."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* run at " + HEADS[corner].format(vdd=vdd), f".param MC_MM_SWITCH={mismatch}", f".param vdd={vdd}"]
+    head = HEADS[corner].format(vdd=vdd)
+    if temp is not None:
+        head = re.sub(r"-?\d+ C", f"{temp:g} C", head, count=1)
+    lines = ["* run at " + head, f".param MC_MM_SWITCH={mismatch}", f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [".include cells.spice", ".param hirange = 1", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -86,6 +90,29 @@ def test_corners_follow_includes(tmp_path):
     (tmp_path / "none.toml").write_text('name = "none"\n')
     with pytest.raises(MeasureError, match="no corner"):
         plot_data.load_corners(tmp_path / "none.toml")
+
+
+def test_moved_temperature_keeps_the_corner(tmp_path):
+    head = "* run at tt, 5 V, -40 C\n.include cells.spice\n"
+    with pytest.raises(MeasureError, match="0 corners"):
+        plot_data.run_conditions(head, CORNERS)
+    conditions = plot_data.run_conditions(head, CORNERS, swept_temperature=True)
+    assert conditions["corner"] == "tt"
+    assert conditions["temp"] == -40
+    with pytest.raises(MeasureError, match="0 corners"):
+        plot_data.run_conditions("* run at ss, 4.5 V, 27 C, res low, cap low\n.include cells.spice\n", CORNERS,
+                                 swept_temperature=True)
+
+
+def test_pick_by_temperature(tmp_path):
+    folders = [write_run(tmp_path / f"t{index}", temp=temp, hirange=1.0) for index, temp in enumerate((-40, 125))]
+    runs = plot_data.read_runs(folders, plot_data.CONFIG, swept_temperature=True)
+    assert plot_data.pick(runs, "tt", temp=125, hirange=1)[1] == folders[1]
+    assert plot_data.pick(runs, "tt", hirange=1, temp=-40)[1] == folders[0]
+    with pytest.raises(MeasureError, match="0 run folders"):
+        plot_data.pick(runs, "tt", temp=27)
+    with pytest.raises(MeasureError, match="0 corners"):
+        plot_data.read_runs(folders, plot_data.CONFIG)
 
 
 def test_pick_one_run(tmp_path):
