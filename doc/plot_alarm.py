@@ -32,7 +32,7 @@ def alarm_run(folder, vdd, vddl):
     time = [t * 1e6 for t in table["time"]]
     if any(b <= a for a, b in zip(time, time[1:])):
         raise MeasureError(f"{folder}: time does not rise along alarm.dat")
-    if time[0] > OPEN_US or time[-1] < RETURN_US:
+    if time[0] > OPEN_US or time[-1] <= RETURN_US:
         raise MeasureError(f"{folder}: alarm.dat runs from {time[0]:g} to {time[-1]:g} us, "
                            f"not over the open load from {OPEN_US:g} to {RETURN_US:g} us")
     drain_mv = [(nout - nin) * 1e3 for nout, nin in zip(table["v(nout)"], table["v(nin)"])]
@@ -52,7 +52,7 @@ def alarm_run(folder, vdd, vddl):
     returned = [value for t, value in zip(time, drain_mv) if t > RETURN_US]
     return {"time": time, "out": out, "alm": alm, "drain_mv": drain_mv, "alm_rise": alm_rise, "alm_fall": alm_fall,
             "out_pass": out_pass, "open_swing_mv": max(opened, key=abs),
-            "return_swing_mv": max(returned, key=abs) if returned else None, "out_open_top": max(out)}
+            "return_swing_mv": max(returned, key=abs)}
 
 
 def collect(runs):
@@ -70,9 +70,9 @@ def collect(runs):
                 passing = f"passes VDD - {TRIP_BELOW_VDD:g} V {curve['out_pass'] - OPEN_US:.2f} us after the opening"
             falling = f"{curve['alm_fall'] - RETURN_US:.2f} us" if curve["alm_fall"] is not None else "never"
             print(f"plot_alarm: RANGE = {hirange}, {level:.0%} of full scale, ALM rises "
-                  f"{curve['alm_rise'] - OPEN_US:.2f} us after the load opens and falls {falling} after it returns, OUT {passing}, "
-                  f"V(NOUT) - V(NIN) reaches {curve['open_swing_mv']:.1f} mV open and {curve['return_swing_mv']:.1f} mV "
-                  f"after the return")
+                  f"{curve['alm_rise'] - OPEN_US:.2f} us after the load opens and falls {falling} after it returns, "
+                  f"OUT {passing}, V(NOUT) - V(NIN) reaches {curve['open_swing_mv']:.1f} mV open and "
+                  f"{curve['return_swing_mv']:.1f} mV after the return")
     return curves
 
 
@@ -92,8 +92,11 @@ def plot(curves, title, path):
             colour = colours[level]
 
             # draw OUT with its pass of the trip level, ALM on its own axis, and the drain difference below
+            passing = "never"
+            if curve["out_pass"] is not None:
+                passing = f"{curve['out_pass'] - OPEN_US:.2f} us"
             top.plot(curve["time"], curve["out"], color=colour, linewidth=1,
-                     label=f"{level:.0%}: ALM after {curve['alm_rise'] - OPEN_US:.2f} us")
+                     label=f"{level:.0%}: ALM {curve['alm_rise'] - OPEN_US:.2f} us, OUT (dot) {passing} after opening")
             if curve["out_pass"] is not None:
                 top.plot(curve["out_pass"], vdd - TRIP_BELOW_VDD, marker="o", color=colour, markersize=4)
             alarm_axis.plot(curve["time"], curve["alm"], color=colour, linewidth=0.8, linestyle="--")
@@ -103,8 +106,8 @@ def plot(curves, title, path):
 
         # mark the load's opening and return and OUT's trip level
         top.axhline(vdd - TRIP_BELOW_VDD, color="black", linestyle=":", linewidth=0.8)
-        top.text(curves[hirange, LEVELS[0]]["time"][-1], vdd - TRIP_BELOW_VDD - 0.05,
-                 f"VDD - {TRIP_BELOW_VDD:g} V, dot where OUT passes it", fontsize=7, ha="right", va="top")
+        top.text(curves[hirange, LEVELS[0]]["time"][-1], vdd - TRIP_BELOW_VDD - 0.05, f"VDD - {TRIP_BELOW_VDD:g} V",
+                 fontsize=7, ha="right", va="top")
         for axis in (top, bottom):
             for moment in (OPEN_US, RETURN_US):
                 axis.axvline(moment, color="grey", linestyle=":", linewidth=0.8)
@@ -115,7 +118,7 @@ def plot(curves, title, path):
         top.set_title(f"RANGE = {hirange} ({scale} full scale)", fontsize=9)
         top.set_ylabel("V(OUT) (V), solid", fontsize=8)
         top.set_ylim(0, vdd + 0.6)
-        top.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 0.1))
+        top.legend(fontsize=6.5, loc="lower center", bbox_to_anchor=(0.5, 0.08))
         alarm_axis.set_ylabel("ALM (V), dashed", fontsize=8)
         alarm_axis.set_ylim(-0.1, 2.2 * curves[hirange, LEVELS[0]]["vddl"])
         alarm_axis.tick_params(labelsize=8)

@@ -41,23 +41,23 @@ def plot(errors, title, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.8), dpi=90, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.8), dpi=90)
     percent = [level * 100 for level in LEVELS]
     for axis, hirange in zip(axes, RANGES):
         limit = LIMITS_PCT[hirange]
         values = [errors[hirange, level] for level in LEVELS]
         axis.plot(percent, values, color="tab:blue", marker="o", markersize=4,
-                  label=f"{values[LEVELS.index(ROW_LEVEL)]:+.3f} % at 90 %, {values[-1]:+.3f} % at 120 %")
+                  label=f"{values[LEVELS.index(ROW_LEVEL)]:+.4f} % at 90 %, {values[-1]:+.4f} % at 120 %")
 
         # mark the row's limits, its input level and the over-range
         for sign in (1, -1):
             axis.axhline(sign * limit, color="tab:red", linestyle="--", linewidth=1)
-        axis.text(1, limit, f" row limit +/-{limit:g} %, at 90 % and in the over-range", color="tab:red", fontsize=7,
+        axis.text(1, limit, f" row limit +/-{limit:g} %, at 90 % and over-range", color="tab:red", fontsize=7,
                   va="bottom")
         axis.axvline(ROW_LEVEL * 100, color="grey", linestyle=":", linewidth=0.8)
         axis.axvspan(100, 120, color="grey", alpha=0.12, linewidth=0)
-        axis.text(110, 0.03, "over-range", transform=axis.get_xaxis_transform(), fontsize=7, ha="center",
-                  va="bottom", rotation=90)
+        axis.text(110, 0.97, "over-range", transform=axis.get_xaxis_transform(), fontsize=7, ha="center",
+                  va="top", rotation=90)
         axis.axhline(0, color="black", linewidth=0.5)
 
         scale = "2 mA" if hirange else "200 uA"
@@ -66,10 +66,10 @@ def plot(errors, title, path):
         axis.set_xticks([1, 2, 5, 10, 20, 50, 100], labels=["1", "2", "5", "10", "20", "50", "100"])
         axis.set_xlim(0.8, 130)
         axis.set_xlabel("input (% of full scale)", fontsize=8)
-        axis.legend(fontsize=7, loc="best")
-    axes[0].set_ylabel("gain error (% of reading)", fontsize=8)
-    top = max(max(LIMITS_PCT.values()), *(abs(value) for value in errors.values())) * 1.25
-    axes[0].set_ylim(-top, top)
+        axis.set_ylabel("gain error (% of reading)", fontsize=8)
+        top = max(limit, *(abs(value) for value in values)) * 1.25
+        axis.set_ylim(-top, top)
+        axis.legend(fontsize=7, loc="lower right", bbox_to_anchor=(0.93, 0.12))
     finish(figure, [axes], title, path, "plot_gain_input")
 
 

@@ -75,7 +75,7 @@ def test_alarm_against_log(tmp_path):
 
 
 def test_garbled_reversed_or_missing_data_fails(tmp_path):
-    print("checking a garbled line, reversed time and a missing alarm.dat")
+    print("checking a garbled line, reversed time, data that stop at the return and a missing alarm.dat")
     folder = write_alarm(tmp_path / "garbled")
     lines = (folder / "alarm.dat").read_text().splitlines()
     lines[100] = lines[100].rsplit(" ", 1)[0] + " nan"
@@ -84,6 +84,11 @@ def test_garbled_reversed_or_missing_data_fails(tmp_path):
         plot_alarm.alarm_run(folder, VDD, VDDL)
     with pytest.raises(MeasureError, match="does not rise"):
         plot_alarm.alarm_run(write_alarm(tmp_path / "reverse", reverse=True), VDD, VDDL)
+    folder = write_alarm(tmp_path / "short")
+    lines = (folder / "alarm.dat").read_text().splitlines()
+    (folder / "alarm.dat").write_text("\n".join(lines[:482]) + "\n")
+    with pytest.raises(MeasureError, match="not over the open load"):
+        plot_alarm.alarm_run(folder, VDD, VDDL)
     folder = write_alarm(tmp_path / "missing")
     (folder / "alarm.dat").unlink()
     with pytest.raises(OSError):
