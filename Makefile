@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mirror.toml
 CELLS := bias_gen vi_amp set_res cascode_reg cascode_out ref_filter leg_array leg_trim \
-         level_shift gate_drive switch_decode std_ref slow_hold
+         level_shift gate_drive switch_decode std_ref slow_hold dref_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)

@@ -26,6 +26,9 @@ xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 0.2p
 
+* drain reference clamp, as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 * legs: leg 1 under calibration, leg 0 at the input, the rest at the output, other trims at V_TREF
 * H1 is CALH itself, which leaves S_hold shorted and out of the noise path: the kit gives a
 * fully-on nfet_g5v0d10v5 negative thermal noise. The switch's kT/C is left out.

@@ -1,5 +1,5 @@
 Output path transfer with the output forced across its range
-.param hirange = 1 fs_frac = 0.9
+.param hirange = 1 fs_frac = 0.9 out_drop = 1.5
 
 * supplies and range
 vdd vdd 0 {vdd}
@@ -17,6 +17,9 @@ rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop rss 0 rng set_res
 vrss rss 0 0
+
+* drain reference clamp, as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -46,13 +49,13 @@ xrefcal vdd 0 nin nref_cal ref_filter
 xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
 
-* output cascode, OUT forced through 10 ohm from 0 V to VDD - 1.5 V
+* output cascode, OUT forced through 10 ohm from 0 V to VDD - out_drop
 xrefout vdd 0 nin nref_out ref_filter
 xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep sweep 0 0
-eforce out_f 0 sweep 0 {vdd - 1.5}
+eforce out_f 0 sweep 0 {vdd - out_drop}
 
 * KLU stopped the sweep on false solutions at ss_cold, 5.5 V, RANGE = 0, with a reference filter node 190 mV
 * off NIN, so this deck takes the Sparse solver.

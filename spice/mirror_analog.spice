@@ -14,6 +14,11 @@ xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen
 xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
 xset RTOP RSS VSS RNG set_res
 
+* drain reference clamp
+* At high leg current VDREF follows the common gate, so each leg keeps its saturation margin at ff, 125 C
+* and 120 % of full scale with the set resistor low.
+xdref VDD VSS G VDREF dref_clamp
+
 * drain regulation of IN, OUT and CAL
 * OUT and CAL take NIN as their reference through filters of their own, so that only the OUT regulator's
 * offset stands between NOUT and NIN, and NIN's step at a slot change is averaged out.

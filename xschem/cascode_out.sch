@@ -134,19 +134,20 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1600 30 0 0 {name=l82 lab=GC}
 T {2 pF: crossover 0.3 to 1.1 MHz (low range) and 3.3 to 5.8 MHz (high range)} 1620 -20 0 0 0.2 0.2 {}
 T {regulated cascode} 2000 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MC L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MC L=0.5 W=900 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l83 lab=GC}
 C {lab_pin.sym} 2020 0 0 0 {name=l84 lab=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l85 lab=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l86 lab=D}
-T {W/L 300/0.5: VDSsat 0.27 V at 2 mA, slow and cold.
+T {W/L 900/0.5: VDSsat 0.25 V at 2.6 mA, fast and hot, so OUT reaches
+VDD - 1.6 V at 120 % of full scale with VDSsat + 0.15 V across MC.
 Own n-well on its source X: at 5.5 V with OUT near 0 V it holds
 over 4 V, and its impact-ionisation current must return into NOUT} 2040 -20 0 0 0.2 0.2 {}
 T {well junction} 2300 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 2300 0 0 0 {name=DW model=model__parasitic__diode_pd2nw area=6.3e14 perim=1.2e8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2300 0 0 0 {name=DW model=model__parasitic__diode_pd2nw area=1.9e15 perim=2.0e8 spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 0 {name=l87 lab=X}
 C {lab_pin.sym} 2300 30 0 0 {name=l88 lab=VSS}
-T {n-well of MC to substrate, 48 x 13 um:
+T {n-well of MC to substrate, 74 x 26 um:
 its capacitance and hot leakage load NOUT} 2320 50 0 0 0.2 0.2 {}
 T {folding bias, range scaled} 400 400 0 0 0.3 0.3 {}
 T {1 uA into MPB1, as MT0 into the tail} 40 130 0 0 0.2 0.2 {}

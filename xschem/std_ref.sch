@@ -44,12 +44,14 @@ C {lab_pin.sym} 20 370 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l12 lab=VCP}
 T {follower sets the standard cascode gate} 40 380 0 0 0.2 0.2 {}
 T {standard cascode} 400 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MCS L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MCS L=1 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l13 lab=VCP}
 C {lab_pin.sym} 420 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 420 -30 0 0 {name=l15 lab=STDD}
 C {lab_pin.sym} 420 30 0 0 {name=l16 lab=NDIO}
-T {W/L 80/1: drain of the standard leg near VDREF} 440 -20 0 0 0.2 0.2 {}
+T {W/L 400/1: drain of the standard leg near VDREF. Its VSG grows less
+with the leg current than at W 80, where the standard leg fell out of
+saturation at 120 % of full scale, slow and cold} 440 -20 0 0 0.2 0.2 {}
 T {trim replica} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MTR L=3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l17 lab=VTF}
