@@ -26,9 +26,6 @@ xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 0.2p
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 1 under calibration, leg 0 at the input, the rest at the output, other trims at V_TREF
 * H1 is CALH itself, which leaves S_hold shorted and out of the noise path: the kit gives a
 * fully-on nfet_g5v0d10v5 negative thermal noise. The switch's kT/C is left out.
@@ -83,6 +80,9 @@ itest 0 calh dc 0 ac 1
 * kept only in the ratio CH / (CH + CX). The control script sets the weights from the capacitors themselves.
 eheldh heldh 0 calh 0 1
 eheld held heldh xslow1.x 0 0
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds
 * is estimated here from .noise with the loop closed at DC. The loop's own pole at

@@ -29,9 +29,6 @@ xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 0.2p
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 0 at the input, leg 1 calibrated and then held at the output, leg 2 under calibration while
 * leg 1 holds, the rest at the output with their trims at V_TREF
 xlegs vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd_arr s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -100,6 +97,9 @@ xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0
 vmcal ncal_arr ncal 0
 xrefcal vdd 0 nin nref_cal ref_filter
 xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 .control
 * calibrate leg 1 in the slow mode

@@ -45,9 +45,6 @@ cw_hold0 ghold0 0 20f
 cw_hold1 ghold1 0 20f
 cw_hold2 ghold2 0 20f
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * leg array, legs 3 to 11 parked on OUT with their trims at V_TREF
 xarr vdd 0 g nin_arr nout_arr ncal_arr calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 h0 h1 h2
 + vtref vtref vtref vtref vtref vtref vtref vtref vtref gin0 gin1 gin2 vdd vdd vdd vdd vdd vdd vdd
@@ -104,6 +101,9 @@ xa2 a2_buf 0 0 vddl vddl a2 sky130_fd_sc_hd__buf_1
 vb2 b2_src 0 pwl(0 {0*vddl} 200n {0*vddl} 201n {1*vddl})
 rb2 b2_src b2_buf 1k
 xb2 b2_buf 0 0 vddl vddl b2 sky130_fd_sc_hd__buf_1
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 * Gear integration, because the glitch is read from an instantaneous current, which trapezoidal integration makes ring.
 .option method=gear

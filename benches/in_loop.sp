@@ -21,9 +21,6 @@ xrset rtop 0 0 rng set_res
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 0.2p
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
@@ -60,11 +57,14 @@ xcas vdd 0 nin nsense rtop vdref ib_in rng rngb cascode_reg
 vinj nsense nin dc 0 ac 1
 iinj 0 nsense dc 0 ac 0
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .csparam write_data = {write_data}
 
 .control
 set curplotdb = 1
-foreach level 0.01 0.1 1.0
+foreach level 0.01 0.1 1.0 1.2
   alter vvin dc = $level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

@@ -11,9 +11,6 @@ xreg_out vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 xrefcal vdd 0 nin nref_cal ref_filter
 xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs, every trim at V_TREF
 xarray vdd 0 g nin nout ncal calh stds std_meter
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -93,6 +90,9 @@ rgcal8 gcal0 gcal8 1
 rgcal9 gcal0 gcal9 1
 rgcal10 gcal0 gcal10 1
 rgcal11 gcal0 gcal11 1
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 .control
 * each leg on IN in turn, against the standard at the same common gate

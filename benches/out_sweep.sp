@@ -20,9 +20,6 @@ xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xrset rtop rss 0 rng set_res
 vrss rss 0 0
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
@@ -57,6 +54,9 @@ xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep out_f 0 0
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 .csparam vtop = {vdd - 0.7}
 .csparam vstep = {vstep}

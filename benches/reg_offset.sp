@@ -17,9 +17,6 @@ rvin vin_src vin 1k
 xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
 xset rtop 0 0 rng set_res
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output, every other trim at V_TREF
 xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + vtref h1 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
@@ -52,6 +49,9 @@ xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
 
 * load
 rload out 0 500
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 * starting point
 * Newton fails from the default start at some mismatch draws, so the drain, reference, set-resistor and

@@ -26,9 +26,6 @@ iinj 0 g dc 0 ac 0
 * wire load of the common gate outside the array, as in mirror_analog
 cwire g 0 {cwire}
 
-* drain reference clamp, as in mirror_analog
-xdref vdd 0 g vdref dref_clamp
-
 * legs: leg 0 is the input leg, leg 1 under calibration, the rest at the output
 xlegs vdd 0 g nin nout ncal vtref stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref vtref
 + 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -45,11 +42,14 @@ vstdd stdd 0 {vdd - 0.9}
 xcas vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
 xrset rtop 0 0 rng set_res
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .csparam write_data = {write_data}
 
 .control
 set curplotdb = 1
-foreach level 0.01 0.1 1.0
+foreach level 0.01 0.1 1.0 1.2
   alter vsrc dc = $level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

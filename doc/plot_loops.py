@@ -6,7 +6,7 @@ import sys
 from plot_data import MeasureError, interpolate, interpolate_crossing, need_all, pick, finish, plot_main, read_table, read_values
 
 RANGES = (1, 0)
-LEVELS = ("0.01", "0.1", "1.0")
+LEVELS = ("0.01", "0.1", "1.0", "1.2")
 PM_TOLERANCE = 0.5
 
 
@@ -55,7 +55,7 @@ def plot(loops, title, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.2), dpi=90, sharex=True)
-    colours = dict(zip(LEVELS, ("tab:green", "tab:orange", "tab:blue")))
+    colours = dict(zip(LEVELS, ("tab:green", "tab:orange", "tab:blue", "tab:red")))
     for column, hirange in enumerate(RANGES):
         gain, phase = axes[0][column], axes[1][column]
 

@@ -14,11 +14,6 @@ xbias VDD VSS RNG RNGB IB_VI IB_IN IB_OUT IB_CAL IB_STD VDREF VTREF bias_gen
 xvi VDD VSS VIN RTOP G IB_VI RNG RNGB vi_amp
 xset RTOP RSS VSS RNG set_res
 
-* drain reference clamp
-* At high leg current VDREF follows the common gate, so each leg keeps its saturation margin at ff, 125 C
-* and 120 % of full scale with the set resistor low.
-xdref VDD VSS G VDREF dref_clamp
-
 * drain regulation of IN, OUT and CAL
 * OUT and CAL take NIN as their reference through filters of their own, so that only the OUT regulator's
 * offset stands between NOUT and NIN, and NIN's step at a slot change is averaged out.
@@ -124,4 +119,10 @@ cw_hold8 GHOLD8 VSS 20f
 cw_hold9 GHOLD9 VSS 20f
 cw_hold10 GHOLD10 VSS 20f
 cw_hold11 GHOLD11 VSS 20f
+
+* drain reference clamp
+* At high leg current VDREF follows the common gate, so each leg keeps its saturation margin at ff, 125 C
+* and 120 % of full scale with the set resistor low. It stands last, so that the mismatch draws of the
+* devices above stay those of the circuit without it.
+xdref VDD VSS G VDREF dref_clamp
 .ends mirror_analog

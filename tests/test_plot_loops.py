@@ -35,7 +35,7 @@ def write_loop(path, dc_gain=1000, pole1=1e3, pole2=1e6, phase_sign=1):
     write_table(path, ["frequency", "loop_db", "loop_ph"], rows)
 
 
-def write_loop_run(folder, hirange, gains=(10, 100, 1000), logged=None, phase_sign=1):
+def write_loop_run(folder, hirange, gains=(10, 100, 1000, 3000), logged=None, phase_sign=1):
     write_run(folder, hirange=float(hirange), write_data=1.0)
     margins = []
     for level, gain in zip(plot_loops.LEVELS, gains):
@@ -75,7 +75,7 @@ def test_run_agrees_with_its_log(tmp_path):
 def test_swapped_phase_sign_or_order_fails(tmp_path):
     with pytest.raises(MeasureError, match="give"):
         plot_loops.loop_run(write_loop_run(tmp_path / "sign", 1, phase_sign=-1))
-    margins = [exact_margin(gain, 1e3, 1e6)[1] for gain in (10, 100, 1000)]
+    margins = [exact_margin(gain, 1e3, 1e6)[1] for gain in (10, 100, 1000, 3000)]
     with pytest.raises(MeasureError, match="give"):
         plot_loops.loop_run(write_loop_run(tmp_path / "order", 1, logged=margins[::-1]))
 
