@@ -60,6 +60,9 @@ valarm nout nout_alarm 0
 xalarm vdd vddl 0 nout_alarm out gc_out ib_alarm vdd 0 alm out_alarm
 calm alm 0 20f
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 * load of 100 pF, OUT held at VDD - vtop through 1 ohm until the load opens
 * The switch belongs to the load, outside the IP.
 cload out 0 100p

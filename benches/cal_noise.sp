@@ -81,6 +81,9 @@ itest 0 calh dc 0 ac 1
 eheldh heldh 0 calh 0 1
 eheld held heldh xslow1.x 0 0
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 * Transient runs in ngspice carry no device noise, so the noise that one calibration holds
 * is estimated here from .noise with the loop closed at DC. The loop's own pole at
 * 1 / (2 pi tau) bands the noise at CALH, so the integral of the held voltage is what the hold

@@ -91,6 +91,9 @@ rgcal9 gcal0 gcal9 1
 rgcal10 gcal0 gcal10 1
 rgcal11 gcal0 gcal11 1
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .control
 * each leg on IN in turn, against the standard at the same common gate
 let leg = 0

@@ -50,6 +50,9 @@ xreg_cal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 * load
 rload out 0 500
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 * starting point
 * Newton fails from the default start at some mismatch draws, so the drain, reference, set-resistor and
 * integrating nodes start near where they settle.

@@ -42,11 +42,14 @@ vstdd stdd 0 {vdd - 0.9}
 xcas vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrset rtop 0 0 rng set_res
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .csparam write_data = {write_data}
 
 .control
 set curplotdb = 1
-foreach level 0.01 0.1 1.0
+foreach level 0.01 0.1 1.0 1.2
   alter vsrc dc = $level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
