@@ -6,7 +6,8 @@ to 29 come from a later review of the built circuit (its netlists, waveforms ove
 estimate) and from the crossing runs. Rows 30 to 38 come from a review of the drawn and modelled IP, and rows
 39 to 42 from a review of the changed drain regulators by a reviewer who had no part in them, who worked a
 RANGE change, NIN's step at a slot change, the slowest corner and 4.5 V cold at full scale through the first
-cut with short runs of single blocks. Each finding below names a case that fails, its severity, the fix
+cut with short runs of single blocks. Rows 43 to 47 come from a review of the plan's modes beyond the
+specification (power-down, output alarm, over-range) before they were built. Each finding below names a case that fails, its severity, the fix
 folded into the design, and the bench or run that covers it. A row whose test is not built yet says so.
 
 .. list-table::
@@ -314,3 +315,53 @@ folded into the design, and the bench or run that covers it. A row whose test is
      - Switching MPB2's current with RANGE fixed it but raised the offset sigma to 3.2 mV, so it was not kept.
        No figure moves at 1 %.
      - outpath and out_loop at their corners
+   * - 43
+     - Power-down with EN low, VIN = 1.0 V, RANGE = 1, tt: the sequencer in reset keeps leg 0 on S_in, the
+       unbiased regulator's second cascode is fully on and vi_amp's output device keeps gain on leakage, so the
+       input leg carries about 200 uA against the 1 uA budget.
+     - serious
+     - While EN is low, G is pulled to VDD and vi_amp's second stage is held off, the three cascode gates are
+       pulled to VDD, bias_gen's reference and start-up are off, and every M_T source is opened. Before the fix
+       the IP drew 3.56 mA at tt with EN low.
+     - power-down bench (powerdown_iq_typ, powerdown_iq_hot, powerdown_leak at every corner, both ranges);
+       planted fault reg_pullup_on_bias
+   * - 44
+     - An open load at 5 % of full scale, RANGE = 0, 100 pF: OUT charges at about 0.08 V/us, and a detector on
+       the regulator's gate would wait for its 2 V slew on a 1 uA tail, beyond 10 us from the open.
+     - serious
+     - The alarm counts from OUT passing VDD - 1.0 V, and its detector watches the output cascode's
+       source-drain voltage with a comparator and the shunt's current against its own 1 uA unit, so the
+       regulator's slew is out of its path. ALM rises before OUT reaches VDD - 1.0 V at every corner.
+     - alarm bench (alarm_delay, 5 % of full scale, every corner, both ranges); whole bench (open_alarm_delay
+       at 120 %, through the sequencer's filter to the pin)
+   * - 45
+     - A threshold on the output cascode's gate between its in-compliance values (2.06 V at 4.5 V, ss, -40 C,
+       120 % with the set resistor low, up to about 4.0 V at 5.5 V, ff, 125 C, 1 %) trips on a working output,
+       and the gate's slew after a wake-up pulses it.
+     - serious
+     - No gate threshold: the comparator trips once OUT comes within 0.27 to 0.37 V of NOUT, above the
+       compliance limit at every corner; the sequencer filters ALM over two edges and masks it until the third
+       rotation after reset, wake-up or a RANGE change.
+     - alarm bench (alarm_never, alarm_trip_margin, alarm_shunt at 1 %, 100 % and 120 %, both ranges, every
+       corner); cocotb bench (alarm_filter, alarm_during_range_change, enable_mid_slot); planted faults
+       alarm_comparator_swapped and logic_alarm_one_edge
+   * - 46
+     - Over-range at RANGE = 1, ff, 125 C, 120 % with the set resistor low: each leg keeps about 0.40 V against
+       a saturation voltage near 0.63 V, so the gain's sensitivity to V(NOUT) - V(NIN) grows and one mismatch
+       draw gave 0.176 % at 120 % against 0.048 % at 90 %.
+     - serious
+     - V_DREF is clamped to follow the common gate at high leg current, so each leg keeps its saturation
+       margin; the output cascode is three times wider for the compliance to VDD - 1.6 V at 120 %.
+     - whole bench at 120 % (gain_over_high, gain_over_low at every corner, both ranges) and 110 % at tt;
+       outpath at 120 % to VDD - 1.6 V (outpath_over_shift, outpath_over_err_high, outpath_over_err_low);
+       headroom table of the design notes
+   * - 47
+     - After an open load at full scale, RANGE = 0, 5.5 V, ss, -40 C, NOUT sits near 1.5 V and climbs back over
+       10 us, and each leg leaving OUT for CAL pulls NCAL about 1.75 V low, leaving about 0.1 % on that leg after
+       two rotations.
+     - serious
+     - A shunt, a copy of the output cascode on its gate, takes the legs' current from NOUT once the comparator
+       trips, so NOUT stays within about 80 mV of NIN through an open load at 5 % of full scale and the
+       calibration never sees a wrong drain voltage.
+     - alarm bench (alarm_nout_mv, alarm_return_mv); whole bench with the load opened at 120 % (open_gain_high,
+       open_gain_low, open_ripple at every corner, both ranges)

@@ -100,14 +100,15 @@ C {lab_pin.sym} 820 1230 0 0 {name=l60 lab=VSS}
 T {ENB falls once OUT passes VTH, where the output cascode
 has less than about 0.35 V across it} 840 130 0 0 0.2 0.2 {}
 T {shunt} 1200 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MSW L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MSW L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l61 lab=ENB}
 C {lab_pin.sym} 1220 0 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=NOUT}
 C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=SS}
 T {switch on the source side, so that the shunt path
-opens and closes with no swing on a large node} 1240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 150 0 0 {name=MSH L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+opens and closes with no swing on a large node;
+W 60 balances the kick on NOUT as it closes against its drop when it opens} 1240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 150 0 0 {name=MSH L=0.5 W=900 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=l65 lab=GC}
 C {lab_pin.sym} 1220 150 0 0 {name=l66 lab=NOUT}
 C {lab_pin.sym} 1220 120 0 0 {name=l67 lab=SS}
@@ -115,10 +116,10 @@ C {lab_pin.sym} 1220 180 0 0 {name=l68 lab=DD}
 T {copy of the output cascode on its gate, in a well of its own on NOUT, so that it takes
 the legs' current at the gate voltage that the output cascode needs, and the gate
 does not move when the load opens or returns} 1240 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1200 300 0 0 {name=DWS model=model__parasitic__diode_pd2nw area=6.3e14 perim=1.2e8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1200 300 0 0 {name=DWS model=model__parasitic__diode_pd2nw area=1.9e15 perim=2.0e8 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l69 lab=NOUT}
 C {lab_pin.sym} 1200 330 0 0 {name=l70 lab=VSS}
-T {n-well of MSH to substrate, 48 x 13 um} 1220 350 0 0 0.2 0.2 {}
+T {n-well of MSH to substrate, 74 x 26 um, as the output cascode's} 1220 350 0 0 0.2 0.2 {}
 T {detector} 1600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MDS L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l71 lab=DD}
