@@ -57,11 +57,14 @@ xcas vdd 0 ncal nsense calh nref_cal ib_cal rng rngb vdd cascode_reg
 vinj nsense ncal dc 0 ac 1
 iinj 0 nsense dc 0 ac 0
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .csparam write_data = {write_data}
 
 .control
 set curplotdb = 1
-foreach level 0.01 0.1 1.0
+foreach level 0.01 0.1 1.0 1.2
   alter vvin dc = $level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

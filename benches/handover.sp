@@ -102,6 +102,9 @@ vb2 b2_src 0 pwl(0 {0*vddl} 200n {0*vddl} 201n {1*vddl})
 rb2 b2_src b2_buf 1k
 xb2 b2_buf 0 0 vddl vddl b2 sky130_fd_sc_hd__buf_1
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 * Gear integration, because the glitch is read from an instantaneous current, which trapezoidal integration makes ring.
 .option method=gear
 

@@ -60,12 +60,14 @@ cload out 0 100p
 * output alarm, enabled
 vddl vddl 0 {vddl}
 xalarm vdd vddl 0 nout out gc_out ib_alarm vdd 0 alm out_alarm
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 .csparam write_data = {write_data}
 
 .control
 set curplotdb = 1
-foreach level 0.01 0.1 1.0
+foreach level 0.01 0.1 1.0 1.2
   alter vvin dc = $level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

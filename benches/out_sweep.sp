@@ -58,6 +58,8 @@ vsweep out_f 0 0
 * output alarm, enabled
 vddl vddl 0 {vddl}
 xalarm vdd vddl 0 nout out gc_out ib_alarm vdd 0 alm out_alarm
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 .csparam vtop = {vdd - 0.7}
 .csparam vstep = {vstep}

@@ -1,5 +1,5 @@
 Output path transfer with the output forced across its range
-.param hirange = 1 fs_frac = 0.9
+.param hirange = 1 fs_frac = 0.9 out_drop = 1.5
 
 * supplies and range
 vdd vdd 0 {vdd}
@@ -46,13 +46,16 @@ xrefcal vdd 0 nin nref_cal ref_filter
 xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
 
-* output cascode, OUT forced through 10 ohm from 0 V to VDD - 1.5 V
+* output cascode, OUT forced through 10 ohm from 0 V to VDD - out_drop
 xrefout vdd 0 nin nref_out ref_filter
 xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm vdd cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vsweep sweep 0 0
-eforce out_f 0 sweep 0 {vdd - 1.5}
+eforce out_f 0 sweep 0 {vdd - out_drop}
+
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
 
 * output alarm, enabled
 vddl vddl 0 {vddl}

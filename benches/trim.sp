@@ -82,6 +82,9 @@ vmcal ncal_arr ncal 0
 xrefcal vdd 0 nin nref_cal ref_filter
 xcas vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
 
+* drain reference clamp, last as in mirror_analog
+xdref vdd 0 g vdref dref_clamp
+
 .control
 * reach: leg current with the hold node at VTREF and with M_T off
 op

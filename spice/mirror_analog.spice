@@ -126,4 +126,10 @@ cw_hold8 GHOLD8 VSS 20f
 cw_hold9 GHOLD9 VSS 20f
 cw_hold10 GHOLD10 VSS 20f
 cw_hold11 GHOLD11 VSS 20f
+
+* drain reference clamp
+* At high leg current VDREF follows the common gate, so each leg keeps its saturation margin at ff, 125 C
+* and 120 % of full scale with the set resistor low. It stands last, so that the mismatch draws of the
+* devices above stay those of the circuit without it.
+xdref VDD VSS G VDREF dref_clamp
 .ends mirror_analog
