@@ -4,7 +4,7 @@
 import math
 import sys
 
-from plot_data import MeasureError, finish, need, pick, plot_main, read_values
+from plot_data import MeasureError, need, pick, plot_main, read_values, save
 
 import powerdown_post
 
@@ -24,13 +24,10 @@ def powerdown_run(folder):
     if not math.isclose(result["iq_ua"], logged, rel_tol=AGREEMENT):
         raise MeasureError(f"{folder}: the averages give {result['iq_ua']:.6g} uA, post.log gives {logged:.6g} uA")
 
-    # refuse what a log scale cannot draw, which is also a supply read with the wrong sign
-    for window in WINDOWS:
-        if result[f"iq_{window}_ua"] <= 0:
-            raise MeasureError(f"{folder}: the supply current with {WINDOWS[window]} reads "
-                               f"{result[f'iq_{window}_ua']:.4g} uA, not above zero")
-        if result[f"leak_{window}_na"] == 0:
-            raise MeasureError(f"{folder}: the OUT leakage with {WINDOWS[window]} reads exactly zero")
+    # refuse what a log scale cannot draw
+    for name in ("iq_low_ua", "iq_high_ua", "leak_low_na", "leak_high_na"):
+        if result[name] == 0:
+            raise MeasureError(f"{folder}: {name} reads exactly zero")
     return result
 
 
@@ -41,8 +38,9 @@ def collect(runs):
             conditions, folder = pick(runs, CORNER, hirange=hirange, temp=temp)
             points[hirange, temp] = powerdown_run(folder) | {"vdd": conditions["vdd"]}
             point = points[hirange, temp]
-            print(f"plot_powerdown: RANGE = {hirange}, {temp} C, supply {point['iq_ua']:.4g} uA, OUT leakage "
-                  f"{point['leak_low_na']:.4g} nA at 0 V and {point['leak_high_na']:.4g} nA at VDD - 1.5 V")
+            print(f"plot_powerdown: RANGE = {hirange}, {temp} C, supply {point['iq_low_ua']:.4g} uA with OUT at 0 V "
+                  f"and {point['iq_high_ua']:.4g} uA at VDD - 1.5 V, OUT leakage {point['leak_low_na']:.4g} nA "
+                  f"and {point['leak_high_na']:.4g} nA")
     return points
 
 
@@ -52,45 +50,40 @@ def plot(points, title, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.8), dpi=90)
-    current_axis, leak_axis = axes
     colours = {1: "tab:blue", 0: "tab:red"}
     markers = {1: "o", 0: "s"}
     sizes = {1: 6, 0: 3.5}
     styles = {"low": "-", "high": "--"}
-    for hirange in RANGES:
-        colour = colours[hirange]
+    panels = ((axes[0], "iq_{}_ua", IQ_BUDGET_UA, "uA", "budget at 27 C", "VDD and VDDL current (uA)",
+               "supply current, filled delivered, hollow absorbed"),
+              (axes[1], "leak_{}_na", LEAK_BUDGET_NA, "nA", "budget at 125 C", "abs(OUT leakage) (nA)",
+               "OUT leakage, filled sourced, hollow sunk"))
+    for axis, name, budget, unit, budget_text, label, heading in panels:
 
-        # draw the supply current, the worse of the two OUT voltages
-        currents = [points[hirange, temp]["iq_ua"] for temp in TEMPERATURES]
-        current_axis.plot(TEMPERATURES, currents, color=colour, marker=markers[hirange], markersize=sizes[hirange],
-                          label=f"RANGE = {hirange}, {currents[1]:.3g} uA at 27 C, {currents[-1]:.3g} uA at 125 C")
+        # draw each magnitude, filled where it flows out of the IP's pin and hollow where it flows in
+        for hirange in RANGES:
+            for window, style in styles.items():
+                values = [points[hirange, temp][name.format(window)] for temp in TEMPERATURES]
+                axis.plot(TEMPERATURES, [abs(value) for value in values], color=colours[hirange], linestyle=style,
+                          linewidth=1, label=f"RANGE = {hirange}, {WINDOWS[window]}")
+                for temp, value in zip(TEMPERATURES, values):
+                    axis.plot(temp, abs(value), color=colours[hirange], marker=markers[hirange],
+                              markersize=sizes[hirange], markerfacecolor=colours[hirange] if value > 0 else "white")
 
-        # draw the leakage magnitude, filled where the IP sources and hollow where it sinks
-        for window, style in styles.items():
-            leaks = [points[hirange, temp][f"leak_{window}_na"] for temp in TEMPERATURES]
-            leak_axis.plot(TEMPERATURES, [abs(value) for value in leaks], color=colour, linestyle=style, linewidth=1,
-                           label=f"RANGE = {hirange}, {WINDOWS[window]}")
-            for temp, value in zip(TEMPERATURES, leaks):
-                leak_axis.plot(temp, abs(value), color=colour, marker=markers[hirange], markersize=sizes[hirange],
-                               markerfacecolor=colour if value > 0 else "white")
-
-    current_axis.axhline(IQ_BUDGET_UA, color="black", linestyle=":", linewidth=1)
-    current_axis.text(-40, IQ_BUDGET_UA * 1.15, f"budget at 27 C, {IQ_BUDGET_UA:g} uA", fontsize=7)
-    current_axis.set_yscale("log")
-    current_axis.set_ylabel("VDD and VDDL current (uA)", fontsize=8)
-    current_axis.set_title("supply current, worse of the two OUT voltages", fontsize=9)
-    current_axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, 0.93))
-
-    leak_axis.axhline(LEAK_BUDGET_NA, color="black", linestyle=":", linewidth=1)
-    leak_axis.text(-40, LEAK_BUDGET_NA * 1.15, f"budget at 125 C, {LEAK_BUDGET_NA:g} nA", fontsize=7)
-    leak_axis.set_yscale("log")
-    leak_axis.set_ylabel("abs(OUT leakage) (nA)", fontsize=8)
-    leak_axis.set_title("OUT leakage, filled sourced, hollow sunk", fontsize=9)
-    leak_axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, 0.93))
-    for axis in axes:
+        axis.axhline(budget, color="black", linestyle=":", linewidth=1)
+        axis.text(TEMPERATURES[0], budget * 1.15, f"{budget_text}, {budget:g} {unit}", fontsize=7)
+        axis.set_yscale("log")
+        axis.set_ylabel(label, fontsize=8)
+        axis.set_title(heading, fontsize=9)
         axis.set_xlabel("temperature (C)", fontsize=8)
         axis.set_xticks(TEMPERATURES)
-    finish(figure, [axes], title, path, "plot_powerdown")
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7, frameon=False)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, path, "plot_powerdown")
 
 
 def main(argv):

@@ -44,12 +44,21 @@ def test_worse_window_in_either_order(tmp_path):
     assert second["iq_ua"] == pytest.approx(0.51, abs=1e-9)
 
 
-def test_log_apart_or_wrong_sign_fails(tmp_path):
-    print("checking a post.log twice the averages and a supply read with its sign swapped")
+def test_absorbed_current_keeps_its_sign(tmp_path):
+    print("checking a window in which VDD absorbs 0.05 uA")
+    result = plot_powerdown.powerdown_run(write_powerdown(tmp_path, vdd=(-0.2e-6, 0.06e-6)))
+    assert result["iq_high_ua"] == pytest.approx(-0.05, abs=1e-9)
+    assert result["iq_ua"] == pytest.approx(0.21, abs=1e-9)
+
+
+def test_log_apart_or_zero_fails(tmp_path):
+    print("checking a post.log twice the averages, one with the sign swapped, and a leakage of exactly zero")
     with pytest.raises(MeasureError, match="post.log gives"):
         plot_powerdown.powerdown_run(write_powerdown(tmp_path / "double", logged_ua=0.42))
-    with pytest.raises(MeasureError, match="not above zero"):
-        plot_powerdown.powerdown_run(write_powerdown(tmp_path / "swapped", vdd=(0.2e-6, 0.1e-6), logged_ua=-0.09))
+    with pytest.raises(MeasureError, match="post.log gives"):
+        plot_powerdown.powerdown_run(write_powerdown(tmp_path / "swapped", logged_ua=-0.21))
+    with pytest.raises(MeasureError, match="leak_low_na reads exactly zero"):
+        plot_powerdown.powerdown_run(write_powerdown(tmp_path / "zero", out=(0.0, -12e-9)))
 
 
 def test_missing_or_garbled_log_fails(tmp_path):
