@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps netlists rtl typ corners mc mc-table crossings plots test signoff gds layout layout-plot pex model logic datasheet clean
+.PHONY: all deps netlists rtl typ corners mc mc-table crossings headroom plots test signoff gds layout layout-plot pex model logic datasheet clean
 
 all: netlists rtl gds
 
@@ -85,6 +85,12 @@ crossings: all
 	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0 || status=1; \
 	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5 || status=1; \
 	exit $$status
+
+# leg, switch and output cascode headroom at DC, from 1 % to 120 % of full scale
+# The deck reads the legs' inner drain nodes, which only the schematic of leg_array names.
+headroom: netlists
+	$(CROSS_SIM) headroom --schematic --corner tt,ss_cold,ff_hot,ss_passive_low,ff_passive_high \
+	    --at fs_frac=0.01,0.5,0.9,1.0,1.1,1.2 --at hirange=1,0 --at out_drop=1.5,1.6 --out build/headroom
 
 # hold-voltage plots of one seed at typical
 PLOTS := build/signoff/plots
@@ -165,7 +171,7 @@ datasheet: all deps
 	$(DATASHEET_SIM) $(LOOPS) --corner tt --at hirange=1,0 --at write_data=1 --out $(DATASHEET)/loops
 	for loop in $(LOOPS); do \
 	    python3 doc/plot_loops.py $(DATASHEET)/loops/spec/$$loop/*/ --output doc/$$loop.png \
-	        --title "$$loop bench, loop gain by Tian's method at three VIN levels, tt, 5.0 V, 27 C, nominal devices, extracted leg_array" \
+	        --title "$$loop bench, loop gain by Tian's method at four VIN levels, tt, 5.0 V, 27 C, nominal devices, extracted leg_array" \
 	        || exit 1; \
 	done
 	$(DATASHEET_SIM) startup --corner tt,ss_cold,ff_hot --at ramp_us=1,1000 --at write_data=1 --out $(DATASHEET)/startup

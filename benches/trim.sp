@@ -2,6 +2,10 @@ Calibration loop trim reach and residual
 .param hirange = 1 slow = 0
 .param sigma6 = {0.042 - hirange * 0.021}
 
+* More operating-point iterations: with the standard cascode at W 400 the default 100 fell back to a
+* transient op at ss_cold, RANGE = 0, which left the calibration loop short of its settled point.
+.option itl1=2000
+
 * supplies and range
 vdd vdd 0 {vdd}
 vrng rng_src 0 {hirange * vdd}
