@@ -89,7 +89,7 @@ crossings: all
 # leg, switch and output cascode headroom at DC, from 1 % to 120 % of full scale
 # The deck reads the legs' inner drain nodes, which only the schematic of leg_array names.
 headroom: netlists
-	$(CROSS_SIM) headroom --schematic --corner tt,ss_cold,ff_hot,ss_passive_low,ff_passive_high \
+	$(CROSS_SIM) headroom -j 2 --schematic --corner tt,ss_cold,ff_hot,ss_passive_low,ff_passive_high \
 	    --at fs_frac=0.01,0.5,0.9,1.0,1.1,1.2 --at hirange=1,0 --at out_drop=1.5,1.6 --out build/headroom
 
 # hold-voltage plots of one seed at typical
