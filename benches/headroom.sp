@@ -9,12 +9,12 @@ vrngb rngb_src 0 {(1 - hirange) * vdd}
 rrngb rngb_src rngb 1k
 
 * bias
-xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref bias_gen
+xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 
 * V-I converter, input through its source resistance
 vvin vin_src 0 {fs_frac}
 rvin vin_src vin 1k
-xvi vdd 0 vin rtop g ib_vi rng rngb vi_amp
+xvi vdd 0 vin rtop g ib_vi rng rngb vdd 0 vi_amp
 xrset rtop rss 0 rng set_res
 vrss rss 0 0
 
@@ -27,28 +27,28 @@ xlegs vdd 0 g nin nout ncal calh stds stdd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + 0 vdd 0 0 0 0 0 0 0 0 0 0
 + vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + leg_array
-xtrim0 s0 vtref 0 rng leg_trim
-xtrim1 s1 h1 0 rng leg_trim
-xtrim2 s2 vtref 0 rng leg_trim
-xtrim3 s3 vtref 0 rng leg_trim
-xtrim4 s4 vtref 0 rng leg_trim
-xtrim5 s5 vtref 0 rng leg_trim
-xtrim6 s6 vtref 0 rng leg_trim
-xtrim7 s7 vtref 0 rng leg_trim
-xtrim8 s8 vtref 0 rng leg_trim
-xtrim9 s9 vtref 0 rng leg_trim
-xtrim10 s10 vtref 0 rng leg_trim
-xtrim11 s11 vtref 0 rng leg_trim
+xtrim0 s0 vtref 0 rng vdd leg_trim
+xtrim1 s1 h1 0 rng vdd leg_trim
+xtrim2 s2 vtref 0 rng vdd leg_trim
+xtrim3 s3 vtref 0 rng vdd leg_trim
+xtrim4 s4 vtref 0 rng vdd leg_trim
+xtrim5 s5 vtref 0 rng vdd leg_trim
+xtrim6 s6 vtref 0 rng vdd leg_trim
+xtrim7 s7 vtref 0 rng vdd leg_trim
+xtrim8 s8 vtref 0 rng vdd leg_trim
+xtrim9 s9 vtref 0 rng vdd leg_trim
+xtrim10 s10 vtref 0 rng vdd leg_trim
+xtrim11 s11 vtref 0 rng vdd leg_trim
 
 * input and calibration regulators, the calibration loop closed on leg 1
-xregin vdd 0 nin nin rtop vdref ib_in rng rngb cascode_reg
+xregin vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrefcal vdd 0 nin nref_cal ref_filter
-xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 std_ref
+xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
 
 * output cascode, OUT forced through 10 ohm to VDD - out_drop
 xrefout vdd 0 nin nref_out ref_filter
-xcas vdd 0 nout nout out nref_out ib_out rng rngb cascode_out
+xcas vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm vdd cascode_out
 vload out out_m 0
 rforce out_m out_f 10
 vforce out_f 0 {vdd - out_drop}

@@ -206,6 +206,9 @@ def main():
     decks["handover_moved"] = compose(handover, header, netlist, common | {"vos_inject_na": MOVED_NA})
     decks["drain"] = compose(regulator, header, netlist, common)
     decks["drain_moved"] = compose(regulator_template(moved=True), header, netlist, common | {"vos_inject_na": MOVED_NA})
+    headroom = (BENCHES / "headroom.sp").read_text()
+    for name, fs, drop in (("headroom_full", 1.0, 1.5), ("headroom_over", mirror.OVER_FS, 1.6)):
+        decks[name] = compose(headroom, header, netlist, common | {"hirange": 1, "fs_frac": fs, "out_drop": drop})
     for seed in HANDOVER_SEEDS:
         decks[f"handover_seed{seed}"] = compose(handover, mismatch_header(header, seed, folder), netlist, common)
     for seed in REGULATOR_SEEDS:
@@ -221,6 +224,8 @@ def main():
 
     # fit and prediction
     params = fit.fit(benches, corner, hirange, temp)
+    params.leg_margin_full_v = whole_post.need(benches["headroom_full"], "leg_margin")
+    params.leg_margin_over_v = whole_post.need(benches["headroom_over"], "leg_margin")
     (folder / "model_params.json").write_text(json.dumps(params.as_dict(), indent=2) + "\n")
     result = mirror.simulate(params, fs_frac, 3)
     model_gain = (mirror.rotation_transfer(result, 3) - 1) * 100
@@ -251,6 +256,12 @@ def main():
     report("ktc_slow_estimate_pct", mirror.ktc_sigma(params, 1.0, True) * 100)
     report("model_ripple_pct", mirror.rotation_ripple_pct(result, 3))
     report("model_gain_err_pct", model_gain)
+    report("leg_margin_full_mv", mirror.leg_margin_v(params, 1.0) * 1e3)
+    report("leg_margin_over_mv", mirror.leg_margin_v(params, mirror.OVER_FS) * 1e3)
+    report("headroom_loss_over_mv", mirror.headroom_loss_v(params) * 1e3)
+    # the whole bench's first rising edge comes 1 us after EN, and the latest one period after it
+    report("wake_start_us", mirror.wake_start_s(1e-6) * 1e6)
+    report("wake_start_worst_us", mirror.wake_start_s(mirror.SLOT_S) * 1e6)
     if not compare:
         print("model: no whole-circuit run (compare = 0)", file=sys.stderr)
         return 0

@@ -52,6 +52,8 @@ class Parameters:
     leg_charge_in_c: list = field(default_factory=lambda: [0.0] * LEGS)
     leg_charge_out_c: list = field(default_factory=lambda: [0.0] * LEGS)
     leg_hold_charge_c: list = field(default_factory=lambda: [0.0] * LEGS)
+    leg_margin_full_v: float = 0.0
+    leg_margin_over_v: float = 0.0
 
     def as_dict(self):
         return asdict(self)
@@ -324,3 +326,20 @@ def wake_start_s(first_rise_s, period_s=SLOT_S):
     if not 0 < first_rise_s <= period_s:
         raise ValueError(f"the first rising edge must come within one period of EN, not {first_rise_s} s")
     return first_rise_s + (SYNC_EDGES + FAST_SLOTS) * period_s
+
+
+# Headroom at RANGE = 1
+
+# The over-range reaches 120 % of full scale.
+OVER_FS = 1.2
+
+
+def leg_margin_v(params, fs_frac):
+    """Leg source-drain voltage above its saturation voltage, on the line through full scale and 120 %."""
+    slope = (params.leg_margin_over_v - params.leg_margin_full_v) / (OVER_FS - 1.0)
+    return params.leg_margin_full_v + slope * (fs_frac - 1.0)
+
+
+def headroom_loss_v(params, fs_frac=OVER_FS):
+    """Leg margin lost between full scale and fs_frac."""
+    return leg_margin_v(params, 1.0) - leg_margin_v(params, fs_frac)

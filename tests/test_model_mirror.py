@@ -204,3 +204,19 @@ def test_wake_start_refuses_a_late_first_edge():
         mirror.wake_start_s(5e-6)
     with pytest.raises(ValueError):
         mirror.wake_start_s(0.0)
+
+
+def test_leg_margin_known_answer():
+    params = mirror.Parameters(corner="ff_hot", hirange=1, temp_c=125.0, leg_full_scale_a=200e-6,
+                               leg_margin_full_v=0.153, leg_margin_over_v=0.130)
+    assert mirror.leg_margin_v(params, 1.0) == pytest.approx(0.153)
+    assert mirror.leg_margin_v(params, 1.2) == pytest.approx(0.130)
+    assert mirror.leg_margin_v(params, 1.1) == pytest.approx(0.1415)
+    assert mirror.headroom_loss_v(params) == pytest.approx(0.023)
+
+
+def test_headroom_loss_sign_follows_the_margins():
+    params = mirror.Parameters(corner="tt", hirange=1, temp_c=27.0, leg_full_scale_a=200e-6,
+                               leg_margin_full_v=0.10, leg_margin_over_v=0.14)
+    assert mirror.headroom_loss_v(params) == pytest.approx(-0.04)
+    assert mirror.headroom_loss_v(params, 1.1) == pytest.approx(-0.02)

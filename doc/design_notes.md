@@ -601,3 +601,51 @@ A diode area copied from a schematic (area=6.3e14, scaled by signoff only inside
 diode in a hand-written deck and a false 1.67 mA operating point; hand decks give the area in um2. The shunt's
 idle source and drain are high-impedance nodes, and the alarm bench's operating point failed at tt, 100 %,
 RANGE = 0 until it set them with .nodeset.
+
+## Legs in triode at 120 % of full scale
+
+bias_gen's divider put VDREF 0.87 V below VDD at ff_hot, where the legs at 120 % of full scale with the set
+resistor low (263 uA) need 0.36 V of degeneration, 0.63 V of saturation and 0.10 V of switch. Each leg sat
+0.22 V below its saturation voltage, the gain moved by 0.046 % of full scale per mV of V(NOUT) - V(NIN), and one
+mismatch sample read 0.154 % at 120 %. Fix: dref_clamp, a PMOS follower from the filtered common gate, pulls
+VDREF down to about one threshold above G once the leg current is high, and bias_gen's divider sets it below
+that. The output cascode then had 0.001 V of margin at ff_hot, 100 %, OUT = VDD - 1.5 V, so it went from W 300
+to W 900, and std_ref's MCS from W 80 to W 400 to keep the standard leg saturated. The same three mismatch
+samples at ff_hot, 120 %, RANGE = 1 read 0.012, 0.0006 and 0.0005 % against 0.154, 0.028 and 0.045 % before.
+The clamp stands last in mirror_analog and in every bench, so that it draws no mismatch sample anew.
+
+The headroom at RANGE = 1 (make headroom, headroom bench at DC, nominal devices; columns before and after the
+clamp and the wider cascode):
+
+| Element | ff_hot, 120 %, OUT = VDD - 1.6 V | ss_cold, 100 %, OUT = VDD - 1.5 V |
+|---|---|---|
+| VDD - V_DREF | 0.869 → 1.176 V | 0.962 → 0.967 V |
+| degeneration drop | 0.362 → 0.362 V | 0.299 → 0.299 V |
+| leg VSD / VDSsat | 0.411 / 0.631 → 0.712 / 0.581 V | 0.604 / 0.343 → 0.609 / 0.343 V |
+| leg margin above VDSsat | -0.220 → +0.130 V | 0.261 → 0.266 V |
+| switch drop | 0.096 → 0.102 V | 0.059 → 0.059 V |
+| standard leg margin | -0.163 → 0.294 V | 0.096 → 0.221 V |
+| output cascode VSD / VDSsat | 0.704 / 0.394 → 0.398 / 0.251 V | 0.519 / 0.242 → 0.514 / 0.148 V |
+| output cascode margin | 0.310 → 0.147 V | 0.278 → 0.367 V |
+| output cascode gate | 3.42 → 3.32 V | 2.10 → 2.25 V |
+
+Each leg keeps at least 0.130 V above its saturation voltage from 1 to 120 % at the three corners in both
+ranges, the standard leg at least 0.131 V, and the output cascode 0.177 V at 100 % and 0.147 V at 120 %. The
+gain's sensitivity at ff_hot, RANGE = 1 fell from 0.0116 to 0.0033 % per mV at 90 % and from 0.0456 to
+0.0036 % per mV at 120 % (whole bench with vos_inject_na at plus and minus 20 nA). The table's 0.15 V for the
+output cascode is missed by 3 mV at 120 %; at the ss_passive_low crossing the standard leg keeps only 0.069 V at
+120 %, because STDD follows VDREF through a follower's offset. Two attempts (MCS at W 240 and W 400) are
+recorded; regulating STDD against NCAL would close it and is not built.
+
+## Trim bench fell back to a transient operating point
+
+Once MCS was widened, the trim bench at ss_cold, RANGE = 0 left its operating point to a transient fallback and
+read a residual of 3.84 %. Fix: the bench allows 2000 operating-point iterations; the residual is 0.00007 %.
+
+## Wider output cascode kicked NOUT when the load returned
+
+With the output cascode at W 900 and the alarm's shunt still at W 300, the largest V(NOUT) - V(NIN) after the
+load returned at 5 % of full scale read 164 mV at ff_hot, RANGE = 1: the shunt needed a lower gate than the
+cascode, so the cascode took too much as it came back. Fix: the shunt follows the cascode to W 900. A shunt
+switch of W 120 then made NOUT swing 168 mV as it closed at RANGE = 0, and one of W 40 let NOUT dip 106 mV on
+the return; W 60 keeps both within 100 mV (86 and 99 mV at ff_hot).
