@@ -130,6 +130,36 @@ def handover_template(netlist_text):
     return with_lines(template, INJECT.format(nin="nin", nref="nref_out"), HOLD_STEP + HANDOVER_OFFSET)
 
 
+# Leg 0's margin above its saturation voltage, from the headroom deck's circuit at its operating point
+LEG_MARGIN = """
+.control
+op
+let leg_margin = v(s0) - v(xlegs.d0) - abs(@m.xlegs.{device}.{pfet}[vdsat])
+print leg_margin
+.endc
+"""
+
+
+def leg_device(netlist_text, drain="d0", source="s0"):
+    """Name of a leg_array PMOS between drain and source, in the schematic or its extraction, lower case."""
+    for line in handover_run.subcircuit(netlist_text, "leg_array"):
+        words = line.split()
+        if line[0] not in "xXmM" or len(words) < 6 or "pfet" not in words[5].lower():
+            continue
+        if {words[1].lower(), words[3].lower()} == {drain, source}:
+            return words[0].lower()
+    raise BenchError(f"no PMOS joins {drain} and {source} in leg_array")
+
+
+def headroom_template(netlist_text):
+    """The headroom deck's circuit with a control block that reads leg 0's margin alone."""
+    text = (BENCHES / "headroom.sp").read_text()
+    if text.count(".control") != 1:
+        raise BenchError("the headroom deck must hold one .control block")
+    circuit = text[:text.index(".control")]
+    return circuit + LEG_MARGIN.format(device=leg_device(netlist_text), pfet=handover_run.PFET) + ".end\n"
+
+
 def regulator_template(moved=False):
     """The regulator offset deck with the reference shift and the legs' DC ratio added.
 
@@ -206,7 +236,7 @@ def main():
     decks["handover_moved"] = compose(handover, header, netlist, common | {"vos_inject_na": MOVED_NA})
     decks["drain"] = compose(regulator, header, netlist, common)
     decks["drain_moved"] = compose(regulator_template(moved=True), header, netlist, common | {"vos_inject_na": MOVED_NA})
-    headroom = (BENCHES / "headroom.sp").read_text()
+    headroom = headroom_template(netlist_text)
     for name, fs, drop in (("headroom_full", 1.0, 1.5), ("headroom_over", mirror.OVER_FS, 1.6)):
         decks[name] = compose(headroom, header, netlist, common | {"hirange": 1, "fs_frac": fs, "out_drop": drop})
     for seed in HANDOVER_SEEDS:

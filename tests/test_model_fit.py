@@ -211,3 +211,22 @@ def test_added_lines_land_around_the_control_block():
     assert deck.index("ivos a b") < deck.index(".control") < deck.index("print x") < deck.index(".endc")
     with pytest.raises(model_run.BenchError):
         model_run.with_lines("title\nr1 a 0 1\n.end\n", "", "")
+
+
+LEG_NETLIST = """.subckt leg_array VDD VSS G NIN S0 S1
+X0 nin gin0 d0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X7 s1 G d1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4
+X9 S0 G d0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4
+X11 d0 G s0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
+.ends leg_array
+"""
+
+
+def test_leg_device_finds_the_leg_either_way_round():
+    assert model_run.leg_device(LEG_NETLIST) == "x9"
+    assert model_run.leg_device(LEG_NETLIST, drain="d1", source="s1") == "x7"
+
+
+def test_leg_device_missing_fails():
+    with pytest.raises(model_run.BenchError):
+        model_run.leg_device(LEG_NETLIST, drain="d2", source="s2")
