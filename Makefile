@@ -84,6 +84,8 @@ crossings: all
 	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_passive_high,ss_passive_low --out build/crossings/passives || status=1; \
 	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0 || status=1; \
 	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5 || status=1; \
+	$(CROSS_SIM) whole --corner ss_passive_low,ff_passive_high --samples 0 --at fs_frac=1.2 --at hirange=1,0 \
+	    --at wake=1 --at open_load=1 --out build/crossings/over_range || status=1; \
 	exit $$status
 
 # leg, switch and output cascode headroom at DC, from 1 % to 120 % of full scale
@@ -118,7 +120,8 @@ modes-plots: all deps
 	    --out $(MODES)/alarm
 	python3 doc/plot_alarm.py $(MODES)/alarm/spec/alarm/*/ --output doc/alarm_open.png \
 	    --title "alarm bench, 100 pF load open from 1 to 24 us, ALM before the sequencer's filter, tt, 5.0 V, 27 C, nominal devices"
-	-$(MODES_SIM) whole --corner tt --samples 0 --at fs_frac=$(GAIN_LEVELS) --at hirange=1,0 --out $(MODES)/whole
+	-$(MODES_SIM) whole --corner tt --samples 0 --at fs_frac=$(GAIN_LEVELS) --at hirange=1,0 --at wake=0 --at open_load=0 \
+	    --out $(MODES)/whole
 	python3 doc/plot_gain_input.py $(MODES)/whole/spec/whole/*/ --output doc/gain_input.png \
 	    --title "whole bench, gain error over rotation 3, tt, 5.0 V, 27 C, nominal devices, extracted leg_array"
 

@@ -361,7 +361,7 @@ folded into the design, and the bench or run that covers it. A row whose test is
        two rotations.
      - serious
      - A shunt, a copy of the output cascode on its gate, takes the legs' current from NOUT once the comparator
-       trips, so NOUT stays within about 80 mV of NIN through an open load at 5 % of full scale and the
+       trips, so NOUT stays within 100 mV of NIN through an open load at 5 % of full scale and the
        calibration never sees a wrong drain voltage.
      - alarm bench (alarm_nout_mv, alarm_return_mv); whole bench with the load opened at 120 % (open_gain_high,
        open_gain_low, open_ripple at every corner, both ranges)

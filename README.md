@@ -1,7 +1,9 @@
 # handoff-mirror
 
 handoff-mirror is a precision current-output IP for an industrial analog-output chip on SKY130. An input
-voltage of 0 to 1.0 V sets a current of 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) at the OUT pin.
+voltage of 0 to 1.0 V sets a current of 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) at the OUT pin, with
+an over-range to 1.2 V and 120 % of full scale. EN powers it down to a high-impedance output, and ALARM flags
+an output that cannot hold its current, such as an open load.
 Its core is a 5 V 1:10 PMOS mirror of twelve identical degenerated legs and one standard leg. In each 4 us slot
 of the 250 kHz clock one leg carries the set-resistor current (IN), one leg is calibrated against the standard
 leg (CAL), and the other ten sum into the output (OUT). A leg is calibrated just before it becomes the input
@@ -23,9 +25,13 @@ Technology, 2010), chapter 3.
                    |                                         | S_k, H_k, 5 gates per leg
                    +-- hold lines, PRE    12 x [leg_unit: leg_trim, slow_hold, 2 x level_shift, 2 x gate_drive, switch_decode]
                    +-- TRK (hold-voltage follower) ----------^          FAST (fast or slow calibration)
- CLK, RST_N, RANGE -->[sequencer]-- 26 lines at 1.8 V (kit buffers) ---------+
+ CLK, RST_N, RANGE, EN -->[sequencer]-- 26 lines at 1.8 V (kit buffers) -----+
+                          ^ ALM        +--> ALARM (kit buffer)
+ [out_alarm] on NOUT, OUT and the output cascode's gate: comparator, shunt, detector, ALM at 1.8 V
  [bias_gen] --> 5 uA bias currents, VDREF about VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
+ [dref_clamp] G --> VDREF: pulls VDREF down to follow the common gate at high leg current
  NIN -->[ref_filter]--> NREF_OUT        NIN -->[ref_filter]--> NREF_CAL
+ EN -->[level_shift]--> EN5, EN5B: power-down switches in every biased block
 ```
 
 OUT's and CAL's drain regulators take NIN as their reference through filters of their own, so one regulator
@@ -43,11 +49,13 @@ and the built circuit, and doc/design_notes.md keeps each design failure with it
 | VDDL | supply | 1.62 to 1.98 V | logic supply |
 | VSS | ground | 0 V | ground |
 | RSS | ground | 0 V | ground return of the set resistor, tied to VSS at the pin |
-| VIN | input | 0 to 1.0 V | full scale at 1.0 V |
-| OUT | output | 0 to VDD - 1.5 V | 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) |
+| VIN | input | 0 to 1.2 V | full scale at 1.0 V, over-range to 120 % of full scale |
+| OUT | output | 0 to VDD - 1.5 V (VDD - 1.6 V at 120 %) | 0 to 2 mA (RANGE = 1) or 0 to 200 uA (RANGE = 0) |
 | RANGE | input | VDDL logic, static | 1 selects the 2 mA range |
 | CLK | input | VDDL logic | 250 kHz, 50 % duty, both edges used |
 | RST_N | input | VDDL logic | low holds slot 0; the first rotation after it precharges the hold capacitors |
+| EN | input | VDDL logic | low powers the IP down and holds the sequencer in reset; rising EN wakes it as after reset |
+| ALARM | output | VDDL logic | high while the output cannot hold its current, masked for two rotations after reset, wake-up or a RANGE change |
 
 RSS is a separate pin so that the set-resistor current can be measured on its own. Tie it to VSS.
 
@@ -60,51 +68,71 @@ estimated wire loads; "estimate" means a .noise estimate, because ngspice has no
 its devices are silent in transient. Figures with mismatch are the worst of the fixed seeds named. Transfer is
 the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
 
-The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit 39c758b,
-on two cores (three corners, three fixed seeds where a row asks for them; the regulator rows at tt only in that
-run). Every row of the specification is met. The verdict was SIGNOFF FAIL on two of the project's own rows,
-which now stand in signoff/pending (Open items), and the regulator rows now run at every corner.
+The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit cf27ed5,
+on two cores (three corners, three fixed seeds where a row asks for them). Every row of the specification is
+met, and so is every row of the modes. The verdict was SIGNOFF OPEN, open only on two of the project's own rows,
+which stand in signoff/pending (Open items).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99981 | tt, RANGE = 0, seed 2 | extracted |
-| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 1.0007 | ff_hot, RANGE = 1, seed 1 | extracted |
-| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.037 % | ff_hot, seed 1 | extracted |
-| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.021 % | tt, seed 2 | extracted |
-| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.042 % | ss_cold, RANGE = 0, seed 1 | extracted |
-| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.0010 % | RANGE = 0 | extracted |
-| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 61.1 deg | ff_hot, RANGE = 0 | extracted |
-| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.090 mA | seed 3 | extracted |
-| Model against the transistors on gain error, tt, 90 % of full scale, 200 uA range, OUT reference lifted about 28 mV (model_match) | at most 0.03 % | 0.0034 % | nominal devices | model and extracted |
-| Stretch: gain error, 2 mA range | at most 0.1 % | 0.037 % | ff_hot, seed 1 | extracted |
-| V-I loop phase margin (vi_pm) | at least 45 deg | 77.4 deg | ff_hot, RANGE = 1 | extracted |
-| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 63.2 and 55.7 deg | ff_hot | extracted |
+| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99985 | tt, RANGE = 0, seed 3 | extracted |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99985 | tt, RANGE = 0, seed 3 | extracted |
+| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.0070 % | ss_cold, seed 1 | extracted |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.016 % | tt, seed 3 | extracted |
+| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.021 % | ss_cold, RANGE = 0, seed 1 | extracted |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.0056 % | RANGE = 0 | extracted |
+| Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 59.1 deg | ff_hot, RANGE = 0 | extracted |
+| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.035 mA | seed 3 | extracted |
+| Model against the transistors on gain error, tt, 90 % of full scale, 200 uA range, OUT reference lifted about 28 mV (model_match) | at most 0.03 % | 0.0046 % | nominal devices | model and extracted |
+| Stretch: gain error, 2 mA range | at most 0.1 % | 0.0070 % | ss_cold, seed 1 | extracted |
+| V-I loop phase margin (vi_pm) | at least 45 deg | 74.9 deg | ff_hot, RANGE = 1 | extracted |
+| IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 63.2 and 55.8 deg | ff_hot | extracted |
 | Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.81 us, 3.33 uA | ss_cold | schematic |
-| Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.0024 and 0.0020 % | ff_hot, 5.5 V | extracted |
-| Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.0007 % | ff_hot, RANGE = 0, 5.5 V | extracted |
-| V(NOUT) - V(NIN), 200 uA range, each of 5 samples (reg_offset_low) | at most 14.8 mV | 1.55 mV (2.21 mV over three corners) | tt, seed 3 | extracted |
-| V(NOUT) - V(NIN), 2 mA range, each of 5 samples (reg_offset_high) | at most 0.90 mV | 0.89 mV (1.03 mV at ff_hot, pending) | tt, seed 3 | extracted |
+| Output-path transfer error at OUT = 0 V, 90 % of full scale (outpath_err_high, outpath_err_low) | at most 0.2 and 0.4 % | 0.00055 and 0.0021 % | ff_hot, 5.5 V | extracted |
+| Output-path shift over the output range (outpath_shift) | at most 0.05 % | 0.0008 % | ff_hot, RANGE = 0, 5.5 V | extracted |
+| V(NOUT) - V(NIN), 200 uA range, each of 5 samples (reg_offset_low) | at most 14.8 mV | 5.95 mV | ff_hot, seed 4 | extracted |
+| V(NOUT) - V(NIN), 2 mA range, each of 5 samples (reg_offset_high) | at most 0.90 mV | 3.34 mV (missed, pending) | ff_hot, seed 4 | extracted |
 | Make-before-break overlap (handover_overlap, handover_overlap_max) | 1 to 3.5 ns | 1.35 to 2.50 ns | ff_hot, ss_cold | extracted |
-| Handover error (handover_error) | at most 0.02 % | 0.012 % | tt, RANGE = 0 | extracted |
-| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.56 and 3.24 ns | ff_hot | extracted |
-| Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.014 % | tt, RANGE = 0 | extracted |
-| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.39 and 6.82 % | ss_cold | extracted |
-| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.0021 % | ff_hot, RANGE = 1 | extracted |
-| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.32 to 0.48 us | ff_hot | extracted |
-| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 7.69 us | ss_cold, RANGE = 0 | extracted |
-| Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.178 and 0.508 % (missed, pending) | seeds 3 and 1 | extracted |
-| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0028 % | ff_hot, RANGE = 1 | extracted, estimate |
+| Handover error (handover_error) | at most 0.02 % | 0.012 % | ss_cold, RANGE = 0 | extracted |
+| Hold lead and lag (hold_lead, hold_lag) | at least 2 ns | 3.53 and 3.24 ns | ff_hot | extracted |
+| Switching charge at a slot change (handover_charge) | at most 0.05 % | 0.013 % | tt, RANGE = 0 | extracted |
+| Trim reach (trim_reach_high, trim_reach_low) | at least 2.1 and 4.2 % | 2.38 and 6.79 % | ss_cold | extracted |
+| Settled residual of a 6 sigma leg (trim_residual) | at most 0.005 % | 0.00083 % | ff_hot, RANGE = 1 | extracted |
+| Calibration time constant, fast mode (trim_tau) | 0.2 to 0.8 us | 0.31 to 0.55 us | ff_hot, ss_cold | extracted |
+| Calibration time constant, slow mode (trim_tau_slow) | at most 9.9 us | 7.90 us | ss_cold, RANGE = 0 | extracted |
+| Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.187 and 0.540 % (missed, pending) | seeds 3 and 1 | extracted |
+| Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0027 % | ff_hot, RANGE = 0 | extracted, estimate |
 | Error left by hold droop in the slow mode (droop_error) | at most 0.005 % | 0.0019 % | ff_hot, RANGE = 0 | extracted |
-| Sequencer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | Icarus | RTL |
-| Setup and hold slack of the routed sequencer, three corners, 5 % derate (flow_setup, flow_hold) | at least 0 ns | 1196.1 and 0.093 ns | | routed layout |
+| Sequencer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | Icarus, eight cocotb tests | RTL |
+| Setup and hold slack of the routed sequencer, three corners, 5 % derate (flow_setup, flow_hold) | at least 0 ns | 395.96 and 0.095 ns | | routed layout |
 | Routing violations of the sequencer (flow_route) | 0 | 0 | | routed layout |
 
-No whole-circuit or compliance run reached its operating point through ngspice's transient fallback. The
-four planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
-(outpath_err_high, 0.35 %), a hold capacitor drawn about ten times smaller (trim_tau, 0.080 us against at
-least 0.2 us), sel_cal's late copy taken on the rising edge (logic_bench, 4,290 failures) and one folding
-source of the output regulator drawn at L 8 instead of L 10 (reg_offset_low, 26.2 to 29.4 mV against 14.8 mV;
-the same slip moves the model's gain error at 90 % of full scale, RANGE = 0, tt, from -0.014 % to -0.144 %).
+The rows of the modes, from the same run (nominal devices; the datasheet's Modes section gives each in full):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Supply current with EN low, VIN = 1.2 V, CLK running (powerdown_iq_typ, powerdown_iq_hot) | 1 uA at tt, 20 uA at ff_hot | 0.0041 and 0.454 uA | RANGE = 1 |
+| OUT leakage with EN low, 0 V and VDD - 1.5 V (powerdown_leak) | at most 100 nA | 18.4 nA | ff_hot, RANGE = 0 |
+| Bias settling and current after EN rises (wake_bias_time, wake_bias_current) | at most 20 us, at least 1 uA | 2.00 us, 3.33 uA | ss_cold |
+| EN rising to the start of rotation 3 (wake_start) | at most 120 us | 105 us | every corner, both ranges |
+| Gain error at 120 % of full scale after EN rises (gain_over_high, gain_over_low) | at most 0.2 and 0.4 % | 0.0047 and 0.0077 % | ff_hot, tt |
+| Gain error at 110 % of full scale, tt (gain_over110_high, gain_over110_low) | at most 0.2 and 0.4 % | 0.0035 and 0.0085 % | |
+| Output-path shift and error at 120 % with OUT to VDD - 1.6 V (outpath_over_shift, outpath_over_err_high, outpath_over_err_low) | at most 0.05, 0.2 and 0.4 % | 0.00072, 0.00044 and 0.0012 % | ff_hot |
+| ALARM at the pin after OUT passes VDD - 1.0 V, open at 120 % (open_alarm_delay) | at most 10 us | 3.90 us | ss_cold, RANGE = 1 |
+| Gain error and ripple over rotation 5 after the open (open_gain_high, open_gain_low, open_ripple) | at most 0.2, 0.4 and 0.05 % | 0.0048, 0.0057 and 0.0185 % | ss_cold, tt |
+| Detector after OUT passes VDD - 1.0 V, open at 5 % (alarm_delay) | at most 6 us | 0 us (it rises first) | every corner |
+| Detector with OUT at its compliance limit, 1, 100 and 120 % (alarm_never, alarm_trip_margin) | at most 0.16 V, at least 50 mV | below 0.1 uV, 173.5 mV | ss_cold, 100 %, RANGE = 1 |
+| Current that the alarm takes from NOUT in compliance (alarm_shunt) | at most 10 ppm of full scale | 4.82 ppm | ff_hot, 1 %, RANGE = 0 |
+| V(NOUT) - V(NIN) while open and after the return, 5 % (alarm_nout_mv, alarm_return_mv) | at most 100 mV | 86.4 and 99.1 mV | ff_hot |
+
+No whole-circuit or compliance run reached its operating point through ngspice's transient fallback; the five
+wake-up runs that start powered down found theirs by gmin stepping after dynamic gmin stepping failed. The
+seven planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
+(outpath_err_high, 0.45 %), a hold capacitor drawn about ten times smaller (trim_tau, 0.081 us against at
+least 0.2 us), sel_cal's late copy taken on the rising edge (logic_bench, 5,048 failures), one folding source
+of the output regulator drawn at L 8 instead of L 10 (reg_offset_low, 14.7 to 37.3 mV against 14.8 mV), the
+regulators' power-down pull-up wired to the bias line (powerdown_iq_typ, 830 uA), the alarm comparator's
+inputs swapped (alarm_never, 1.98 V) and the alarm filter passing one edge (logic_bench, 11 failures).
 
 `signoff run signoff/leg_array.toml` in the same CI run judged the drawn array alone and ended SIGNOFF PASS:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the planted layout fault
@@ -117,7 +145,7 @@ caught by LVS, and the untrimmed spread of the twelve drawn legs within its budg
 
 `make mc` runs the whole circuit with ten fixed mismatch seeds at the worst corner of each row in the last
 sign-off run, and `make mc MC_SEED=2` draws a second set of ten; `make mc-table` pools the sets. The figures
-below come from both sets at commit 39c758b, extracted array, 90 % of full scale for the gain rows and full
+below come from both sets at commit cf27ed5, extracted array, 90 % of full scale for the gain rows and full
 scale for the ripple. The goal is |mean| + 3 sigma of the signed error (transfer - 1) within half of each limit,
 and the same for the ripple with the calibration noise estimate added, which no transient run carries.
 
@@ -125,67 +153,93 @@ Gain error, 2 mA range, ff_hot (gain_high):
 
 | Set | Seed | Transfer - 1 (%) | Ripple (%) | V(NOUT) - V(NIN) (mV) | V(NCAL) - V(NIN) (mV) |
 |---|---|---|---|---|---|
-| 1 | 10001 | +0.0219 | 0.0045 | -2.41 | -2.06 |
-| 1 | 10002 | -0.0243 | 0.0119 | +2.34 | +0.08 |
-| 1 | 10003 | +0.0023 | 0.0095 | -0.02 | +1.83 |
-| 1 | 10004 | +0.0198 | 0.0196 | -1.50 | -0.26 |
-| 1 | 10005 | +0.0323 | 0.0107 | -2.21 | +0.91 |
-| 1 | 10006 | +0.0047 | 0.0091 | -0.06 | +1.52 |
-| 1 | 10007 | +0.0269 | 0.0093 | -2.05 | +2.23 |
-| 1 | 10008 | -0.0002 | 0.0131 | +0.59 | +1.45 |
-| 1 | 10009 | +0.0387 | 0.0065 | -2.69 | -2.46 |
-| 1 | 10010 | +0.0051 | 0.0085 | -0.10 | -2.06 |
-| 2 | 20001 | -0.0320 | 0.0102 | +2.63 | +1.42 |
-| 2 | 20002 | +0.0060 | 0.0055 | -0.41 | +0.75 |
-| 2 | 20003 | -0.0046 | 0.0062 | +0.75 | -0.34 |
-| 2 | 20004 | +0.0143 | 0.0137 | -0.82 | -0.93 |
-| 2 | 20005 | -0.0119 | 0.0096 | +1.43 | -1.55 |
-| 2 | 20006 | -0.0107 | 0.0142 | +1.11 | +2.55 |
-| 2 | 20007 | -0.0089 | 0.0078 | +1.30 | -0.65 |
-| 2 | 20008 | +0.0108 | 0.0082 | -0.65 | +0.84 |
-| 2 | 20009 | -0.0082 | 0.0147 | +1.46 | +0.84 |
-| 2 | 20010 | +0.0152 | 0.0044 | -1.25 | -0.52 |
+| 1 | 10001 | +0.0043 | 0.0037 | -0.95 | -2.66 |
+| 1 | 10002 | +0.0009 | 0.0055 | +0.17 | -0.71 |
+| 1 | 10003 | -0.0004 | 0.0070 | +0.72 | +3.22 |
+| 1 | 10004 | +0.0045 | 0.0105 | +0.24 | +1.27 |
+| 1 | 10005 | +0.0054 | 0.0077 | -0.71 | -1.99 |
+| 1 | 10006 | -0.0034 | 0.0103 | +2.60 | +0.10 |
+| 1 | 10007 | -0.0004 | 0.0102 | +1.51 | -1.82 |
+| 1 | 10008 | +0.0019 | 0.0122 | +1.48 | -0.99 |
+| 1 | 10009 | -0.0001 | 0.0136 | +2.24 | +0.76 |
+| 1 | 10010 | -0.0069 | 0.0043 | +2.31 | -1.57 |
+| 2 | 20001 | +0.0031 | 0.0058 | +0.16 | -1.99 |
+| 2 | 20002 | +0.0113 | 0.0053 | -3.17 | +0.17 |
+| 2 | 20003 | +0.0020 | 0.0134 | +1.35 | +0.65 |
+| 2 | 20004 | -0.0058 | 0.0066 | +2.16 | -1.53 |
+| 2 | 20005 | +0.0062 | 0.0049 | -1.69 | -0.87 |
+| 2 | 20006 | -0.0029 | 0.0097 | +1.95 | +1.02 |
+| 2 | 20007 | -0.0068 | 0.0063 | +3.28 | -1.34 |
+| 2 | 20008 | -0.0002 | 0.0104 | +1.77 | +1.42 |
+| 2 | 20009 | +0.0151 | 0.0101 | -3.48 | +3.72 |
+| 2 | 20010 | +0.0111 | 0.0089 | -2.24 | -0.56 |
 
 Gain error, 200 uA range, ss_cold (gain_low):
 
 | Set | Seed | Transfer - 1 (%) | Ripple (%) | V(NOUT) - V(NIN) (mV) | V(NCAL) - V(NIN) (mV) |
 |---|---|---|---|---|---|
-| 1 | 10001 | -0.0066 | 0.0248 | -2.81 | -2.06 |
-| 1 | 10002 | -0.0127 | 0.0120 | +3.02 | -0.97 |
-| 1 | 10003 | -0.0182 | 0.0215 | +0.23 | +3.03 |
-| 1 | 10004 | +0.0088 | 0.0463 | -0.18 | +0.17 |
-| 1 | 10005 | +0.0070 | 0.0142 | -3.91 | +1.76 |
-| 1 | 10006 | -0.0153 | 0.0068 | +1.27 | +2.70 |
-| 1 | 10007 | +0.0038 | 0.0130 | -3.25 | +2.28 |
-| 1 | 10008 | +0.0029 | 0.0187 | -1.34 | +0.23 |
-| 1 | 10009 | -0.0009 | 0.0180 | -2.67 | -6.91 |
-| 1 | 10010 | -0.0060 | 0.0163 | -0.43 | -3.75 |
-| 2 | 20001 | -0.0181 | 0.0095 | +3.39 | +2.26 |
-| 2 | 20002 | -0.0232 | 0.0246 | +0.67 | +0.27 |
-| 2 | 20003 | -0.0277 | 0.0213 | +1.91 | +0.82 |
-| 2 | 20004 | +0.0011 | 0.0194 | -1.54 | -0.94 |
-| 2 | 20005 | -0.0112 | 0.0156 | +1.57 | -1.17 |
-| 2 | 20006 | -0.0144 | 0.0166 | +2.46 | +4.06 |
-| 2 | 20007 | -0.0256 | 0.0118 | +3.55 | +0.18 |
-| 2 | 20008 | -0.0095 | 0.0200 | -1.93 | +1.26 |
-| 2 | 20009 | -0.0092 | 0.0288 | +2.64 | +3.55 |
-| 2 | 20010 | -0.0164 | 0.0237 | -0.73 | +0.04 |
+| 1 | 10001 | -0.0099 | 0.0137 | -1.53 | -5.42 |
+| 1 | 10002 | -0.0155 | 0.0184 | -0.17 | -0.08 |
+| 1 | 10003 | -0.0240 | 0.0208 | +2.52 | +5.11 |
+| 1 | 10004 | -0.0033 | 0.0139 | -0.79 | +1.90 |
+| 1 | 10005 | -0.0120 | 0.0117 | -0.04 | -3.44 |
+| 1 | 10006 | -0.0162 | 0.0166 | +3.44 | -0.16 |
+| 1 | 10007 | -0.0137 | 0.0153 | +2.11 | -1.80 |
+| 1 | 10008 | -0.0176 | 0.0221 | +4.98 | +0.57 |
+| 1 | 10009 | -0.0028 | 0.0328 | +1.99 | +2.23 |
+| 1 | 10010 | -0.0370 | 0.0310 | +4.14 | -2.90 |
+| 2 | 20001 | -0.0151 | 0.0133 | +1.35 | -3.32 |
+| 2 | 20002 | -0.0054 | 0.0284 | -5.04 | -0.01 |
+| 2 | 20003 | -0.0079 | 0.0296 | +2.34 | +0.50 |
+| 2 | 20004 | -0.0243 | 0.0241 | +1.81 | -0.64 |
+| 2 | 20005 | -0.0148 | 0.0225 | -1.16 | -0.27 |
+| 2 | 20006 | -0.0153 | 0.0164 | +1.65 | +1.94 |
+| 2 | 20007 | -0.0235 | 0.0115 | +4.52 | -1.16 |
+| 2 | 20008 | -0.0117 | 0.0151 | +3.32 | +1.57 |
+| 2 | 20009 | +0.0080 | 0.0119 | -6.20 | +6.06 |
+| 2 | 20010 | +0.0044 | 0.0166 | -3.74 | -1.55 |
+
+Ripple at full scale, with V(NOUT) - V(NIN) in brackets (ripple):
+
+| Set | Seed | 2 mA range, ff_hot | 200 uA range, ff_hot | 200 uA range, ss_cold |
+|---|---|---|---|---|
+| 1 | 10001 | 0.0039 (-0.93 mV) | 0.0127 (-2.27 mV) | 0.0138 (-1.53 mV) |
+| 1 | 10002 | 0.0061 (+0.19 mV) | 0.0166 (-0.89 mV) | 0.0170 (-0.17 mV) |
+| 1 | 10003 | 0.0087 (+0.74 mV) | 0.0180 (+0.83 mV) | 0.0174 (+2.52 mV) |
+| 1 | 10004 | 0.0100 (+0.26 mV) | 0.0118 (-1.43 mV) | 0.0128 (-0.79 mV) |
+| 1 | 10005 | 0.0077 (-0.68 mV) | 0.0144 (-1.41 mV) | 0.0094 (-0.04 mV) |
+| 1 | 10006 | 0.0097 (+2.62 mV) | 0.0133 (+2.12 mV) | 0.0133 (+3.44 mV) |
+| 1 | 10007 | 0.0104 (+1.53 mV) | 0.0122 (+0.80 mV) | 0.0121 (+2.11 mV) |
+| 1 | 10008 | 0.0115 (+1.50 mV) | 0.0186 (+2.34 mV) | 0.0188 (+4.98 mV) |
+| 1 | 10009 | 0.0135 (+2.26 mV) | 0.0262 (+1.04 mV) | 0.0314 (+1.99 mV) |
+| 1 | 10010 | 0.0042 (+2.33 mV) | 0.0271 (+2.45 mV) | 0.0303 (+4.14 mV) |
+| 2 | 20001 | 0.0058 (+0.18 mV) | 0.0123 (-0.15 mV) | 0.0156 (+1.35 mV) |
+| 2 | 20002 | 0.0063 (-3.15 mV) | 0.0240 (-5.43 mV) | 0.0258 (-5.04 mV) |
+| 2 | 20003 | 0.0129 (+1.36 mV) | 0.0246 (+0.93 mV) | 0.0258 (+2.34 mV) |
+| 2 | 20004 | 0.0068 (+2.19 mV) | 0.0234 (+0.81 mV) | 0.0212 (+1.81 mV) |
+| 2 | 20005 | 0.0053 (-1.67 mV) | 0.0292 (-2.31 mV) | 0.0210 (-1.16 mV) |
+| 2 | 20006 | 0.0098 (+1.96 mV) | 0.0099 (+0.56 mV) | 0.0143 (+1.65 mV) |
+| 2 | 20007 | 0.0068 (+3.30 mV) | 0.0123 (+3.06 mV) | 0.0113 (+4.52 mV) |
+| 2 | 20008 | 0.0104 (+1.79 mV) | 0.0117 (+1.71 mV) | 0.0153 (+3.32 mV) |
+| 2 | 20009 | 0.0101 (-3.47 mV) | 0.0135 (-6.36 mV) | 0.0101 (-6.20 mV) |
+| 2 | 20010 | 0.0091 (-2.23 mV) | 0.0127 (-4.32 mV) | 0.0157 (-3.74 mV) |
 
 | Figure over 20 seeds | Mean | Sigma | \|mean\| + 3 sigma | Noise estimate added | Half the limit | |
 |---|---|---|---|---|---|---|
-| Signed gain error, 2 mA range, ff_hot | +0.0049 % | 0.0183 % | 0.060 % | | 0.1 % | met |
-| Signed gain error, 200 uA range, ss_cold | -0.0096 % | 0.0107 % | 0.042 % | | 0.2 % | met |
-| Ripple, 2 mA range, ff_hot | 0.0122 % | 0.0039 % | 0.024 % | 0.033 % | 0.025 % | missed |
-| Ripple, 200 uA range, ff_hot | 0.0167 % | 0.0066 % | 0.037 % | 0.045 % | 0.025 % | missed |
-| Ripple, 200 uA range, ss_cold | 0.0181 % | 0.0083 % | 0.043 % | 0.051 % | 0.025 % | missed |
+| Signed gain error, 2 mA range, ff_hot | +0.0019 % | 0.0060 % | 0.020 % | | 0.1 % | met |
+| Signed gain error, 200 uA range, ss_cold | -0.0129 % | 0.0103 % | 0.044 % | | 0.2 % | met |
+| Ripple, 2 mA range, ff_hot | 0.0085 % | 0.0028 % | 0.017 % | 0.026 % | 0.025 % | missed with the noise estimate |
+| Ripple, 200 uA range, ff_hot | 0.0172 % | 0.0062 % | 0.036 % | 0.045 % | 0.025 % | missed |
+| Ripple, 200 uA range, ss_cold | 0.0176 % | 0.0064 % | 0.037 % | 0.046 % | 0.025 % | missed |
 
-Every seed meets every row of the specification. The worst ripple at full scale is 0.043 % (ss_cold, 200 uA
-range, seed 10004), and V(NOUT) - V(NIN) stays within -3.9 to +3.6 mV over all five batches, where seed 6 of the earlier circuit sat at
-+110 mV and read 0.381 % on gain_low. The noise estimate is 3.3 times the slow-mode held noise of 0.0027 %
-(cal_noise, ff_hot) for each ripple. The gain rows meet their goal. The ripple misses it in both ranges: most of
-the ripple of rotation 3 is the common step where the slow-mode capacitors join, which each slow calibration
-removes one leg per slot (datasheet, Calibration modes); a per-leg join made it worse and was not kept
-(doc/design_notes.md).
+Every seed meets every row of the specification: the largest gain error is 0.037 % (200 uA range, ss_cold)
+and the largest ripple 0.033 %, and V(NOUT) - V(NIN) stays within -6.4 to +5.0 mV over all five batches. The
+noise estimate is 3.3 times the slow-mode held noise of 0.0027 % (cal_noise, ff_hot, CI at cf27ed5). The gain
+rows meet their goal; at ff_hot in the 2 mA range the sigma fell from 0.0183 % (commit 39c758b) to 0.0060 %
+once the drain reference clamp kept the legs out of triode. The ripple misses its goal at the 200 uA range, and
+at the 2 mA range once the noise estimate is added: most of the ripple of rotation 3 is the common step where
+the slow-mode capacitors join, which each slow calibration removes one leg per slot (datasheet, Calibration
+modes).
 
 The model's spread over 10,000 draws (`make model` at commit 39c758b) beside the same seeds:
 
@@ -234,6 +288,8 @@ the layout, runs `signoff run` on every configuration in signoff/ and prints sig
 | make model | the model's parameters at tt, ss_cold and ff_hot, its long records and its two plots in doc/ |
 | make logic | the sequencer's cocotb bench, reset test and OpenROAD flow |
 | make datasheet | the model, the curves in doc/ and the row table of doc/datasheet.md from the last make signoff |
+| make modes-plots | the power-down, open-load alarm and gain-against-input curves of the modes in doc/ |
+| make headroom | the leg, switch and output cascode headroom at DC from 1 to 120 % of full scale, for the design notes |
 
 
 ## Run time
@@ -251,13 +307,16 @@ of 120 s at tt and 180 s at ss_cold.
 | 39c758b | 2 (`taskset -c 0,1`), six other cores busy with make mc and make model | 62.4 min | 123.1 min | 1 |
 | 9a46722 | 8 | 16.9 min | 124.6 min | 0 |
 | 4f20696 (docs after 9a46722) | 2 (`taskset -c 0,1`), idle machine, `git clone . /tmp/clean` without shared/ beside it | 61.5 min | 121.4 min | 0 |
+| cf27ed5 | 2 (`taskset -c 0,1`), a copy of shared/ beside the clone, six other cores busy with make mc, make modes-plots and make model | 60.8 min | 120.2 min | 0 |
 
-The run at 9a46722 ended SIGNOFF PASS for leg_array and SIGNOFF OPEN for mirror, open only on the two rows in
-signoff/pending, with all four planted faults caught. At 39c758b, runs on the other six cores slowed each ngspice run, as on 8 cores (design note "CI took 152.5 CPU
-minutes on 8 cores"), so its CPU time is high, and the 8-core run at 9a46722 is inflated the same way. The quiet 2-core run at 4f20696 took 121.4 CPU minutes
-and 61.5 minutes of wall time, within the 150 and 120 that a 2-core CI machine allows; with no shared/ beside
-that clone, its lock check was not applicable. Most of the time is the 36 whole-circuit runs of the locked rows;
-the model bench, with its mismatch samples, adds about 10 CPU minutes.
+The run at cf27ed5 ended SIGNOFF PASS for leg_array (its lock compared too) and SIGNOFF OPEN for mirror, open
+only on the two rows in signoff/pending, with its lock compared and all seven planted faults caught. It holds
+the 36 whole-circuit runs of the locked rows and eight of the modes: one run of five rotations at each corner and
+range that wakes the IP with EN at 120 % of full scale, opens the load at the start of rotation 4 and judges
+rotation 5 (about 170 s of CPU each), and two at 110 % at tt. The trim rows that ran at the bench's default mode
+now name it and share their runs with trim_tau, which saved six runs. Runs on the other six cores slow each
+ngspice run a little (design note "CI took 152.5 CPU minutes on 8 cores"), so the quiet figure would be lower;
+120.2 CPU minutes and 60.8 minutes of wall time are within the 150 and 120 that a 2-core CI machine allows.
 
 ## Repository
 
@@ -272,24 +331,34 @@ the model bench, with its mismatch samples, adds about 10 CPU minutes.
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | model/ | the Python error-and-noise model, its parameter fit, long records and plots |
 | signoff/ | sign-off configurations, the specification's locked limits, the crossing corners, the pending list |
-| doc/ | datasheet, design review, design notes, plots and their scripts, the table of make mc's seeds |
+| doc/ | datasheet, design review, design notes, plots and their scripts (the three curves of the modes from make modes-plots), the table of make mc's seeds |
 | tests/ | pytest of the measurement code; cases/ holds the decks the tests run, faults/ the planted faults |
 
 
 ## Open items
 
-signoff/pending holds two of the project's own rows that are not met. Every row of the specification is met.
+signoff/pending holds two of the project's own rows that are not met. Every row of the specification and of
+the modes is met.
 
-- reg_offset_high: at ff_hot in the 2 mA range each leg sits 0.02 V above its saturation voltage, so the gain
-  error moves by 0.011 % of full scale per mV of V(NOUT) - V(NIN), and the remaining regulator's offset (sigma
-  0.79 mV) costs about 0.026 % at 3 sigma against the plan's 0.01 % share. Three pair sizes were tried; the fix
-  is more leg headroom.
-- leg_mismatch_low: the new devices re-drew every mismatch sample, and sample 1 reads 0.508 % against 0.5 %.
-- The ripple's goal of mean plus three sigma within half the limit is missed in both ranges (Accuracy over
-  mismatch), from the common join step of the slow-mode capacitors. A follower with a smaller offset in std_ref
-  is the fix that is not yet done.
-- The model's spread of gain_high at ff_hot is 1.9 times that of the transistors, and its drain-offset sigma
-  disagrees with the regulator bench's own 20-sample run.
-- The flow's hold slack is 0.093 ns, met with a thin margin.
-- No RC extraction, no whole-circuit run with mismatch at the crossings, and the crossings have not been run
-  since the drain regulators changed.
+- reg_offset_high: the power-down switches put devices ahead of the array in the block benches, so every
+  mismatch sample is a new draw, and these draws give 0.45 to 3.34 mV against 0.90 mV, a sigma of 1.65 mV over
+  20 samples at ff_hot against 0.79 mV before. The cause of the larger spread is not found. With the drain
+  reference clamp the gain moves by 0.0033 % per mV at ff_hot, so the 3 sigma cost is about 0.017 % against the
+  plan's 0.01 % share; make mc's gain_high seeds hold V(NOUT) - V(NIN) within -3.5 to +3.3 mV and give a
+  gain-error sigma of 0.0060 %.
+- leg_mismatch_low: on the new draws sample 1 reads 0.540 % against 0.5 %.
+- The ripple's goal of mean plus three sigma within half the limit is missed at the 200 uA range, and at the
+  2 mA range with the noise estimate (Accuracy over mismatch), from the common join step of the slow-mode
+  capacitors. A follower with a smaller offset in std_ref is the fix that is not yet done.
+- The alarm's rows hold V(NOUT) - V(NIN) at 5 % of full scale only. At 100 % of full scale, RANGE = 1, tt, NOUT
+  swings by +357 and -477 mV for under 1 us around an open and its return (make modes-plots); the whole-circuit
+  rows after an open at 120 % show no effect on the calibration (0.0185 % ripple at worst), but no row holds the
+  swing. alarm_return_mv reads 99.1 mV against 100 mV at ff_hot.
+- At the ss_passive_low crossing the standard leg keeps 0.069 V above its saturation voltage at 120 % of full
+  scale against the 0.1 V of the headroom table (headroom bench); the over-range whole runs at that crossing meet
+  every row of the modes (worst gain error 0.012 %, ripple 0.022 %, build/crossings/over_range at cf27ed5).
+- The flow's hold slack is 0.095 ns, met with a thin margin.
+- No RC extraction, no whole-circuit run with mismatch at the crossings; the short block benches of make
+  crossings have not been rerun since the drain regulators changed. For the modes, the over-range whole runs
+  and the alarm bench ran at the passive-end crossings at cf27ed5 and met every row (alarm trip margin 142.7 mV
+  at ss_passive_low, build/crossings/alarm_passives).

@@ -20,11 +20,13 @@ Every other block is placed from its schematic.
 | VDDL | supply | 1.62 to 1.98 V | logic supply of the sequencer and the level shifters |
 | VSS | ground | 0 V | ground |
 | RSS | ground | 0 V | return of the set resistor, tied to VSS at the pin |
-| VIN | input | 0 to 1.0 V | full scale at 1.0 V |
-| OUT | output | 0 V to VDD - 1.5 V | current source into the load |
+| VIN | input | 0 to 1.2 V | full scale at 1.0 V; 1.0 to 1.2 V is the over-range to 120 % of full scale |
+| OUT | output | 0 V to VDD - 1.5 V (VDD - 1.6 V at 120 %) | current source into the load |
 | RANGE | input | VDDL logic | 1 selects 2 mA full scale, 0 selects 200 uA |
 | CLK | input | VDDL logic | 250 kHz, 50 % duty, both edges used |
 | RST_N | input | VDDL logic, active low | holds slot 0 while low |
+| EN | input | VDDL logic | low powers the IP down: no output current, OUT high-impedance, the sequencer held in reset |
+| ALARM | output | VDDL logic, kit buffer | high while the output cannot hold its current (an open load, OUT above its compliance) |
 
 RSS is a separate pin so that you can measure the set-resistor current on its own.
 
@@ -38,7 +40,7 @@ RSS is a separate pin so that you can measure the set-resistor current on its ow
 | CLK frequency | | 250 | | kHz |
 | CLK edges (10 to 90 %) | | 2 | | ns |
 | VIN source resistance | | 1 | | kohm |
-| OUT voltage | 0 | | VDD - 1.5 | V |
+| OUT voltage | 0 | | VDD - 1.5 (VDD - 1.6 at 120 % of full scale) | V |
 | Load capacitance at OUT | | | 100 | pF |
 
 Every figure in this datasheet was simulated with CLK and RST_N through a kit buffer with 2 ns edges, VIN
@@ -87,9 +89,9 @@ The IN regulator holds NIN at V_DREF. The OUT and CAL regulators take NIN as the
 filter of its own (ref_filter, 460 kohm and 5 pF, tau about 2.3 us), which averages NIN's step at each slot
 change, so a single regulator offset stands between the output legs and the input leg. The gain error moves
 by about -0.0034 % of full scale per mV of V(NOUT) - V(NIN) at RANGE = 0 (tt and ss_cold), -0.0025 % at
-RANGE = 1, tt, and -0.0111 % at RANGE = 1, ff_hot, where the legs sit close to triode (whole bench, nominal
+RANGE = 1, tt, and -0.0111 % at RANGE = 1, ff_hot, where the legs sat close to triode (whole bench, nominal
 devices, 90 % of full scale, OUT reference moved by a bench current through its filter; runs at commit
-be1eb09). The regulator bench holds one slot state at DC and gives these offsets of V(NOUT) - V(NIN) over 20
+be1eb09). The drain reference clamp has since brought the last to 0.0033 % per mV (Over-range). The regulator bench holds one slot state at DC and gives these offsets of V(NOUT) - V(NIN) over 20
 mismatch samples (`signoff sim signoff/mirror.toml reg_offset --corner ss_cold,ff_hot --samples 20` at commit
 d701f9a):
 
@@ -101,9 +103,12 @@ d701f9a):
 | ff_hot, 1 | -0.16 mV | 0.79 mV | 1.58 mV | 2.09 mV |
 
 Before the change, one regulator alone had an offset sigma of 16.5 mV at RANGE = 0 and 2.46 mV at RANGE = 1.
-V(NCAL) - V(NIN) cancels to first order in the transfer, because every leg is calibrated at V(NCAL). At
-RANGE = 1, ff_hot, three sigma of the remaining offset still costs about 0.026 % against the plan's 0.01 %
-share, so the row reg_offset_high stands unmet until the legs get more headroom.
+V(NCAL) - V(NIN) cancels to first order in the transfer, because every leg is calibrated at V(NCAL). The
+power-down switches later put devices ahead of the array in the block benches, so every sample is a new draw,
+and 20 samples at ff_hot, RANGE = 1 then gave a sigma of 1.65 mV (the cause of the larger spread is not
+found). Since the drain reference clamp keeps the legs out of triode, the gain moves by 0.0033 % of full
+scale per mV there, so three sigma costs about 0.017 % against the plan's 0.01 % share, and the row
+reg_offset_high stands unmet in signoff/pending.
 
 ### RANGE change
 
@@ -130,58 +135,169 @@ transfer that the same seed gives from reset at the new range (1.00062 and 0.999
 therefore allow three rotations (144 us) after a RANGE change before the output is used. The run of seed 2
 that starts at RANGE = 0 found its operating point through ngspice's transient fallback.
 
+## Modes
+
+### Power-down and wake-up (EN)
+
+Pull EN low to power the IP down. While EN is low, bias_gen's reference and start-up are off, every regulator's
+tail is off, the common gate G is pulled to VDD and vi_amp's second stage is held off, the three cascode gates
+are pulled to VDD, the source of every trim transconductor is opened and the sequencer is held in reset. The
+output then sources no current whatever VIN is, and OUT is high-impedance. The hold capacitors are left to
+discharge; the precharge rotation after wake-up restores them.
+
+When EN rises with VDD up, the bias settles within about 2 us and the sequencer starts as after RST_N: two
+rising edges of CLK release its reset, then the precharge and fast rotations run, and rotation 3 starts 105 us
+after EN in the benches (108 us at most, when EN rises just after a rising edge; model, wake_start_s). You may
+hold RST_N high throughout; RST_N and EN together make the sequencer's reset.
+
+| Figure | Worst | Limit | Run |
+|---|---|---|---|
+| Supply current of VDD and VDDL, EN low, VIN = 1.2 V, CLK running, tt | 0.0041 uA | 1 uA | CI at cf27ed5 |
+| The same at ff_hot | 0.454 uA | 20 uA | CI at cf27ed5 |
+| OUT leakage at 0 V and VDD - 1.5 V, EN low, every corner | 18.4 nA (ff_hot, RANGE = 0) | 100 nA | CI at cf27ed5 |
+| Bias settling after EN rises | 2.00 us (ss_cold) | 20 us | CI at cf27ed5 |
+| EN rising to the start of rotation 3, every corner, both ranges | 105 us | 120 us | CI at cf27ed5 |
+| Gain error over that rotation at 120 % of full scale | see Over-range | 0.2 and 0.4 % | CI at cf27ed5 |
+
+The supply current is taken from a transient, with OUT forced first at 0 V and then at VDD - 1.5 V, and the
+worse window counts. The second window starts 9 us after OUT steps up, while the current into OUT is still
+settling, so its leakage figure is high rather than a DC leakage: a copy of the tt deck run by hand to 100 us
+read 14 nA into OUT 30 to 40 us after the step, 5.6 nA at 50 to 60 us and 2.5 nA at 90 to 100 us.
+
+![Supply current in power-down](powerdown_iq.png)
+
+### Output alarm (ALARM)
+
+ALARM rises while the output cannot hold its current and falls once it can. A comparator in out_alarm watches
+the output cascode's source-drain voltage: it trips once OUT comes within 0.27 to 0.37 V of NOUT, which lies
+above the compliance limit at every corner, and closes a shunt from NOUT to VSS. The shunt is a copy of the
+output cascode on the same gate, so it takes the legs' current without moving that gate, and NOUT stays near
+V_DREF through an open load; no leg that leaves OUT brings a wrong drain voltage into CAL or IN. A detector
+compares half the shunt's current with a 1 uA unit current of its own. Its VDDL output passes the sequencer,
+which drives ALARM high after two clock edges in a row that see it, and masks it from reset, wake-up or a
+RANGE change until the first rising edge of rotation 3. ALARM falls at the first clock edge that sees the
+detector low, which falls about 2 us after the load returns.
+
+| Figure | Worst | Limit | Run |
+|---|---|---|---|
+| Detector output high after OUT passes VDD - 1.0 V, load opened at 5 % of full scale, 100 pF | 0 us | 6 us | CI at cf27ed5 |
+| ALARM at the pin after OUT passes VDD - 1.0 V, load opened at 120 % of full scale | 3.90 us (ss_cold, RANGE = 1) | 10 us | CI at cf27ed5 |
+| Detector output with OUT at its compliance limit, 1, 100 and 120 % of full scale | below 0.1 uV | 0.16 V | CI at cf27ed5 |
+| OUT at its compliance limit below the comparator's threshold | 173.5 mV (ss_cold, 100 %, RANGE = 1) | at least 50 mV | CI at cf27ed5 |
+| Current the alarm takes from NOUT in compliance | 4.82 ppm (ff_hot, 1 %, RANGE = 0) | 10 ppm of full scale | CI at cf27ed5 |
+| Largest V(NOUT) - V(NIN) while the load is open, 5 % of full scale | 86.4 mV (ff_hot, RANGE = 0) | 100 mV | CI at cf27ed5 |
+| Largest V(NOUT) - V(NIN) within 8 us of the load's return, 5 % of full scale | 99.1 mV (ff_hot, RANGE = 1) | 100 mV | CI at cf27ed5 |
+| Gain error over rotation 5 after a 7.5 us open at the start of rotation 4, 120 % | 0.0048 % (2 mA, ss_cold) and 0.0057 % (200 uA, tt) | 0.2 and 0.4 % | CI at cf27ed5 |
+| Ripple over that rotation | 0.0185 % (tt, RANGE = 0) | 0.05 % | CI at cf27ed5 |
+
+The detector rises before OUT reaches VDD - 1.0 V at 5 % of full scale, so its delay reads 0. Between the
+compliance limit and the comparator's threshold the shunt takes part of the current, and ALARM is high there.
+The rows hold V(NOUT) - V(NIN) at 5 % of full scale. At 100 % of full scale, RANGE = 1, tt, NOUT swings by
++357 and -477 mV around an open and its return (alarm bench, make modes-plots); no row holds that case, and the
+whole-circuit rows after an open at 120 % cover its effect on the calibration.
+
+![Alarm and output for an open load](alarm_open.png)
+
+### Over-range (VIN 1.0 to 1.2 V)
+
+VIN may run to 1.2 V, so the output carries up to 120 % of full scale, as for a 0 to 24 mA loop after a 10x
+stage. At high leg current dref_clamp pulls V_DREF down to follow the common gate, so each leg and its switch
+keep at least 0.13 V above the leg's saturation voltage up to 120 % at every corner, with the set resistor's
+corner value; the output cascode is wide enough to keep 0.147 V above its own at 120 % with OUT at VDD - 1.6 V
+(design notes, headroom table). The model carries the leg margin at full scale and at 120 % (model bench:
+194 and 161 mV at tt, RANGE = 1).
+
+| Figure | Worst | Limit | Run |
+|---|---|---|---|
+| Gain error at 120 % of full scale over rotation 3 after EN rises, every corner, 2 mA range | 0.0047 % (ff_hot) | 0.2 % | CI at cf27ed5 |
+| The same, 200 uA range | 0.0077 % (tt) | 0.4 % | CI at cf27ed5 |
+| Gain error at 110 % of full scale, tt, 2 mA and 200 uA ranges | 0.0035 and 0.0085 % | 0.2 and 0.4 % | CI at cf27ed5 |
+| Output-path shift with OUT from 0 V to VDD - 1.6 V at 120 %, every corner | 0.00072 % (ff_hot, RANGE = 0) | 0.05 % | CI at cf27ed5 |
+| Output-path error at 120 % with OUT at VDD - 1.6 V | 0.00044 and 0.0012 % (ff_hot) | 0.2 and 0.4 % | CI at cf27ed5 |
+
+These rows use nominal devices. With mismatch samples 1 to 3 at ff_hot, 120 %, RANGE = 1 the gain error read
+0.012, 0.0006 and 0.0005 % (whole bench on the circuit with the clamp, before the power-down switches; the
+same draws read 0.154, 0.028 and 0.045 % without the clamp). The gain's sensitivity to V(NOUT) - V(NIN) at
+ff_hot, RANGE = 1 is 0.0033 % per mV at 90 % and 0.0036 % per mV at 120 % (whole bench, vos_inject_na at plus
+and minus 20 nA).
+
+![Gain error against input](gain_input.png)
+
 ## Performance
 
 <!-- rows: begin -->
-Generated by doc/datasheet_rows.py from the signoff run inside .ci/run on a clean clone at commit 9a46722.
+Generated by doc/datasheet_rows.py from the signoff run inside .ci/run on a clean clone at commit cf27ed5.
 
 | Row | What | Limit | Worst | Typical (tt) | Best | Worst at | From |
 |---|---|---|---|---|---|---|---|
-| function_typ | Calibrated transfer Iout / (10 I(Rset)) at full scale, both ranges, typical | 0.99 to 1.01 | 0.99981 | 0.99993 | 0.99999 | tt fs_frac=1.0 hirange=0 sample 2 | extracted array |
-| function_corners | Calibrated transfer Iout / (10 I(Rset)) at full scale, both ranges, every corner | 0.99 to 1.01 | 1.0007 | 0.99993 | 0.99999 | ff_hot fs_frac=1.0 hirange=1 sample 1 | extracted array |
-| gain_high | Gain error at 90% of full scale, high range (2 mA) | at most 0.2 % | 0.037435 | 0.00058937 | 0.00038247 | ff_hot fs_frac=0.9 hirange=1 sample 1 | extracted array |
-| gain_low | Gain error at 90% of full scale, low range (200 uA) | at most 0.4 % | 0.021448 | 0.018773 | 0.0085456 | tt fs_frac=0.9 hirange=0 sample 2 | extracted array |
-| ripple | Peak-to-peak of the period-averaged output over the third rotation at full scale, as % of full scale | at most 0.05 % | 0.041973 | 0.010653 | 0.0041102 | ss_cold fs_frac=1.0 hirange=0 sample 1 | extracted array |
-| compliance | Gain-error shift with the output swept from 0 V to VDD-1.5 V, as % of full scale | at most 0.05 % | 0.00098602 |  | 0.00016444 | ss_cold hirange=0 | extracted array |
-| out_pm | Output-loop phase margin with a 100 pF load | at least 55 deg | 61.059 | 80.187 | 85.069 | ff_hot hirange=0 | extracted array |
-| iq | Supply current excluding the delivered output, high range at full scale | at most 1.5 mA | 1.0904 | 1.0696 | 1.0407 | tt fs_frac=1.0 hirange=1 sample 3 | extracted array |
-| model_match | Python model against the transistors on gain error, as % of full scale | at most 0.03 % | 0.0034294 | 0.0034294 | 0.0034294 | tt | model against the whole circuit, extracted array |
-| gain_high_stretch (stretch) | Gain error at 90% of full scale, high range, stretch goal | at most 0.1 % | 0.037435 | 0.00058937 | 0.00038247 | ff_hot fs_frac=0.9 hirange=1 sample 1 | extracted array |
-| vi_pm | Phase margin of the V-I converter loop (op-amp, common gate, input leg, set resistor) | at least 45 deg | 77.362 | 88.969 | 93.085 | ff_hot hirange=1 | extracted array |
-| in_pm | Phase margin of the regulated cascode that holds the input leg's drain | at least 45 deg | 63.18 | 79.896 | 84.96 | ff_hot hirange=1 | extracted array |
-| cal_pm | Phase margin of the regulated cascode that holds the drain of the leg under calibration | at least 45 deg | 55.721 | 80.808 | 85.824 | ff_hot hirange=0 | extracted array |
-| startup_time | Bias settling time after the supply ramp ends | at most 20 us | 1.8064 | 0.81381 | 0 | ss_cold ramp_us=1 | schematic |
-| startup_current | Bias reference current after start-up | at least 1 uA | 3.3327 | 4.9742 | 7.9214 | ss_cold ramp_us=1 | schematic |
+| function_typ | Calibrated transfer Iout / (10 I(Rset)) at full scale, both ranges, typical | 0.99 to 1.01 | 0.99985 | 1 | 0.99997 | tt fs_frac=1.0 hirange=0 sample 3 | extracted array |
+| function_corners | Calibrated transfer Iout / (10 I(Rset)) at full scale, both ranges, every corner | 0.99 to 1.01 | 0.99985 | 1 | 1 | tt fs_frac=1.0 hirange=0 sample 3 | extracted array |
+| gain_high | Gain error at 90% of full scale, high range (2 mA) | at most 0.2 % | 0.0070447 | 0.0043571 | 0.0024543 | ss_cold fs_frac=0.9 hirange=1 sample 1 | extracted array |
+| gain_low | Gain error at 90% of full scale, low range (200 uA) | at most 0.4 % | 0.016474 | 0.010019 | 0.00065566 | tt fs_frac=0.9 hirange=0 sample 3 | extracted array |
+| ripple | Peak-to-peak of the period-averaged output over the third rotation at full scale, as % of full scale | at most 0.05 % | 0.021288 | 0.010475 | 0.0047163 | ss_cold fs_frac=1.0 hirange=0 sample 1 | extracted array |
+| compliance | Gain-error shift with the output swept from 0 V to VDD-1.5 V, as % of full scale | at most 0.05 % | 0.0056423 |  | 0.00093181 | ss_cold hirange=0 | extracted array |
+| out_pm | Output-loop phase margin with a 100 pF load | at least 55 deg | 59.083 | 81.938 | 85.435 | ff_hot hirange=0 | extracted array |
+| iq | Supply current excluding the delivered output, high range at full scale | at most 1.5 mA | 1.0346 | 1.0294 | 1.0162 | tt fs_frac=1.0 hirange=1 sample 3 | extracted array |
+| model_match | Python model against the transistors on gain error, as % of full scale | at most 0.03 % | 0.0045986 | 0.0045986 | 0.0045986 | tt | model against the whole circuit, extracted array |
+| gain_high_stretch (stretch) | Gain error at 90% of full scale, high range, stretch goal | at most 0.1 % | 0.0070447 | 0.0043571 | 0.0024543 | ss_cold fs_frac=0.9 hirange=1 sample 1 | extracted array |
+| vi_pm | Phase margin of the V-I converter loop (op-amp, common gate, input leg, set resistor) | at least 45 deg | 74.866 | 88.843 | 93.343 | ff_hot hirange=1 | extracted array |
+| in_pm | Phase margin of the regulated cascode that holds the input leg's drain | at least 45 deg | 63.193 | 80.938 | 85.057 | ff_hot hirange=1 | extracted array |
+| cal_pm | Phase margin of the regulated cascode that holds the drain of the leg under calibration | at least 45 deg | 55.779 | 82.11 | 85.859 | ff_hot hirange=0 | extracted array |
+| startup_time | Bias settling time after the supply ramp ends | at most 20 us | 1.8071 | 0.81463 | 0 | ss_cold ramp_us=1 | schematic |
+| startup_current | Bias reference current after start-up | at least 1 uA | 3.3327 | 4.9742 | 7.9213 | ss_cold ramp_us=1 | schematic |
 | logic_bench | Failures of the self-checking sequencer bench against its model | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
 | logic_reset | Unknown sequencer outputs after reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
-| flow_setup | Worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 ns | 1196.1 | 1196.1 | 1196.1 | tt | routed sequencer layout |
-| flow_hold | Worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 ns | 0.093 | 0.093 | 0.093 | tt | routed sequencer layout |
+| flow_setup | Worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 ns | 395.96 | 395.96 | 395.96 | tt | routed sequencer layout |
+| flow_hold | Worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 ns | 0.095 | 0.095 | 0.095 | tt | routed sequencer layout |
 | flow_route | Routing violations of the sequencer layout | at most 0 | 0 | 0 | 0 | tt | routed sequencer layout |
-| outpath_err_high | Output-path transfer error at 90 % of full scale with OUT at 0 V, nominal devices, 2 mA range | at most 0.2 % | 0.0024189 | 0.00016251 | 4.0299e-05 | ff_hot hirange=1 vdd=5.5 | extracted array |
-| outpath_err_low | Output-path transfer error at 90 % of full scale with OUT at 0 V, nominal devices, 200 uA range | at most 0.4 % | 0.001997 | 0.00029075 | 4.0963e-05 | ff_hot hirange=0 vdd=5.5 | extracted array |
-| outpath_shift | Output-path transfer shift with OUT swept from 0 V to VDD - 1.5 V, nominal devices, as % of full scale | at most 0.05 % | 0.00070105 | 1.6642e-05 | 5.742e-06 | ff_hot hirange=0 vdd=5.5 | extracted array |
-| reg_offset_low | abs(V(NOUT) - V(NIN)) of each mismatch sample, 200 uA range, 90 % of full scale: the whole bench moves the gain error by 0.0034 % of full scale per mV (tt and ss_cold), so 14.8 mV keeps the drain-voltage share within its 0.05 % at 3 sigma | at most 14.8 mV | 2.2097 | 0.84854 | 0.0048656 | ff_hot hirange=0 sample 3 | extracted array |
-| reg_offset_high | abs(V(NOUT) - V(NIN)) of each mismatch sample, 2 mA range, 90 % of full scale: the whole bench moves the gain error by 0.011 % of full scale per mV at ff_hot (0.0025 % at tt), so 0.90 mV keeps the drain-voltage share within its 0.01 % at 3 sigma | at most 0.9 mV | 1.0349 | 0.41676 | 0.26415 | ff_hot hirange=1 sample 3 | extracted array |
-| handover_overlap | Least make-before-break overlap of the drain switches at a slot change | at least 1 ns | 1.346 | 1.6325 | 1.786 | ff_hot hirange=1 | extracted array |
-| handover_overlap_max | Largest make-before-break overlap of the drain switches at a slot change | at most 3.5 ns | 2.4984 | 2.2069 | 1.8606 | ss_cold hirange=1 | extracted array |
-| handover_error | Handover error 1.1 abs(2f - 1) t_o / T from the overlap and its split | at most 0.02 % | 0.012229 | 0.0099913 | 0.0053199 | tt hirange=0 | extracted array |
-| hold_lead | Time by which S_hold opens before a drain switch of its leg moves | at least 2 ns | 3.56 | 3.979 | 4.652 | ff_hot hirange=0 | extracted array |
-| hold_lag | Time from the outgoing S_cal opening to the incoming S_hold closing | at least 2 ns | 3.2372 | 4.2664 | 5.6586 | ff_hot hirange=1 | extracted array |
-| handover_charge | Switching-charge error on IN and OUT at a slot change, as % of full scale, against its 0.05 % share of the error budget | at most 0.05 % | 0.013743 | 0.0073253 | 0.00090763 | tt hirange=0 | extracted array |
-| trim_reach_high | Trim reach k I_TRIM against 6 sigma of the leg-to-standard spread, 2 mA range | at least 2.1 % | 2.3897 | 3.0468 | 4.024 | ss_cold hirange=1 | extracted array |
-| trim_reach_low | Trim reach k I_TRIM against 6 sigma of the leg-to-standard spread, 200 uA range | at least 4.2 % | 6.8209 | 8.5437 | 11.217 | ss_cold hirange=0 | extracted array |
-| trim_residual | Settled error of a leg offset by 6 sigma, as % of the leg current | at most 0.005 % | 0.0020633 | 4.8087e-05 | 5.8016e-06 | ff_hot hirange=1 | extracted array |
-| trim_tau | Calibration loop time constant in the fast mode of the precharge rotation | 0.2 to 0.8 us | 0.31917 | 0.3958 | 0.47601 | ff_hot hirange=1 slow=0 | extracted array |
-| trim_tau_slow | Calibration loop time constant in the slow mode; 9.9 us corrects a third of a leg's error in one 4 us calibration | at most 9.9 us | 7.6896 | 4.1285 | 2.9099 | ss_cold hirange=0 slow=1 | extracted array |
-| leg_mismatch_high | Untrimmed leg-to-standard mismatch, 1 sigma over twelve legs, 2 mA range | at most 0.25 % | 0.17783 | 0.14332 | 0.13566 | tt hirange=1 sample 3 | extracted array |
-| leg_mismatch_low | Untrimmed leg-to-standard mismatch, 1 sigma over twelve legs, 200 uA range | at most 0.5 % | 0.50764 | 0.38759 | 0.31655 | tt hirange=0 sample 1 | extracted array |
-| cal_noise | Calibration-loop noise held per calibration in the slow mode, rms, % of the leg; 0.003 % keeps the peak to peak over twelve slots (3.3 sigma) within its 0.01 % share of the ripple budget | at most 0.003 % | 0.0027682 | 0.0021896 | 0.0017467 | ff_hot hirange=1 slow=1 | extracted array |
-| droop_error | Error left in steady state by hold droop in the slow mode, as % of the leg: the droop per rotation times (1 - f) / f, with f the fraction corrected per calibration | at most 0.005 % | 0.0018618 | 3.1897e-06 | 3.7456e-07 | ff_hot hirange=0 | extracted array |
+| outpath_err_high | Output-path transfer error at 90 % of full scale with OUT at 0 V, nominal devices, 2 mA range | at most 0.2 % | 0.00055445 | 0.00015267 | 4.7394e-05 | ff_hot hirange=1 vdd=5.5 | extracted array |
+| outpath_err_low | Output-path transfer error at 90 % of full scale with OUT at 0 V, nominal devices, 200 uA range | at most 0.4 % | 0.0020509 | 0.000333 | 3.2539e-05 | ff_hot hirange=0 vdd=5.5 | extracted array |
+| outpath_shift | Output-path transfer shift with OUT swept from 0 V to VDD - 1.5 V, nominal devices, as % of full scale | at most 0.05 % | 0.00082463 | 1.2959e-05 | 4.2646e-06 | ff_hot hirange=0 vdd=5.5 | extracted array |
+| reg_offset_low | abs(V(NOUT) - V(NIN)) of each mismatch sample, 200 uA range, 90 % of full scale: the whole bench moves the gain error by 0.0034 % of full scale per mV (tt and ss_cold), so 14.8 mV keeps the drain-voltage share within its 0.05 % at 3 sigma | at most 14.8 mV | 5.9468 | 2.2591 | 0.30431 | ff_hot hirange=0 sample 4 | extracted array |
+| reg_offset_high | abs(V(NOUT) - V(NIN)) of each mismatch sample, 2 mA range, 90 % of full scale: the whole bench moves the gain error by 0.011 % of full scale per mV at ff_hot (0.0025 % at tt), so 0.90 mV keeps the drain-voltage share within its 0.01 % at 3 sigma | at most 0.9 mV | 3.3395 | 1.7231 | 0.45198 | ff_hot hirange=1 sample 4 | extracted array |
+| handover_overlap | Least make-before-break overlap of the drain switches at a slot change | at least 1 ns | 1.3546 | 1.6386 | 1.786 | ff_hot hirange=0 | extracted array |
+| handover_overlap_max | Largest make-before-break overlap of the drain switches at a slot change | at most 3.5 ns | 2.4993 | 2.2131 | 1.8668 | ss_cold hirange=1 | extracted array |
+| handover_error | Handover error 1.1 abs(2f - 1) t_o / T from the overlap and its split | at most 0.02 % | 0.012173 | 0.010111 | 0.0057386 | ss_cold hirange=0 | extracted array |
+| hold_lead | Time by which S_hold opens before a drain switch of its leg moves | at least 2 ns | 3.5327 | 3.9715 | 4.653 | ff_hot hirange=1 | extracted array |
+| hold_lag | Time from the outgoing S_cal opening to the incoming S_hold closing | at least 2 ns | 3.2395 | 4.265 | 5.6591 | ff_hot hirange=1 | extracted array |
+| handover_charge | Switching-charge error on IN and OUT at a slot change, as % of full scale, against its 0.05 % share of the error budget | at most 0.05 % | 0.013116 | 0.0070442 | 0.00056128 | tt hirange=0 | extracted array |
+| trim_reach_high | Trim reach k I_TRIM against 6 sigma of the leg-to-standard spread, 2 mA range | at least 2.1 % | 2.376 | 3.0314 | 4.0609 | ss_cold hirange=1 slow=0 | extracted array |
+| trim_reach_low | Trim reach k I_TRIM against 6 sigma of the leg-to-standard spread, 200 uA range | at least 4.2 % | 6.7853 | 8.4899 | 11.127 | ss_cold hirange=0 slow=0 | extracted array |
+| trim_residual | Settled error of a leg offset by 6 sigma, as % of the leg current | at most 0.005 % | 0.00082631 | 0.00011784 | 2.9262e-05 | ff_hot hirange=1 slow=0 | extracted array |
+| trim_tau | Calibration loop time constant in the fast mode of the precharge rotation | 0.2 to 0.8 us | 0.31304 | 0.40629 | 0.49139 | ff_hot hirange=1 slow=0 | extracted array |
+| trim_tau_slow | Calibration loop time constant in the slow mode; 9.9 us corrects a third of a leg's error in one 4 us calibration | at most 9.9 us | 7.9031 | 4.7772 | 2.8396 | ss_cold hirange=0 slow=1 | extracted array |
+| leg_mismatch_high | Untrimmed leg-to-standard mismatch, 1 sigma over twelve legs, 2 mA range | at most 0.25 % | 0.18683 | 0.13493 | 0.11866 | tt hirange=1 sample 3 | extracted array |
+| leg_mismatch_low | Untrimmed leg-to-standard mismatch, 1 sigma over twelve legs, 200 uA range | at most 0.5 % | 0.53991 | 0.39225 | 0.37199 | tt hirange=0 sample 1 | extracted array |
+| cal_noise | Calibration-loop noise held per calibration in the slow mode, rms, % of the leg; 0.003 % keeps the peak to peak over twelve slots (3.3 sigma) within its 0.01 % share of the ripple budget | at most 0.003 % | 0.0027269 | 0.0021599 | 0.0016201 | ff_hot hirange=0 slow=1 | extracted array |
+| droop_error | Error left in steady state by hold droop in the slow mode, as % of the leg: the droop per rotation times (1 - f) / f, with f the fraction corrected per calibration | at most 0.005 % | 0.0018705 | 3.2041e-06 | 3.7005e-07 | ff_hot hirange=0 | extracted array |
+| alarm_delay | Time from OUT passing VDD - 1.0 V to ALM high, 0 where ALM rises first, load opened at 5 % of full scale with 100 pF on OUT; the sequencer's two-edge filter adds at most 4 us within the alarm's 10 us | at most 6 us | 0 | 0 | 0 | tt fs_frac=0.05 hirange=1 | extracted array |
+| alarm_never | ALM with OUT held at its compliance limit, VDD - 1.5 V at 1 % and 100 % and VDD - 1.6 V at 120 % of full scale, against a tenth of the lowest VDDL | at most 0.16 V | 9.3816e-08 | 7.6105e-09 | 7.377e-09 | ff_hot fs_frac=1.2 hirange=1 open=0 | extracted array |
+| alarm_trip_margin | Distance of OUT at its compliance limit below the comparator's threshold VTH; 50 mV is over ten times the input pair's offset sigma | at least 50 mV | 173.53 | 257.82 | 442.13 | ss_cold fs_frac=1.0 hirange=1 open=0 | extracted array |
+| alarm_shunt | Current that the alarm takes from NOUT with OUT held at its compliance limit, in ppm of full scale; 10 ppm is 0.001 % | at most 10 ppm | 4.82 | 0.021512 | 0.0031329 | ff_hot fs_frac=0.01 hirange=0 open=0 | extracted array |
+| alarm_nout_mv | Largest abs(V(NOUT) - V(NIN)) while the load is open at 5 % of full scale, so that no leg leaving OUT brings a wrong drain voltage into CAL or IN | at most 100 mV | 86.391 | 50.77 | 18.693 | ff_hot fs_frac=0.05 hirange=0 | extracted array |
+| alarm_return_mv | Largest abs(V(NOUT) - V(NIN)) in the 8 us after the load returns, at 5 % of full scale | at most 100 mV | 99.079 | 66.545 | 44.821 | ff_hot fs_frac=0.05 hirange=1 | extracted array |
+| powerdown_iq_typ | Supply current of VDD and VDDL together with EN low, VIN at 1.2 V and CLK running, worst of OUT at 0 V and at VDD - 1.5 V | at most 1 uA | 0.0041335 | 0.0040657 | 0.0039978 | tt hirange=1 | extracted array |
+| powerdown_iq_hot | Supply current of VDD and VDDL together with EN low, VIN at 1.2 V and CLK running, worst of OUT at 0 V and at VDD - 1.5 V | at most 20 uA | 0.45393 |  | 0.45392 | ff_hot hirange=1 | extracted array |
+| powerdown_leak | OUT leakage with EN low, OUT forced at 0 V and at VDD - 1.5 V, worst of the two in magnitude | at most 100 nA | 18.364 | 14.001 | 0.072051 | ff_hot hirange=0 | extracted array |
+| wake_bias_time | Bias settling time after EN rises with the supply already up, from the powered-down operating point | at most 20 us | 1.9994 | 1.9361 | 1.8456 | ss_cold ramp_us=1 wake=1 | schematic |
+| wake_bias_current | Bias reference current after EN rises with the supply already up | at least 1 uA | 3.3327 | 4.9742 | 7.9213 | ss_cold ramp_us=1 wake=1 | schematic |
+| wake_start | Time from EN rising to the start of rotation 3, from the sequencer's own input line, 120 % of full scale | at most 120 us | 105 | 105 | 105 | ff_hot fs_frac=1.2 hirange=1 open_load=1 wake=1 | extracted array |
+| gain_over_high | Gain error at 120 % of full scale over rotation 3 after EN rises, 2 mA range, nominal devices | at most 0.2 % | 0.0046791 | 0.003708 | 0.003708 | ff_hot fs_frac=1.2 hirange=1 open_load=1 wake=1 | extracted array |
+| gain_over_low | Gain error at 120 % of full scale over rotation 3 after EN rises, 200 uA range, nominal devices | at most 0.4 % | 0.0077356 | 0.0077356 | 0.0048889 | tt fs_frac=1.2 hirange=0 open_load=1 wake=1 | extracted array |
+| open_alarm_delay | Time from OUT passing VDD - 1.0 V to ALARM high at the pin, through the sequencer's filter, when the load opens at 120 % of full scale with 100 pF on OUT | at most 10 us | 3.9013 | 3.0423 | 2.2039 | ss_cold fs_frac=1.2 hirange=1 open_load=1 wake=1 | extracted array |
+| open_gain_high | Gain error over rotation 5, which ends within two rotations of the load's return from a 7.5 us open at the start of rotation 4, 120 % of full scale, 2 mA range | at most 0.2 % | 0.0047962 | 0.003083 | 0.0025868 | ss_cold fs_frac=1.2 hirange=1 open_load=1 wake=1 | extracted array |
+| open_gain_low | Gain error over rotation 5, which ends within two rotations of the load's return from a 7.5 us open at the start of rotation 4, 120 % of full scale, 200 uA range | at most 0.4 % | 0.0056978 | 0.0056978 | 0.0028424 | tt fs_frac=1.2 hirange=0 open_load=1 wake=1 | extracted array |
+| open_ripple | Ripple over rotation 5, which ends within two rotations of the load's return from a 7.5 us open at the start of rotation 4, 120 % of full scale | at most 0.05 % | 0.018507 | 0.013024 | 0.0060485 | tt fs_frac=1.2 hirange=0 open_load=1 wake=1 | extracted array |
+| gain_over110_high | Gain error at 110 % of full scale, 2 mA range, nominal devices | at most 0.2 % | 0.0034542 | 0.0034542 | 0.0034542 | tt fs_frac=1.1 hirange=1 | extracted array |
+| gain_over110_low | Gain error at 110 % of full scale, 200 uA range, nominal devices | at most 0.4 % | 0.0084841 | 0.0084841 | 0.0084841 | tt fs_frac=1.1 hirange=0 | extracted array |
+| outpath_over_shift | Output-path transfer shift with OUT swept from 0 V to VDD - 1.6 V at 120 % of full scale, nominal devices, as % of full scale | at most 0.05 % | 0.00072 | 1.5365e-05 | 5.6073e-06 | ff_hot fs_frac=1.2 hirange=0 out_drop=1.6 | extracted array |
+| outpath_over_err_high | Output-path transfer error at 120 % of full scale with OUT at VDD - 1.6 V, nominal devices, 2 mA range | at most 0.2 % | 0.00043654 | 0.00015566 | 6.0786e-05 | ff_hot fs_frac=1.2 hirange=1 out_drop=1.6 | extracted array |
+| outpath_over_err_low | Output-path transfer error at 120 % of full scale with OUT at VDD - 1.6 V, nominal devices, 200 uA range | at most 0.4 % | 0.0011626 | 0.00018405 | 6.1476e-05 | ff_hot fs_frac=1.2 hirange=0 out_drop=1.6 | extracted array |
 <!-- rows: end -->
 
-Two of the project's own rows are not met and stand in signoff/pending: reg_offset_high (1.03 mV at ff_hot
-against 0.90 mV) and leg_mismatch_low (0.508 % on sample 1 against 0.5 %). Every row of the specification is
-met.
+Two of the project's own rows are not met and stand in signoff/pending: reg_offset_high (3.34 mV at ff_hot
+against 0.90 mV) and leg_mismatch_low (0.540 % on sample 1 against 0.5 %), both on mismatch draws that the
+power-down switches made anew. Every row of the specification is met, and so is every row of the modes.
 
 The table holds every row of the specification and of the project's own configuration. Worst and best are
 taken over the corners (tt at 5.0 V and 27 C, ss_cold at ss, 4.5 V, -40 C, high passives, and ff_hot at ff, 5.5 V,
@@ -193,20 +309,23 @@ figures are estimates from .noise.
 
 ### Accuracy over mismatch
 
-Twenty fixed mismatch seeds (two sets of ten, `make mc` and `make mc MC_SEED=2` at commit 39c758b, extracted
+Twenty fixed mismatch seeds (two sets of ten, `make mc` and `make mc MC_SEED=2` at commit cf27ed5, extracted
 array) at the worst corner of each row give these spreads; the README lists every seed's signed error and
 V(NOUT) - V(NIN).
 
 | Figure over 20 seeds | Mean | Sigma | \|mean\| + 3 sigma | With the noise estimate | Half the limit |
 |---|---|---|---|---|---|
-| Signed gain error at 90 %, 2 mA range, ff_hot | +0.0049 % | 0.0183 % | 0.060 % | | 0.1 % |
-| Signed gain error at 90 %, 200 uA range, ss_cold | -0.0096 % | 0.0107 % | 0.042 % | | 0.2 % |
-| Ripple, 2 mA range, ff_hot | 0.0122 % | 0.0039 % | 0.024 % | 0.033 % | 0.025 % |
-| Ripple, 200 uA range, ff_hot | 0.0167 % | 0.0066 % | 0.037 % | 0.045 % | 0.025 % |
-| Ripple, 200 uA range, ss_cold | 0.0181 % | 0.0083 % | 0.043 % | 0.051 % | 0.025 % |
+| Signed gain error at 90 %, 2 mA range, ff_hot | +0.0019 % | 0.0060 % | 0.020 % | | 0.1 % |
+| Signed gain error at 90 %, 200 uA range, ss_cold | -0.0129 % | 0.0103 % | 0.044 % | | 0.2 % |
+| Ripple, 2 mA range, ff_hot | 0.0085 % | 0.0028 % | 0.017 % | 0.026 % | 0.025 % |
+| Ripple, 200 uA range, ff_hot | 0.0172 % | 0.0062 % | 0.036 % | 0.045 % | 0.025 % |
+| Ripple, 200 uA range, ss_cold | 0.0176 % | 0.0064 % | 0.037 % | 0.046 % | 0.025 % |
 
-The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot) to each ripple.
-Every seed meets every row; the ripple's margin is set by the common join step (Calibration modes).
+The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot in the CI run at
+cf27ed5) to each ripple. Every seed meets every row: the largest ripple is 0.033 % and the largest gain error
+0.037 %. The spread of the gain error at ff_hot, 2 mA range, fell from a sigma of 0.0183 % (commit 39c758b)
+to 0.0060 % once the drain reference clamp kept the legs out of triode. The ripple's margin is set by the
+common join step (Calibration modes).
 
 | Signed gain error at 90 % | make mc, 20 seeds: mean, sigma | Model, 10,000 draws: mean, sigma |
 |---|---|---|
@@ -316,6 +435,17 @@ were changed. The crossings have not been run again since.
 
 Every row is met at every crossing. The slow tau at the high-resistor, high-capacitor crossing (9.59 us) sets
 the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that it must reach.
+
+The modes ran at the two passive-end crossings at commit cf27ed5, nominal devices, where the set resistor sits
+at the other end of its tolerance from the CI corners (`make crossings`, the over-range whole runs and the
+alarm bench). Every row of the modes is met there:
+
+| Crossing | Gain error at 120 %, rotation 3 | Rotation 5 after an open: gain error, ripple | ALARM at the pin | Alarm trip margin, shunt | NOUT - NIN open, return at 5 % |
+|---|---|---|---|---|---|
+| ss devices, low res, 4.5 V, -40 C and ff devices, high res, 5.5 V, 125 C, both ranges | at most 0.012 % | at most 0.011 %, 0.022 % | at most 3.94 us | at least 142.7 mV, at most 4.9 ppm | at most 85.7 and 85.8 mV |
+
+At ss devices, low res, 120 % the standard leg keeps 0.069 V above its saturation voltage against the 0.1 V
+of the headroom table (headroom bench, design notes).
 
 ## Set-resistor current
 
@@ -439,6 +569,9 @@ the capacitor sizes in the netlists of commit 39c758b. Plan for them in the floo
 - No periodic noise analysis. Every noise figure is a .noise estimate carried by the model.
 - The model leaves out the common join step of the slow-mode capacitors, so it does not reproduce the ripple of
   rotation 3 with nominal devices.
-- The crossings have not been run since the drain regulators changed.
+- The short block benches have not been run at the crossings since the drain regulators changed; the modes'
+  whole runs and alarm bench ran at the passive-end crossings.
+- The powerdown bench's OUT leakage window starts 9 us after OUT steps up, so it reads a settling current, not
+  the DC leakage, and the alarm rows hold NOUT's swing at 5 % of full scale only.
 - The sequencer layout from the OpenROAD flow is judged for timing and routing only. It is not placed beside
   the analog blocks, and no whole-circuit run uses its extracted netlist.
