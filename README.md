@@ -241,14 +241,16 @@ at the 2 mA range once the noise estimate is added: most of the ripple of rotati
 the slow-mode capacitors join, which each slow calibration removes one leg per slot (datasheet, Calibration
 modes).
 
-The model's spread over 10,000 draws (`make model` at commit 39c758b) beside the same seeds:
+The model's spread over 10,000 draws (`make model` at commit 39c758b, on the circuit before the modes) beside
+the seeds of that commit's make mc; at cf27ed5 `make model` stopped at ff_hot, where the legs bench's spread of
+twelve equal legs came out as the root of a negative rounding remainder (Open items):
 
 | Signed gain error at 90 % | make mc, 20 seeds: mean, sigma | Model, 10,000 draws: mean, sigma |
 |---|---|---|
 | 2 mA range, ff_hot | +0.0049 %, 0.0183 % | +0.0032 %, 0.0340 % |
 | 200 uA range, ss_cold | -0.0096 %, 0.0107 % | -0.0096 %, 0.0136 % |
 
-At ff_hot in the 2 mA range the model's sigma is 1.9 times that of the transistors. Its drain-offset sigma comes
+On that circuit, at ff_hot in the 2 mA range, the model's sigma was 1.9 times that of the transistors. Its drain-offset sigma comes
 from eight mismatch samples of the regulator bench (2.5 mV), where the whole runs show 1.6 mV over these 20
 seeds, and its gain per mV of offset, from the regulator bench at DC, is -0.0133 % against -0.0111 % from the
 whole bench. The regulator bench's own 20-sample run at ff_hot gives 0.79 mV, so the three estimates of this
@@ -357,6 +359,10 @@ the modes is met.
 - At the ss_passive_low crossing the standard leg keeps 0.069 V above its saturation voltage at 120 % of full
   scale against the 0.1 V of the headroom table (headroom bench); the over-range whole runs at that crossing meet
   every row of the modes (worst gain error 0.012 %, ripple 0.022 %, build/crossings/over_range at cf27ed5).
+- `make model` stops at ff_hot at cf27ed5: benches/legs.sp takes the spread as sqrt((sum of squares - 12 mean^2)
+  / 11), which for twelve equal nominal legs is a rounding remainder that came out negative, so ngspice printed
+  a complex number and the fit refused it. A two-pass spread in the deck is the fix, not made after the CI run.
+  The model's spread over mismatch draws is therefore still that of commit 39c758b.
 - The flow's hold slack is 0.095 ns, met with a thin margin.
 - No RC extraction, no whole-circuit run with mismatch at the crossings; the short block benches of make
   crossings have not been rerun since the drain regulators changed. For the modes, the over-range whole runs

@@ -649,3 +649,22 @@ load returned at 5 % of full scale read 164 mV at ff_hot, RANGE = 1: the shunt n
 cascode, so the cascode took too much as it came back. Fix: the shunt follows the cascode to W 900. A shunt
 switch of W 120 then made NOUT swing 168 mV as it closed at RANGE = 0, and one of W 40 let NOUT dip 106 mV on
 the return; W 60 keeps both within 100 mV (86 and 99 mV at ff_hot).
+
+## Headroom deck in the model bench read a schematic device name
+
+The model bench first ran the headroom deck as it stands and stopped: the deck reads each leg's saturation
+voltage from its schematic device name (xm2), which the extracted leg_array does not carry. Fix: the model
+bench finds leg 0's PMOS between D0 and S0 in whichever netlist it runs and reads only that leg's margin.
+
+## make model stopped at ff_hot on the legs bench's spread
+
+With nominal devices the twelve legs carry equal currents, and benches/legs.sp takes their spread as
+sqrt((sum of squares - 12 mean^2) / 11). At ff_hot that remainder came out negative by rounding, ngspice printed
+the root as a complex number, and the model's fit refused it. The CI rows run the bench with mismatch samples,
+where the spread is large. Not mended after the CI run; a two-pass spread is the fix.
+
+## Curve target ran every whole-bench row's conditions
+
+make modes-plots swept the whole bench over the input with --at, and the rows of the modes carry wake and
+open_load, so it ran 40 runs in place of 20 and the plot found two runs at each level. Fix: the target sets
+wake = 0 and open_load = 0, so every row falls on the same 20 runs.
