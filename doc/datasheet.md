@@ -48,7 +48,7 @@ through 1 kohm and OUT into 500 ohm and 100 pF, unless a figure says otherwise.
 
 ## Operation
 
-Hold RST_N low while the supplies come up. Reset holds slot 0, with leg 0 as the input leg and leg 1 under
+Hold EN high to run the IP, or low to power it down (Modes). Hold RST_N low while the supplies come up. Reset holds slot 0, with leg 0 as the input leg and leg 1 under
 calibration, so the V-I loop always has an input leg. After RST_N rises, the first rotation (12 slots, 48 us)
 precharges each hold capacitor to the trim reference in the first half of its calibration slot, and the
 calibration loop runs fast (tau 0.2 to 0.8 us) through that rotation and the next. It then runs slow (tau at
@@ -542,8 +542,16 @@ in reset and in the first half of every slot of the rotation after reset or a RA
 changes in each half of each of the twelve slots, in reset, inside the precharge and fast rotations and as
 pulses that no edge samples. A further case clears sel_in, doubles one of its bits and pushes the slot count out
 of range, and sees each recover within three clock edges. The bench first found that PRE lasted 13 slots after a RANGE change, which is
-mended (RANGE change, above). tb/reset_tb.sv holds RST_N low from time zero with CLK running
-and checks all 26 output bits for X or Z at 192 edges after release.
+mended (RANGE change, above). tb/reset_tb.sv holds RST_N low from time zero with CLK running, drops EN for
+five edges and the alarm input on the way, and checks all 27 output bits for X or Z at 192 edges after release.
+
+The sequencer's reset is RST_N and EN together. It samples the detector's ALM at both clock edges and drives
+ALARM high after two high samples in a row; a single sample falls away. ALARM is armed from the first rising
+edge after the fast rotations and masked from the moment RANGE moves. The cocotb bench drops EN in each half of a
+slot and with RST_N low, sends alarm pulses across one rising and one falling edge (which must not pass) and
+across two, holds an alarm across slot changes, and moves RANGE under a held alarm. The eight tests ran with no
+failure in the CI run at cf27ed5, and the routed sequencer met setup by 395.96 ns and hold by 0.095 ns with no
+routing violation.
 
 flow/run_flow.py runs the stock OpenROAD flow of sky130hd on the sequencer, one thread, with three Liberty
 corners of the kit, slow at 100 C and 1.60 V, slow at -40 C and 1.60 V, and fast at -40 C and 1.95 V, a 5 %
