@@ -99,8 +99,7 @@ xdref vdd 0 g vdref dref_clamp
 let leg = 0
 let high = -100
 let low = 100
-let total = 0
-let squares = 0
+let devs = vector(12)
 while leg < 12
   if leg > 0
     let previous = leg - 1
@@ -119,13 +118,21 @@ while leg < 12
   if leg_dev_pct < low
     let low = leg_dev_pct
   end
-  let total = total + leg_dev_pct
-  let squares = squares + leg_dev_pct * leg_dev_pct
+  let devs[leg] = leg_dev_pct
   let leg = leg + 1
 end
-let mean = total / 12
+
+* spread about the mean, in two passes
+* A single pass takes the difference of two nearly equal sums, which for equal legs can come out negative.
+let mean = mean(devs)
+let squares = 0
+let leg = 0
+while leg < 12
+  let squares = squares + (devs[leg] - mean) * (devs[leg] - mean)
+  let leg = leg + 1
+end
 let spread_pct = high - low
-let sigma_pct = sqrt((squares - 12 * mean * mean) / 11)
+let sigma_pct = sqrt(squares / 11)
 print spread_pct
 print sigma_pct
 .endc

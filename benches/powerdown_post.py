@@ -1,32 +1,19 @@
 #!/usr/bin/env python3
 """Power-down figures from the averages that powerdown.sp prints"""
 
-import math
 import sys
 
-from whole_post import MeasureError, default_log, need, print_figures
+from whole_post import default_log, delivered_current, need, print_figures
 
 WINDOWS = ("low", "high")
-
-
-def delivered(values, supply, window):
-    """Mean current that a supply source delivers in a window, positive, from the sign of its own voltage.
-
-    ngspice counts a source's current from its + node through it to its - node, so a source that delivers
-    reads negative when its voltage is positive.
-    """
-    volts = need(values, f"{supply}_volts")
-    if volts == 0:
-        raise MeasureError(f"the supply {supply} reads 0 V")
-    return -math.copysign(1.0, volts) * need(values, f"i{supply}_{window}")
 
 
 def figures(values):
     """Supply current of VDD and VDDL together and OUT's leakage, worst of the two output voltages."""
     result = {}
     for window in WINDOWS:
-        vdd = delivered(values, "vdd", window)
-        vddl = delivered(values, "vddl", window)
+        vdd = delivered_current(values, "vdd", window)
+        vddl = delivered_current(values, "vddl", window)
         result[f"iq_vdd_{window}_ua"] = vdd * 1e6
         result[f"iq_vddl_{window}_ua"] = vddl * 1e6
         result[f"iq_{window}_ua"] = (vdd + vddl) * 1e6

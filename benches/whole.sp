@@ -7,7 +7,6 @@ Whole circuit from reset, calibrated transfer over rotation 3
 .csparam tstop = {10u + rotations*48u + 0.2u}
 .csparam open_load = {open_load}
 .csparam vtrip = {vdd - 1.0}
-.csparam vhalf = {vddl / 2}
 .csparam wake = {wake}
 .csparam vddl_half = {vddl/2}
 
@@ -172,9 +171,9 @@ end
 * alarm delays and NOUT against NIN around the open load
 if open_load > 0
   meas tran out_pass when v(out) = $&vtrip rise=1 from=154u
-  meas tran alm_rise when v(xdut.alm) = $&vhalf rise=1 from=154u
-  meas tran alarm_rise when v(alarm) = $&vhalf rise=1 from=154u
-  meas tran alarm_fall when v(alarm) = $&vhalf fall=1 from=161.5u
+  meas tran alm_rise when v(xdut.alm) = $&vddl_half rise=1 from=154u
+  meas tran alarm_rise when v(alarm) = $&vddl_half rise=1 from=154u
+  meas tran alarm_fall when v(alarm) = $&vddl_half fall=1 from=161.5u
   meas tran nin_open avg v(xdut.xana.nin) from=154u to=161.5u
   meas tran nout_peak max v(xdut.xana.nout) from=154u to=161.5u
   meas tran nout_low min v(xdut.xana.nout) from=161.5u to=170u

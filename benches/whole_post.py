@@ -42,8 +42,9 @@ def need(values, name):
     return need_all(values, name, 1)[0]
 
 
-def delivered_current(values, supply):
-    """Current that a supply source delivers, positive, from its mean current and its own voltage V(+) - V(-).
+def delivered_current(values, supply, window="avg"):
+    """Current that a supply source delivers, positive, from its mean current i<supply>_<window> and its own
+    voltage V(+) - V(-).
 
     ngspice counts a source's current from its + node through it to its - node, so a source that
     delivers reads negative when its voltage is positive and positive when the source is written the other way.
@@ -51,7 +52,7 @@ def delivered_current(values, supply):
     volts = need(values, f"{supply}_volts")
     if volts == 0:
         raise MeasureError(f"the supply {supply} reads 0 V")
-    return -math.copysign(1.0, volts) * need(values, f"i{supply}_avg")
+    return -math.copysign(1.0, volts) * need(values, f"i{supply}_{window}")
 
 
 def figures(values):

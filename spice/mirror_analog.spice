@@ -25,7 +25,7 @@ xref_cal VDD VSS NIN NREF_CAL ref_filter
 xreg_cal VDD VSS NCAL NCAL CALH NREF_CAL IB_CAL RNG RNGB EN5 cascode_reg
 
 * output alarm
-* Once OUT comes within about 0.4 V of NOUT, a copy of the output cascode on the same gate takes the legs'
+* Once OUT comes within about 0.3 V of NOUT, a copy of the output cascode on the same gate takes the legs'
 * current from NOUT to VSS, and ALM rises when that current passes the detector's own unit current.
 xalarm VDD VDDL VSS NOUT OUT GC_OUT IB_ALARM EN5 EN5B ALM out_alarm
 

@@ -218,6 +218,15 @@ def edge_time(bench, rises_ahead, offset):
     return rise + (rises_ahead - 1) * PERIOD_NS + offset
 
 
+async def released_past_fast_rotations(dut, name):
+    """A bench released from reset and run past the precharge and fast rotations."""
+    bench = Bench(dut, name)
+    await bench.start()
+    await bench.reset(low=False, time_ns=bench.now + 700)
+    await bench.run_slots(2 * LEGS + 4)
+    return bench
+
+
 @cocotb.test()
 async def reset_and_rotations(dut):
     bench = Bench(dut, "reset_and_rotations")
@@ -308,10 +317,7 @@ def rotated(lines, places):
 
 @cocotb.test()
 async def slot_upset(dut):
-    bench = Bench(dut, "slot_upset")
-    await bench.start()
-    await bench.reset(low=False, time_ns=bench.now + 700)
-    await bench.run_slots(2 * LEGS + 4)
+    bench = await released_past_fast_rotations(dut, "slot_upset")
 
     # lose the input leg's bit in the first half of a slot, then double it in the second half
     await bench.upset("sel_in", lambda lines: 0, edge_time(bench, 1, 500))
@@ -357,10 +363,7 @@ async def enable_mid_slot(dut):
 
 @cocotb.test()
 async def alarm_filter(dut):
-    bench = Bench(dut, "alarm_filter")
-    await bench.start()
-    await bench.reset(low=False, time_ns=bench.now + 700)
-    await bench.run_slots(2 * LEGS + 4)
+    bench = await released_past_fast_rotations(dut, "alarm_filter")
 
     # a pulse across one rising edge, then one across one falling edge, never passes
     for centre in (0, HALF_NS):
@@ -385,10 +388,7 @@ async def alarm_filter(dut):
 
 @cocotb.test()
 async def alarm_during_range_change(dut):
-    bench = Bench(dut, "alarm_during_range_change")
-    await bench.start()
-    await bench.reset(low=False, time_ns=bench.now + 700)
-    await bench.run_slots(2 * LEGS + 4)
+    bench = await released_past_fast_rotations(dut, "alarm_during_range_change")
 
     # a held alarm is masked from the RANGE change through the two fast rotations after it
     await bench.set_alarm(1, edge_time(bench, 1, 1000))

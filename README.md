@@ -243,7 +243,7 @@ modes).
 
 The model's spread over 10,000 draws (`make model` at commit 39c758b, on the circuit before the modes) beside
 the seeds of that commit's make mc; at cf27ed5 `make model` stopped at ff_hot, where the legs bench's spread of
-twelve equal legs came out as the root of a negative rounding remainder (Open items):
+twelve equal legs came out as the root of a negative rounding remainder, since mended (Open items):
 
 | Signed gain error at 90 % | make mc, 20 seeds: mean, sigma | Model, 10,000 draws: mean, sigma |
 |---|---|---|
@@ -359,10 +359,9 @@ the modes is met.
 - At the ss_passive_low crossing the standard leg keeps 0.069 V above its saturation voltage at 120 % of full
   scale against the 0.1 V of the headroom table (headroom bench); the over-range whole runs at that crossing meet
   every row of the modes (worst gain error 0.012 %, ripple 0.022 %, build/crossings/over_range at cf27ed5).
-- `make model` stops at ff_hot at cf27ed5: benches/legs.sp takes the spread as sqrt((sum of squares - 12 mean^2)
-  / 11), which for twelve equal nominal legs is a rounding remainder that came out negative, so ngspice printed
-  a complex number and the fit refused it. A two-pass spread in the deck is the fix, not made after the CI run.
-  The model's spread over mismatch draws is therefore still that of commit 39c758b.
+- `make model` stopped at ff_hot at cf27ed5, on the legs bench's spread of twelve equal legs, now taken in two
+  passes. It has not been run again, so the model's spread over mismatch draws is still that of commit
+  39c758b.
 - The flow's hold slack is 0.095 ns, met with a thin margin.
 - No RC extraction, no whole-circuit run with mismatch at the crossings; the short block benches of make
   crossings have not been rerun since the drain regulators changed. For the modes, the over-range whole runs

@@ -351,7 +351,8 @@ figures below come from `make model` at commit 39c758b, with noise, 1,000 rotati
 10,000 mismatch draws (seed 20261224) for each yield, on the circuit before the modes. At commit cf27ed5
 `make model` stopped at ff_hot: with nominal devices the legs bench takes the spread of twelve equal legs as
 the root of a rounding remainder that came out negative there, ngspice printed it as a complex number, and the
-fit refused it; the tt and ss_cold fits ran. The model bench in CI (tt) also fits the leg margin from the
+fit refused it; the tt and ss_cold fits ran. The deck now takes the spread in two passes; make model has not
+been run again. The model bench in CI (tt) also fits the leg margin from the
 headroom deck at full scale and at 120 % of full scale, 194 and 161 mV at tt (CI at cf27ed5), and gives the
 wake-up time, 105 us from EN to rotation 3 in the benches' timing and 108 us at most.
 

@@ -661,10 +661,30 @@ bench finds leg 0's PMOS between D0 and S0 in whichever netlist it runs and read
 With nominal devices the twelve legs carry equal currents, and benches/legs.sp takes their spread as
 sqrt((sum of squares - 12 mean^2) / 11). At ff_hot that remainder came out negative by rounding, ngspice printed
 the root as a complex number, and the model's fit refused it. The CI rows run the bench with mismatch samples,
-where the spread is large. Not mended after the CI run; a two-pass spread is the fix.
+where the spread is large. Fix: the deck keeps the twelve deviations and sums their squares about the mean in a
+second pass; the CI rows read the same figures to five digits, and ff_hot with nominal devices gives 3e-9 %.
 
 ## Curve target ran every whole-bench row's conditions
 
 make modes-plots swept the whole bench over the input with --at, and the rows of the modes carry wake and
 open_load, so it ran 40 runs in place of 20 and the plot found two runs at each level. Fix: the target sets
 wake = 0 and open_load = 0, so every row falls on the same 20 runs.
+
+## A planted fault no longer applied after the reset change
+
+The sequencer's reset became RST_N and EN together, under a new name, and the patch of the planted fault
+logic_cal_late_edge still named the old one, so it would not apply. Fix: the patch was made anew against the
+present RTL and checked to fail the logic bench, as the new alarm-filter fault was.
+
+## Logic results cases held five tests
+
+The measurement tests of the logic bench read a recorded run with five tests, and the bench now names eight,
+so the known-answer tests stopped with "did not run". Fix: the cases hold the three new tests' records.
+
+## Datasheet curves of the modes
+
+The plot helpers named a run's corner by its temperature, so a run at tt moved to -40 C matched no corner;
+pick now selects by a swept temperature. The alarm bench's data lacked V(NIN), which the curve of
+V(NOUT) - V(NIN) needs, and now writes it. The power-down plot refused a supply current that was not positive,
+and the supplies absorbed 6.6 nA at 27 C in the window after OUT steps up, which is the settling current of that
+window; the plot draws both OUT voltages by size, with the sign in the marker.
