@@ -77,7 +77,7 @@ let nout_nin_mv = 1000 * (v(nout) - v(nin))
 let cascode_vsd = v(nout) - v(out)
 let cascode_vdsat = abs(@m.xcas.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let cascode_margin = cascode_vsd - cascode_vdsat
-let cascode_gate = v(xcas.gc)
+let cascode_gate = v(gc_out)
 let out_ma = 1000 * i(vload)
 print vdd_volts leg_ua vdref_drop degen_drop leg_vsd leg_vdsat leg_margin switch_drop
 print out_leg_vsd out_leg_margin out_switch_drop cal_leg_margin std_leg_margin nout_nin_mv

@@ -357,7 +357,7 @@ the modes is met.
   rows after an open at 120 % show no effect on the calibration (0.0185 % ripple at worst), but no row holds the
   swing. alarm_return_mv reads 99.1 mV against 100 mV at ff_hot.
 - At the ss_passive_low crossing the standard leg keeps 0.069 V above its saturation voltage at 120 % of full
-  scale against the 0.1 V of the headroom table (headroom bench); the over-range whole runs at that crossing meet
+  scale against the 0.1 V of the headroom table (make headroom after 5f60d2a); the over-range whole runs at that crossing meet
   every row of the modes (worst gain error 0.012 %, ripple 0.022 %, build/crossings/over_range at cf27ed5).
 - `make model` stopped at ff_hot at cf27ed5, on the legs bench's spread of twelve equal legs, now taken in two
   passes. It has not been run again, so the model's spread over mismatch draws is still that of commit

@@ -451,7 +451,7 @@ alarm bench). Every row of the modes is met there:
 | ss devices, low res, 4.5 V, -40 C and ff devices, high res, 5.5 V, 125 C, both ranges | at most 0.012 % | at most 0.011 %, 0.022 % | at most 3.94 us | at least 142.7 mV, at most 4.9 ppm | at most 85.7 and 85.8 mV |
 
 At ss devices, low res, 120 % the standard leg keeps 0.069 V above its saturation voltage against the 0.1 V
-of the headroom table (headroom bench, design notes).
+of the headroom table (make headroom after 5f60d2a, design notes).
 
 ## Set-resistor current
 

@@ -614,8 +614,9 @@ to W 900, and std_ref's MCS from W 80 to W 400 to keep the standard leg saturate
 samples at ff_hot, 120 %, RANGE = 1 read 0.012, 0.0006 and 0.0005 % against 0.154, 0.028 and 0.045 % before.
 The clamp stands last in mirror_analog and in every bench, so that it draws no mismatch sample anew.
 
-The headroom at RANGE = 1 (make headroom, headroom bench at DC, nominal devices; columns before and after the
-clamp and the wider cascode):
+The headroom at RANGE = 1 (make headroom, headroom bench at DC, nominal devices, schematic leg_array; columns
+before and after the clamp and the wider cascode, the after column at 5c4befc; make headroom after 5f60d2a,
+with the power-down switches and the alarm, gives the same margins to the millivolt):
 
 | Element | ff_hot, 120 %, OUT = VDD - 1.6 V | ss_cold, 100 %, OUT = VDD - 1.5 V |
 |---|---|---|
@@ -688,3 +689,8 @@ pick now selects by a swept temperature. The alarm bench's data lacked V(NIN), w
 V(NOUT) - V(NIN) needs, and now writes it. The power-down plot refused a supply current that was not positive,
 and the supplies absorbed 6.6 nA at 27 C in the window after OUT steps up, which is the settling current of that
 window; the plot draws both OUT voltages by size, with the sign in the marker.
+
+## Headroom deck probed a gate that became a pin
+
+Once the output cascode's gate became the pin GC of cascode_out, wired to the alarm, the node xcas.gc no longer
+existed inside the cell, and make headroom stopped on every run. Fix: the deck reads the gate at gc_out.
