@@ -68,8 +68,8 @@ estimated wire loads; "estimate" means a .noise estimate, because ngspice has no
 its devices are silent in transient. Figures with mismatch are the worst of the fixed seeds named. Transfer is
 the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
 
-The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit cf27ed5,
-on two cores (three corners, three fixed seeds where a row asks for them). Every row of the specification is
+The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit cf27ed5
+(the run at 5f60d2a repeated every figure), on two cores (three corners, three fixed seeds where a row asks for them). Every row of the specification is
 met, and so is every row of the modes. The verdict was SIGNOFF OPEN, open only on two of the project's own rows,
 which stand in signoff/pending (Open items).
 
@@ -310,8 +310,12 @@ of 120 s at tt and 180 s at ss_cold.
 | 9a46722 | 8 | 16.9 min | 124.6 min | 0 |
 | 4f20696 (docs after 9a46722) | 2 (`taskset -c 0,1`), idle machine, `git clone . /tmp/clean` without shared/ beside it | 61.5 min | 121.4 min | 0 |
 | cf27ed5 | 2 (`taskset -c 0,1`), a copy of shared/ beside the clone, six other cores busy with make mc, make modes-plots and make model | 60.8 min | 120.2 min | 0 |
+| 5f60d2a | 8, `git clone . /tmp/clean` without shared/ beside it, empty HOME | 19.7 min | 125.2 min | 0 |
 
-The run at cf27ed5 ended SIGNOFF PASS for leg_array (its lock compared too) and SIGNOFF OPEN for mirror, open
+The run at 5f60d2a, after the clean-up of the last commits (the legs bench's spread in two passes, one
+supply-current helper, one opening for the later cocotb tests), gave all 380 figures of the run at cf27ed5 to
+six digits and the same verdicts; with no shared/ beside that clone, its lock check was not applicable. The run
+at cf27ed5 ended SIGNOFF PASS for leg_array (its lock compared too) and SIGNOFF OPEN for mirror, open
 only on the two rows in signoff/pending, with its lock compared and all seven planted faults caught. It holds
 the 36 whole-circuit runs of the locked rows and eight of the modes: one run of five rotations at each corner and
 range that wakes the IP with EN at 120 % of full scale, opens the load at the start of rotation 4 and judges
