@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mirror.toml
 CELLS := bias_gen vi_amp set_res cascode_reg cascode_out ref_filter leg_array leg_trim \
-         level_shift gate_drive switch_decode std_ref slow_hold out_alarm dref_clamp
+         level_shift gate_drive switch_decode std_ref slow_hold out_alarm dref_clamp follower_store
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 SIM := signoff sim $(CONFIG)
@@ -39,7 +39,7 @@ typ: all
 
 # every bench at the slow and fast corners
 corners: all
-	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop powerdown --corner ss_cold,ff_hot
+	$(SIM) whole compliance vi_loop in_loop cal_loop out_loop outpath startup handover trim legs cal_noise droop powerdown follower --corner ss_cold,ff_hot
 
 # ten fixed mismatch seeds at the worst corner of gain_high, gain_low and ripple in the last sign-off run,
 # and the low range's ripple at ss_cold too, where the slow-mode join comes nearest its limit
@@ -76,7 +76,7 @@ mc-table:
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSS_SIM := signoff sim signoff/crossings/crossings.toml
-CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise droop alarm
+CROSS_BENCHES := vi_loop in_loop cal_loop out_loop outpath startup handover trim cal_noise droop alarm follower
 crossings: all
 	@status=0; \
 	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_hot --at vdd=4.5 --out build/crossings/ff_hot_4v5 || status=1; \

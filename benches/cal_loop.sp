@@ -49,7 +49,7 @@ xrefout vdd 0 nin nref_out ref_filter
 xregout vdd 0 nout nout out nref_out ib_out rng rngb gc_out ib_alarm vdd cascode_out
 rload out 0 500
 cload out 0 100p
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 
 * calibration cascode, loop broken at its sense line, draining into CALH
 xrefcal vdd 0 nin nref_cal ref_filter

@@ -65,7 +65,7 @@ cload out 0 100p
 
 * standard leg, CALH sink, park switch open
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk fast vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk fast vdd trk std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0

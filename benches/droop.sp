@@ -91,7 +91,7 @@ rforce2 force2 h2 1e12
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk fast vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk fast vdd trk std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0

@@ -67,7 +67,7 @@ xleg1 vdd vddl 0 a1 b1 s1 h1 gin1 gcal1 gout1 ghold1 gdum1 vdd 0 trk rng vdd leg
 xleg2 vdd vddl 0 a2 b2 s2 h2 gin2 gcal2 gout2 ghold2 gdum2 vdd 0 trk rng vdd leg_unit
 
 * standard leg, CALH sink and park switch
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre ghold0 ghold1 ghold2 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 
 * drain regulators with ammeters on their nodes
 vmin nin_arr nin 0

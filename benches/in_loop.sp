@@ -50,7 +50,7 @@ rload out 0 500
 cload out 0 100p
 xrefcal vdd 0 nin nref_cal ref_filter
 xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 
 * input cascode, loop broken at its sense line, into the set resistor
 xcas vdd 0 nin nsense rtop vdref ib_in rng rngb vdd cascode_reg

@@ -35,7 +35,7 @@ xtrim11 s11 vtref 0 rng vdd leg_trim
 
 * standard leg, its sink and the park switch
 * Hold line 0 is held high so that the park switch stays open and CALH follows the bench source.
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 vdd 0 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 vstd std_meter stdd 0
 vcalh calh_src 0 1.2
 rcalh calh_src calh 1k

@@ -47,7 +47,7 @@ xtrim11 s11 vtref 0 rng vdd leg_trim
 xregin vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg
 xrefcal vdd 0 nin nref_cal ref_filter
 xregcal vdd 0 ncal ncal calh nref_cal ib_cal rng rngb vdd cascode_reg
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 
 * output cascode, loop broken at its sense line, and the load on OUT
 xrefout vdd 0 nin nref_out ref_filter

@@ -38,7 +38,7 @@ xtrim8 s8 vtref 0 rng vdd leg_trim
 xtrim9 s9 vtref 0 rng vdd leg_trim
 xtrim10 s10 vtref 0 rng vdd leg_trim
 xtrim11 s11 vtref 0 rng vdd leg_trim
-xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std 0 0 vdd 0 0 0 0 0 0 0 0 0 0 rng trk 0 vdd trk std_ref
 
 * drain regulators and reference filters, wired as in mirror_analog
 xreg_in vdd 0 nin nin rtop vdref ib_in rng rngb vdd cascode_reg

@@ -79,7 +79,7 @@ vslow slowflag 0 {slow}
 
 * standard leg, CALH sink and park switch
 vmstd stdd_arr stdd 0
-xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng trk fast vdd std_ref
+xstd vdd 0 stds stdd calh vtref vdref ib_std pre 0 ghold 0 0 0 0 0 0 0 0 0 0 rng trk fast vdd trk std_ref
 
 * calibration cascode into CALH
 vmcal ncal_arr ncal 0

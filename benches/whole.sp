@@ -32,7 +32,13 @@ vload_ctl load_ctl 0 pwl(0 1 154u 1 154.01u {1 - open_load} 161.5u {1 - open_loa
 * resistance and adds no current to NIN.
 .param vos_inject_na=0
 iinject xdut.xana.nin xdut.xana.nref_out {vos_inject_na*1n}
-.save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal)
+.save v(xdut.xana.nin) v(xdut.xana.nout) v(xdut.xana.ncal) v(xdut.xana.trk) v(xdut.xana.calh)
+
+* a knob on the hold-voltage follower's offset
+* The source draws current from the follower's load diode, which unbalances its input pair as a load mismatch
+* would; 480 nA moves the follower's own offset by +3.2 mV at ss_cold.
+.param trk_inject_na=0
+itrk xdut.xana.xstd.bd1 0 {trk_inject_na*1n}
 
 .control
 save i(vload) i(vrss) i(vdd) i(vddl) v(vdd) v(vddl) v(en) v(xdut.a1) v(xdut.xana.h0) v(xdut.xana.h1) v(xdut.xana.h2) v(xdut.xana.h3)
@@ -70,6 +76,20 @@ meas tran ncal_avg avg v(xdut.xana.ncal) from=$&t3a to=$&t3b
 let nout_nin_mv = (nout_avg - nin_avg)*1000
 let ncal_nin_mv = (ncal_avg - nin_avg)*1000
 print nout_nin_mv ncal_nin_mv
+
+* hold-voltage follower offset, V(TRK) - V(CALH) over the second half of each slot of rotation 2
+let trk_sum = 0
+let slot = 0
+while slot < 12
+  let ta = tfirst + trot + slot*tslot + tslot/2
+  let tb = ta + tslot/2
+  meas tran trk_half avg v(xdut.xana.trk) from=$&ta to=$&tb
+  meas tran calh_half avg v(xdut.xana.calh) from=$&ta to=$&tb
+  let trk_sum = trk_sum + trk_half - calh_half
+  let slot = slot + 1
+end
+let trk_offset_mv = 1000 * trk_sum / 12
+print trk_offset_mv
 
 * wake-up: EN rising to the start of rotation 3
 * Leg 1 takes IN at the first slot after reset, so its input line rises where each rotation window begins, for

@@ -1,6 +1,6 @@
 * Leg unit control
 
-.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM FAST FASTB TRK RNG EN5
+.subckt leg_unit VDD VDDL VSS A B S H GIN GCAL GOUT GHOLD GDUM TRACK FASTB TRK RNG EN5
 
 * line shifters
 xshift_a VDD VDDL VSS A LINEA LINEAB level_shift
@@ -17,6 +17,6 @@ xdecode VDD VSS A0B A1 A2B B1 B2B B3 GIN GCAL GOUT GHOLD GDUM switch_decode
 xtrim S H VSS RNG EN5 leg_trim
 
 * slow-mode capacitor
-xslow H VSS FAST FASTB GHOLD TRK slow_hold
+xslow H VSS TRACK FASTB GHOLD TRK slow_hold
 
 .ends leg_unit

@@ -31,7 +31,7 @@ xalarm VDD VDDL VSS NOUT OUT GC_OUT IB_ALARM EN5 EN5B ALM out_alarm
 
 * standard leg reference and park switch
 xstd VDD VSS STDS STDD CALH VTREF VDREF IB_STD PRE5
-+ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11 RNG TRK FAST5 EN5 std_ref
++ GHOLD0 GHOLD1 GHOLD2 GHOLD3 GHOLD4 GHOLD5 GHOLD6 GHOLD7 GHOLD8 GHOLD9 GHOLD10 GHOLD11 RNG TRK FAST5 EN5 TRKG std_ref
 
 * drawn core
 xarray VDD VSS G NIN NOUT NCAL CALH STDS STDD
@@ -44,18 +44,18 @@ xarray VDD VSS G NIN NOUT NCAL CALH STDS STDD
 + GDUM0 GDUM1 GDUM2 GDUM3 GDUM4 GDUM5 GDUM6 GDUM7 GDUM8 GDUM9 GDUM10 GDUM11 leg_array
 
 * leg control and trim
-xleg0 VDD VDDL VSS A0 B0 S0 H0 GIN0 GCAL0 GOUT0 GHOLD0 GDUM0 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg1 VDD VDDL VSS A1 B1 S1 H1 GIN1 GCAL1 GOUT1 GHOLD1 GDUM1 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg2 VDD VDDL VSS A2 B2 S2 H2 GIN2 GCAL2 GOUT2 GHOLD2 GDUM2 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg3 VDD VDDL VSS A3 B3 S3 H3 GIN3 GCAL3 GOUT3 GHOLD3 GDUM3 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg4 VDD VDDL VSS A4 B4 S4 H4 GIN4 GCAL4 GOUT4 GHOLD4 GDUM4 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg5 VDD VDDL VSS A5 B5 S5 H5 GIN5 GCAL5 GOUT5 GHOLD5 GDUM5 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg6 VDD VDDL VSS A6 B6 S6 H6 GIN6 GCAL6 GOUT6 GHOLD6 GDUM6 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg7 VDD VDDL VSS A7 B7 S7 H7 GIN7 GCAL7 GOUT7 GHOLD7 GDUM7 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg8 VDD VDDL VSS A8 B8 S8 H8 GIN8 GCAL8 GOUT8 GHOLD8 GDUM8 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 FAST5 FAST5B TRK RNG EN5 leg_unit
-xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 FAST5 FAST5B TRK RNG EN5 leg_unit
+xleg0 VDD VDDL VSS A0 B0 S0 H0 GIN0 GCAL0 GOUT0 GHOLD0 GDUM0 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg1 VDD VDDL VSS A1 B1 S1 H1 GIN1 GCAL1 GOUT1 GHOLD1 GDUM1 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg2 VDD VDDL VSS A2 B2 S2 H2 GIN2 GCAL2 GOUT2 GHOLD2 GDUM2 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg3 VDD VDDL VSS A3 B3 S3 H3 GIN3 GCAL3 GOUT3 GHOLD3 GDUM3 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg4 VDD VDDL VSS A4 B4 S4 H4 GIN4 GCAL4 GOUT4 GHOLD4 GDUM4 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg5 VDD VDDL VSS A5 B5 S5 H5 GIN5 GCAL5 GOUT5 GHOLD5 GDUM5 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg6 VDD VDDL VSS A6 B6 S6 H6 GIN6 GCAL6 GOUT6 GHOLD6 GDUM6 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg7 VDD VDDL VSS A7 B7 S7 H7 GIN7 GCAL7 GOUT7 GHOLD7 GDUM7 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg8 VDD VDDL VSS A8 B8 S8 H8 GIN8 GCAL8 GOUT8 GHOLD8 GDUM8 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg9 VDD VDDL VSS A9 B9 S9 H9 GIN9 GCAL9 GOUT9 GHOLD9 GDUM9 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg10 VDD VDDL VSS A10 B10 S10 H10 GIN10 GCAL10 GOUT10 GHOLD10 GDUM10 TRACK5 FAST5B TRK RNG EN5 leg_unit
+xleg11 VDD VDDL VSS A11 B11 S11 H11 GIN11 GCAL11 GOUT11 GHOLD11 GDUM11 TRACK5 FAST5B TRK RNG EN5 leg_unit
 
 * estimated wire loads outside the drawn array
 * The array's own wiring comes from its extraction; these are the routes from the array to the blocks around it.
@@ -132,4 +132,11 @@ cw_hold11 GHOLD11 VSS 20f
 * and 120 % of full scale with the set resistor low. It stands last, so that the mismatch draws of the
 * devices above stay those of the circuit without it.
 xdref VDD VSS G VDREF dref_clamp
+
+* offset store of the hold-voltage follower
+* While PRE is high the follower's gate TRKG sits on TRK and the store takes V(TRK) - V(CALH); after PRE falls
+* the store stands between TRK and TRKG, so TRK follows CALH without the follower's offset until FAST falls.
+* The slow-mode capacitors follow TRK on TRACK5, which is FAST without PRE, so that none of them loads the
+* follower while the store takes its sample. It stands last for the same reason as the clamp.
+xstore VDD VSS CALH TRK TRKG PRE5 PRE5B FAST5B TRACK5 follower_store
 .ends mirror_analog

@@ -18,8 +18,8 @@ L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
 T {VSS} -55 -26 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=FAST dir=in}
-T {FAST} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=TRACK dir=in}
+T {TRACK} -55 -6 0 0 0.2 0.2 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=FASTB dir=in}
 T {FASTB} -55 14 0 0 0.2 0.2 {}

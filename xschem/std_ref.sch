@@ -276,6 +276,7 @@ C {ipin.sym} -1200 -120 0 0 {name=p22 lab=RNG}
 C {ipin.sym} -1200 -40 0 0 {name=p24 lab=FAST}
 C {iopin.sym} -1200 -80 0 0 {name=p23 lab=TRK}
 C {ipin.sym} -1200 0 0 0 {name=p25 lab=EN5}
+C {iopin.sym} -1200 40 0 0 {name=p26 lab=TRKG}
 T {degeneration of the NMOS pair, shorted in part at RANGE = 1} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=RDH1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 420 0 0 {name=l1001 lab=DG1}
@@ -318,9 +319,10 @@ C {lab_pin.sym} 2380 200 0 0 {name=l1025 lab=CALH}
 C {lab_pin.sym} 2420 200 0 0 {name=l1026 lab=BT}
 C {lab_pin.sym} 2420 170 0 0 {name=l1027 lab=BT}
 C {lab_pin.sym} 2420 230 0 0 {name=l1028 lab=BD1}
-T {W/L 40/2: weak inversion, g_m near 0.6 mS, so 50 pF settles in 0.1 us} 2440 180 0 0 0.2 0.2 {}
+T {W/L 80/4: about 1 mV rms of offset with MB3 and MB4, which follower_store takes out} 2440 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 200 0 0 {name=MB2 L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2680 200 0 0 {name=l1029 lab=TRK}
+C {lab_pin.sym} 2680 200 0 0 {name=l1029 lab=TRKG}
+T {gate on TRKG, tied to TRK directly or through the offset store} 2740 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 200 0 0 {name=l1030 lab=BT}
 C {lab_pin.sym} 2720 170 0 0 {name=l1031 lab=BT}
 C {lab_pin.sym} 2720 230 0 0 {name=l1032 lab=TRK}
@@ -329,7 +331,7 @@ C {lab_pin.sym} 2380 400 0 0 {name=l1033 lab=BD1}
 C {lab_pin.sym} 2420 400 0 0 {name=l1034 lab=VSS}
 C {lab_pin.sym} 2420 370 0 0 {name=l1035 lab=BD1}
 C {lab_pin.sym} 2420 430 0 0 {name=l1036 lab=VSS}
-T {W/L 16/4: diode near the output level, low systematic offset} 2440 380 0 0 0.2 0.2 {}
+T {W/L 32/8: diode near the output level, low systematic offset} 2440 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 400 0 0 {name=MB4 L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2680 400 0 0 {name=l1037 lab=BD1}
 C {lab_pin.sym} 2720 400 0 0 {name=l1038 lab=VSS}

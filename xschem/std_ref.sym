@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 260 {}
-L 4 80 260 -80 260 {}
-L 4 -80 260 -80 0 {}
+L 4 80 0 80 270 {}
+L 4 80 270 -80 270 {}
+L 4 -80 270 -80 0 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 T {VDD} -75 14 0 0 0.2 0.2 {}
@@ -86,5 +86,8 @@ B 5 97.5 257.5 102.5 262.5 {name=FAST dir=in}
 L 4 -100 240 -80 240 {}
 B 5 -102.5 237.5 -97.5 242.5 {name=EN5 dir=in}
 T {FAST} 75 254 0 1 0.2 0.2 {}
+L 4 -100 260 -80 260 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=TRKG dir=inout}
+T {TRKG} -75 254 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
-T {@name} -40 265 0 0 0.2 0.2 {}
+T {@name} -40 275 0 0 0.2 0.2 {}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 140 {}
+L 4 60 140 -60 140 {}
+L 4 -60 140 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VDD dir=inout}
+T {VDD} -55 -46 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
+T {VSS} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CALH dir=in}
+T {CALH} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=TRK dir=in}
+T {TRK} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=TRKG dir=inout}
+T {TRKG} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=PRE dir=in}
+T {PRE} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=PREB dir=in}
+T {PREB} -55 74 0 0 0.2 0.2 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=FASTB dir=in}
+T {FASTB} -55 94 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=TRACK dir=out}
+T {TRACK} -55 114 0 0 0.2 0.2 {}
+T {@symname} -30 -80 0 0 0.2 0.2 {}
+T {@name} -30 145 0 0 0.2 0.2 {}
