@@ -35,7 +35,7 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 # whole circuit at typical, both ranges, full scale, three mismatch seeds
 typ: all
-	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0
+	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0 --at trk_inject_na=0
 
 # every bench at the slow and fast corners
 corners: all
@@ -53,13 +53,16 @@ MC_RIPPLE_HIGH_CORNER := ff_hot
 MC_RIPPLE_LOW_CORNER := ff_hot
 MC_RIPPLE_LOW_COLD_CORNER := ss_cold
 MC_NOISE_PCT ?= 0
+# the rows of the modes and of the follower's offset set wake, open_load and trk_inject_na; holding them at 0
+# puts every row on the same runs
+MC_AT := --at wake=0 --at open_load=0 --at trk_inject_na=0
 mc: all
 	@status=0; \
-	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=1 --at fs_frac=0.9 --out $(MC_OUT)/gain_high || status=1; \
-	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=0.9 --out $(MC_OUT)/gain_low || status=1; \
-	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=1 --at fs_frac=1.0 --out $(MC_OUT)/ripple_high || status=1; \
-	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low || status=1; \
-	$(SIM) whole --corner $(MC_RIPPLE_LOW_COLD_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low_cold || status=1; \
+	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=1 --at fs_frac=0.9 --out $(MC_OUT)/gain_high || status=1; \
+	$(SIM) whole --corner $(MC_GAIN_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=0 --at fs_frac=0.9 --out $(MC_OUT)/gain_low || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=1 --at fs_frac=1.0 --out $(MC_OUT)/ripple_high || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low || status=1; \
+	$(SIM) whole --corner $(MC_RIPPLE_LOW_COLD_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=0 --at fs_frac=1.0 --out $(MC_OUT)/ripple_low_cold || status=1; \
 	exit $$status
 
 # every set of seeds under build/mc, per row, against half of each limit; MC_NOISE_PCT adds the noise estimate to the ripple
@@ -84,7 +87,7 @@ crossings: all
 	$(CROSS_SIM) $(CROSS_BENCHES) --corner ff_passive_high,ss_passive_low --out build/crossings/passives || status=1; \
 	$(CROSS_SIM) outpath --corner tt --at vdd=5.5 --out build/crossings/tt_5v5_out0 || status=1; \
 	$(CROSS_SIM) compliance --corner tt,ff_hot --at vdd=5.5 --out build/crossings/compliance_5v5 || status=1; \
-	$(CROSS_SIM) whole --corner ss_passive_low,ff_passive_high --samples 0 --at fs_frac=1.2 --at hirange=1,0 \
+	$(CROSS_SIM) whole --corner ss_passive_low,ff_passive_high --samples 0 --at fs_frac=1.2 --at hirange=1,0 --at trk_inject_na=0 \
 	    --at wake=1 --at open_load=1 --out build/crossings/over_range || status=1; \
 	exit $$status
 
@@ -97,10 +100,10 @@ headroom: netlists
 # hold-voltage plots of one seed at typical
 PLOTS := build/signoff/plots
 plots: all deps
-	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0 --samples 2 --out $(PLOTS)/whole
+	$(SIM) whole --corner tt --at fs_frac=1.0 --at hirange=1,0 --samples 2 --at trk_inject_na=0 --out $(PLOTS)/whole
 	$(SIM) legs --corner tt --samples 2 --out $(PLOTS)/legs
 	for range in 1 0; do \
-	    python3 doc/plot_hold.py $(PLOTS)/whole/spec/whole/tt_fs_frac_1.0_hirange_$$range.0_sample_1/run.log \
+	    python3 doc/plot_hold.py $(PLOTS)/whole/spec/whole/tt_fs_frac_1.0_hirange_$$range.0_trk_inject_na_0.0_sample_1/run.log \
 	        $(PLOTS)/legs/spec/legs/tt_hirange_$${range}_sample_1/run.log doc/hold_range$$range.png \
 	        --title "tt, 5.0 V, 27 C, RANGE = $$range, mismatch sample 1 of make plots; each bench draws its own mismatch"; \
 	done
@@ -120,7 +123,7 @@ modes-plots: all deps
 	    --out $(MODES)/alarm
 	python3 doc/plot_alarm.py $(MODES)/alarm/spec/alarm/*/ --output doc/alarm_open.png \
 	    --title "alarm bench, 100 pF load open from 1 to 24 us, ALM before the sequencer's filter, tt, 5.0 V, 27 C, nominal devices"
-	-$(MODES_SIM) whole --corner tt --samples 0 --at fs_frac=$(GAIN_LEVELS) --at hirange=1,0 --at wake=0 --at open_load=0 \
+	-$(MODES_SIM) whole --corner tt --samples 0 --at fs_frac=$(GAIN_LEVELS) --at hirange=1,0 --at wake=0 --at open_load=0 --at trk_inject_na=0 \
 	    --out $(MODES)/whole
 	python3 doc/plot_gain_input.py $(MODES)/whole/spec/whole/*/ --output doc/gain_input.png \
 	    --title "whole bench, gain error over rotation 3, tt, 5.0 V, 27 C, nominal devices, extracted leg_array"
@@ -158,7 +161,7 @@ layout-plot: gds
 # extraction of leg_array, then the whole circuit at typical on it
 pex: all
 	signoff extract signoff/leg_array.toml leg_array
-	$(SIM) whole --corner tt --at fs_frac=0.9 --at hirange=1,0 --out build/pex/whole
+	$(SIM) whole --corner tt --at fs_frac=0.9 --at hirange=1,0 --at trk_inject_na=0 --out build/pex/whole
 
 # sequencer bench, reset test and OpenROAD flow
 logic: deps

@@ -365,3 +365,9 @@ folded into the design, and the bench or run that covers it. A row whose test is
        calibration never sees a wrong drain voltage.
      - alarm bench (alarm_nout_mv, alarm_return_mv); whole bench with the load opened at 120 % (open_gain_high,
        open_gain_low, open_ripple at every corner, both ranges)
+   * - 48
+     - A 1 mV follower offset joins every leg as one step; rotation 3 ramps 0.013 % per mV (ss_cold,
+       RANGE = 0).
+     - serious
+     - Offset store, sampled while PRE is high and the capacitors are released.
+     - ripple_follower_offset, follower_offset

@@ -24,12 +24,13 @@ Technology, 2010), chapter 3.
                    |                                         |              NREF_CAL
                    |                                         | S_k, H_k, 5 gates per leg
                    +-- hold lines, PRE    12 x [leg_unit: leg_trim, slow_hold, 2 x level_shift, 2 x gate_drive, switch_decode]
-                   +-- TRK (hold-voltage follower) ----------^          FAST (fast or slow calibration)
+                   +-- TRK (hold-voltage follower) ----------^          FAST (fast or slow calibration), TRACK5
  CLK, RST_N, RANGE, EN -->[sequencer]-- 26 lines at 1.8 V (kit buffers) -----+
                           ^ ALM        +--> ALARM (kit buffer)
  [out_alarm] on NOUT, OUT and the output cascode's gate: comparator, shunt, detector, ALM at 1.8 V
  [bias_gen] --> 5 uA bias currents, VDREF about VDD - 0.9 V, VTREF (buffered replica of the trim transconductor)
  [dref_clamp] G --> VDREF: pulls VDREF down to follow the common gate at high leg current
+ [follower_store] CALH, TRK --> TRKG: the follower's offset store; TRACK5 (FAST and not PRE) to the slow-mode capacitors
  NIN -->[ref_filter]--> NREF_OUT        NIN -->[ref_filter]--> NREF_CAL
  EN -->[level_shift]--> EN5, EN5B: power-down switches in every biased block
 ```

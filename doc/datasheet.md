@@ -71,14 +71,19 @@ RANGE = 0 and 4.25 pF at RANGE = 1, where a second capacitor joins through a swi
 the leg's gain from trim current to leg current is about half as large at RANGE = 0. In the slow mode a 35 pF
 capacitor in slow_hold joins the hold node, so the held noise of each calibration falls by about the square
 root of the capacitance ratio (15 at RANGE = 0, 9 at RANGE = 1) at the same trim current. Before it joins, that
-capacitor has followed the hold voltage through one buffer in std_ref shared by all legs. The sequencer's FAST
-line selects the mode. It falls at a falling clock edge, where no hold switch moves, and every capacitor joins
-at that edge.
+capacitor has followed the hold voltage through one buffer in std_ref shared by all legs, while its leg is under
+calibration with FAST high and PRE low. The sequencer's FAST line selects the mode. It falls at a falling clock
+edge, where no hold switch moves, and every capacitor joins at that edge.
 
-The buffer's offset moves every leg by the same step where the capacitors join, 1 to 2 mV for some mismatch
-draws. The step is common, but each slow calibration removes only a part of it, one leg per slot, so rotation 3
-carries a slot-to-slot ramp that rotation 4 halves. This sets most of the ripple of rotation 3 at RANGE = 0
-(see "Accuracy over mismatch").
+A difference between the capacitors and their hold nodes that is common to every leg does not cancel where they
+join: each slow calibration removes only a part of it, one leg per slot, so rotation 3 carries a slot-to-slot
+ramp that rotation 4 halves, about 0.013 % of full scale per mV of common step at ss_cold, RANGE = 0. The
+buffer's own offset, about 1 mV rms over mismatch, would be such a step. An offset store (follower_store) therefore
+takes that offset on 5 pF while PRE is high and cancels it until FAST falls, and the capacitors follow only once
+the store has its sample, so that none of them loads the buffer then. The store leaves at most 0.11 mV
+(follower_offset, at the CI corners and the crossings). The mean join step of the twelve legs was -0.33 to
++0.46 mV over the whole runs at tt, ss_cold and ff_hot (commit c1cc14d), against -1.53 to +2.16 mV over eight
+mismatch samples at ss_cold, RANGE = 0 on the circuit before the store (commit 5a515ec).
 
 The standard leg's trim replica takes V_TREF through a filter of 20 to 160 Mohm (over corners) and 40 pF, which
 follows V_TREF during the fast rotations and keeps the bias noise out of the slow loop afterwards.
@@ -363,23 +368,23 @@ wake-up time, 105 us from EN to rotation 3 in the benches' timing and 108 us at 
 | Largest tone at f_clk / 12 = 20.83 kHz and its harmonics, RANGE = 0 | 0.0045 % | 0.0052 % | 0.0038 % | |
 | Yield of gain_high, worst draw | 100 %, 0.027 % | 100 %, 0.019 % | 100 %, 0.135 % | 0.2 % |
 | Yield of gain_low, worst draw | 100 %, 0.059 % | 100 %, 0.059 % | 100 %, 0.053 % | 0.4 % |
-| Yield of ripple in rotation 3 with noise, worst draw | 99.94 %, 0.055 % | 99.74 %, 0.058 % | 99.86 %, 0.058 % | 0.05 % |
+| Yield of ripple in rotation 3 with noise, without the join step, worst draw | 99.94 %, 0.055 % | 99.74 %, 0.058 % | 99.86 %, 0.058 % | 0.05 % |
 | Signed gain error at 90 %, RANGE = 1, mean and sigma | +0.0007, 0.0067 % | +0.0030, 0.0040 % | +0.0032, 0.0340 % | |
 | Signed gain error at 90 %, RANGE = 0, mean and sigma | -0.0138, 0.0125 % | -0.0096, 0.0136 % | -0.0100, 0.0119 % | |
 | Gain error at 1 % of full scale, RANGE = 1 and 0, as % of full scale | -0.0010, -0.0143 % | -0.0002, -0.0120 % | -0.0011, -0.0125 % | |
 
 With each leg's own switching and hold charge and the drain offset drawn, the model's ripple of rotation 3 with
-noise exceeds 0.05 % in 0.06 to 0.26 % of the draws, so it predicts that a few parts in a thousand miss the
-ripple row in silicon, from the calibration noise that no transient run carries. The spread of gain_high at
-ff_hot is the drain offset's sigma (2.5 mV over the model's eight samples) through the legs' steep gain there
-(-0.0133 % per mV at DC). The gain error at low input is set by the fixed charge of the drain switches, so as a
+noise exceeds 0.05 % in 0.06 to 0.26 % of the draws, from the calibration noise that no transient run carries.
+It leaves out the common join step (Calibration modes), so more parts than that miss the ripple row. The
+spread of gain_high at ff_hot is the drain offset's sigma (2.5 mV over the model's eight samples) through the
+legs' steep gain there (-0.0133 % per mV at DC). The gain error at low input is set by the fixed charge of the drain switches, so as a
 fraction of the reading it grows as the input falls (-1.4 % of reading at 1 % of full scale, RANGE = 0, tt).
 
 The model bench compares the model with the whole circuit at tt, 90 % of full scale, RANGE = 0, with the OUT
 regulator's reference lifted by 60 nA through its filter, about +28 mV, where the transistors give about
 -0.108 % and a model without the drain terms would give about -0.014 % (model_match). It prints the ripple of
-both. With nominal devices the model's ripple of rotation 3 is near 0.00002 %, against about 0.009 % on the
-transistors, because it leaves out the common join step.
+both. With nominal devices the model's ripple of rotation 3 is near 0.00004 %, against 0.0069 % on the
+transistors (model bench at commit c1cc14d), because it leaves out the common join step.
 
 The planted fault out_fold_length draws one folding source of the output regulator at L 8 instead of L 10. It
 moves V(NOUT) - V(NIN) to +26.8 mV at tt, RANGE = 0, which the row reg_offset_low catches, and it moves the
@@ -570,9 +575,11 @@ layout-plot` at commit 933de33. Each leg is drawn as two halves of two fingers (
 one row mirrored about its centre, so every leg and the standard leg share one centroid, with a dummy half at
 each end. The degeneration resistors stand in one row with dummies, the standard resistor in the middle. The
 hold capacitors, slow-mode capacitors, the filter capacitors and the loop compensation capacitors lie outside
-the array and take 0.276 mm2 of MIM in all: 12 legs of 0.0198 mm2, std_ref 0.0214 mm2, vi_amp 0.0056 mm2,
-the two reference filters 0.0050 mm2, bias_gen 0.0038 mm2 and the three regulators 0.0027 mm2, summed from
-the capacitor sizes in the netlists of commit 39c758b. Plan for them in the floorplan.
+the array and take 0.286 mm2 of MIM in all: 12 legs of 0.0198 mm2, std_ref 0.0214 mm2, vi_amp 0.0056 mm2,
+the two reference filters 0.0050 mm2, the 24 gate drivers 0.0046 mm2, bias_gen 0.0038 mm2, the three
+regulators 0.0027 mm2, the follower's offset store 0.0025 mm2, the drain reference clamp 0.0016 mm2 and the
+alarm 0.0005 mm2, summed from the capacitor sizes in the netlists of commit c1cc14d. Plan for them in the
+floorplan.
 
 ## Not run
 
@@ -581,6 +588,8 @@ the capacitor sizes in the netlists of commit 39c758b. Plan for them in the floo
 - No whole-circuit run with mismatch at the crossings of process, supply, temperature and passives. The short
   block benches ran there with nominal devices (`make crossings`).
 - No periodic noise analysis. Every noise figure is a .noise estimate carried by the model.
+- No row holds the stability of std_ref's hold-voltage follower with its offset store. A step on CALH, run once
+  outside the benches, is in the design notes.
 - The model leaves out the common join step of the slow-mode capacitors, so it does not reproduce the ripple of
   rotation 3 with nominal devices.
 - The short block benches have not been run at the crossings since the drain regulators changed; the modes'

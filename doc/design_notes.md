@@ -511,12 +511,13 @@ every corner:
 | tt, RANGE = 1 | 0.0072, 0.0099 % | 0.0036, 0.0081 % |
 
 Cause: the step is mostly common to all legs. It comes from the offset of std_ref's hold-voltage follower
-(MB1 to MB4), which a mismatch draw moves by 1 to 2 mV, plus about -0.23 mV of hold-switch charge. Each leg's
+(MB1 to MB4), which eight mismatch samples of the whole bench at ss_cold, RANGE = 0 put at -1.6 to +2.4 mV
+(V(TRK) - V(CALH) over rotation 2, on the circuit of commit 5a515ec), plus about -0.23 mV of hold-switch charge. Each leg's
 slow calibration removes a fraction f of the step, one leg per slot, so rotation 3 carries a ramp of about f
 times the step with a join where FAST falls and (1 - f) times it with a join per leg, and f is 0.36 to 0.5 at
 RANGE = 0. The per-leg join was therefore not kept, and the whole bench prints each leg's step where FAST falls
-(join_step_mv) and what its first slow calibration leaves (join_left_mv). The fix is a follower with a smaller
-offset, which is not done: its input pair sits on CALH, so a larger pair adds capacitance to the hold node.
+(join_step_mv) and what its first slow calibration leaves (join_left_mv). The follower's part of the step was
+later taken out by an offset store (Follower offset in the ripple of rotation 3).
 
 ## The flow did not time the cold slow corner
 
@@ -694,3 +695,36 @@ window; the plot draws both OUT voltages by size, with the sign in the marker.
 
 Once the output cascode's gate became the pin GC of cascode_out, wired to the alarm, the node xcas.gc no longer
 existed inside the cell, and make headroom stopped on every run. Fix: the deck reads the gate at gc_out.
+
+## Follower offset in the ripple of rotation 3
+
+Every slow-mode capacitor follows its hold voltage through std_ref's follower in the fast rotations and joins
+its hold node where FAST falls, so the follower's offset moves every leg by one common step there. Each slow
+calibration removes a part of that step, one leg per slot, and rotation 3 carries a ramp of about 0.013 % of
+full scale per mV of offset at ss_cold, RANGE = 0 (nominal devices: 0.0065 % of ripple with the follower's own
+offset, 0.0482 % with it moved by +3.2 mV). The follower bench gives a raw offset of -2.7 to +2.2 mV over 30
+samples (sigma 0.97 to 1.01 mV at tt, ss_cold and ff_hot). On the circuit of commit 5a515ec, eight whole runs at
+ss_cold, RANGE = 0, full scale read V(TRK) - V(CALH) of -1.6 to +2.4 mV over rotation 2 and a ripple of 0.0060 to
+0.0389 %, and samples 1 to 3 with the offset moved by +3.2 mV (trk_inject_na = 480) read 0.0383, 0.0519 and
+0.0598 % against 0.05 %, which is the row ripple_follower_offset.
+
+First attempt: an offset store, follower_store. While PRE is high the follower's feedback gate TRKG sits on
+TRK and 5 pF takes V(TRK) - V(CALH); after PRE falls the capacitor stands between TRK and TRKG, so TRK follows
+CALH without the offset, and in the slow mode TRKG returns to TRK. The whole run after a wake-up at ss_cold,
+RANGE = 0, 120 % then read 0.196 % of gain error and 0.102 % of ripple after the open load. Cause: after power-down
+every slow-mode capacitor starts near 0 V, and the follower was still slewing the 35 pF of the leg under
+calibration when PRE fell, so the store took -34 mV.
+
+Second attempt, kept: the slow-mode capacitors follow TRK on TRACK5, which is FAST without PRE (a NOR in
+follower_store), so the follower drives only its own 2 pF while the store takes its sample, and each capacitor
+follows in the second half of its precharge slot and through the fast rotation. The store and the NOR stand
+last in mirror_analog, and the block benches tie TRKG to TRK, so no mismatch draw changed. Results at commit
+c1cc14d: the follower bench leaves 0.027 to 0.070 mV over three samples at each corner (0.016 to 0.082 mV over
+30), and 0.015 to 0.109 mV at the crossings. The whole bench at tt, ss_cold and ff_hot met every row;
+ripple_follower_offset read 0.0078 to 0.0175 %, and the same eight samples at ss_cold, RANGE = 0 read a ripple
+of 0.0060 to 0.0153 % with the store sampled in the first way.
+
+A step of about 7 mV on CALH with no slow-mode capacitor on TRK, the lightest load, showed TRK following within
+about 60 ns and passing CALH by at most 5 % of the step (ff_hot; 3 % at ss_cold) with the store in the loop (a
+short deck outside the project's benches); no row holds the follower's stability. make typ, make mc and the curve targets hold
+trk_inject_na at 0, because the new row would otherwise add its runs to theirs.
