@@ -53,9 +53,8 @@ MC_RIPPLE_HIGH_CORNER := ff_hot
 MC_RIPPLE_LOW_CORNER := ff_hot
 MC_RIPPLE_LOW_COLD_CORNER := ss_cold
 MC_NOISE_PCT ?= 0
-# the rows of the modes and of the follower's offset set wake, open_load and trk_inject_na; holding them at 0
-# puts every row on the same runs
-MC_AT := --at wake=0 --at open_load=0 --at trk_inject_na=0
+# trk_inject_na = 0 puts the follower-offset row on the same sample runs
+MC_AT := --at trk_inject_na=0
 mc: all
 	@status=0; \
 	$(SIM) whole --corner $(MC_GAIN_HIGH_CORNER) --samples $(MC_SAMPLES) --seed $(MC_SEED) $(MC_AT) --at hirange=1 --at fs_frac=0.9 --out $(MC_OUT)/gain_high || status=1; \

@@ -14,7 +14,7 @@ rrngb rngb_src rngb 1k
 * bias
 xbias vdd 0 rng rngb ib_vi ib_in ib_out ib_cal ib_std vdref vtref vdd 0 bias_gen
 
-* PRE high for 4 us, as in the first half of a precharge slot, then low; FAST high throughout
+* PRE high for 4 us, then low, as PRE falls in a precharge slot; FAST high throughout
 vpre pre_src 0 pwl(0 {vddl} 4u {vddl} 4.002u 0)
 rpre pre_src pre 1k
 xpre_shift vdd vddl 0 pre pre5 pre5b level_shift

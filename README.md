@@ -146,7 +146,7 @@ caught by LVS, and the untrimmed spread of the twelve drawn legs within its budg
 
 `make mc` runs the whole circuit with ten fixed mismatch seeds at the worst corner of each row in the last
 sign-off run, and `make mc MC_SEED=2` draws a second set of ten; `make mc-table` pools the sets. The figures
-below come from both sets at commit cf27ed5, extracted array, 90 % of full scale for the gain rows and full
+below come from both sets at commit 26b9069, extracted array, 90 % of full scale for the gain rows and full
 scale for the ripple. The goal is |mean| + 3 sigma of the signed error (transfer - 1) within half of each limit,
 and the same for the ripple with the calibration noise estimate added, which no transient run carries.
 
@@ -154,93 +154,93 @@ Gain error, 2 mA range, ff_hot (gain_high):
 
 | Set | Seed | Transfer - 1 (%) | Ripple (%) | V(NOUT) - V(NIN) (mV) | V(NCAL) - V(NIN) (mV) |
 |---|---|---|---|---|---|
-| 1 | 10001 | +0.0043 | 0.0037 | -0.95 | -2.66 |
-| 1 | 10002 | +0.0009 | 0.0055 | +0.17 | -0.71 |
-| 1 | 10003 | -0.0004 | 0.0070 | +0.72 | +3.22 |
-| 1 | 10004 | +0.0045 | 0.0105 | +0.24 | +1.27 |
-| 1 | 10005 | +0.0054 | 0.0077 | -0.71 | -1.99 |
-| 1 | 10006 | -0.0034 | 0.0103 | +2.60 | +0.10 |
-| 1 | 10007 | -0.0004 | 0.0102 | +1.51 | -1.82 |
-| 1 | 10008 | +0.0019 | 0.0122 | +1.48 | -0.99 |
-| 1 | 10009 | -0.0001 | 0.0136 | +2.24 | +0.76 |
-| 1 | 10010 | -0.0069 | 0.0043 | +2.31 | -1.57 |
-| 2 | 20001 | +0.0031 | 0.0058 | +0.16 | -1.99 |
-| 2 | 20002 | +0.0113 | 0.0053 | -3.17 | +0.17 |
-| 2 | 20003 | +0.0020 | 0.0134 | +1.35 | +0.65 |
-| 2 | 20004 | -0.0058 | 0.0066 | +2.16 | -1.53 |
-| 2 | 20005 | +0.0062 | 0.0049 | -1.69 | -0.87 |
-| 2 | 20006 | -0.0029 | 0.0097 | +1.95 | +1.02 |
-| 2 | 20007 | -0.0068 | 0.0063 | +3.28 | -1.34 |
-| 2 | 20008 | -0.0002 | 0.0104 | +1.77 | +1.42 |
-| 2 | 20009 | +0.0151 | 0.0101 | -3.48 | +3.72 |
-| 2 | 20010 | +0.0111 | 0.0089 | -2.24 | -0.56 |
+| 1 | 10001 | +0.0046 | 0.0037 | -0.95 | -2.66 |
+| 1 | 10002 | +0.0004 | 0.0045 | +0.17 | -0.71 |
+| 1 | 10003 | -0.0020 | 0.0062 | +0.72 | +3.22 |
+| 1 | 10004 | +0.0009 | 0.0048 | +0.23 | +1.27 |
+| 1 | 10005 | +0.0037 | 0.0058 | -0.71 | -1.99 |
+| 1 | 10006 | -0.0076 | 0.0040 | +2.60 | +0.10 |
+| 1 | 10007 | -0.0031 | 0.0051 | +1.51 | -1.82 |
+| 1 | 10008 | -0.0035 | 0.0046 | +1.48 | -0.99 |
+| 1 | 10009 | -0.0059 | 0.0036 | +2.24 | +0.76 |
+| 1 | 10010 | -0.0058 | 0.0055 | +2.31 | -1.57 |
+| 2 | 20001 | +0.0014 | 0.0042 | +0.16 | -1.99 |
+| 2 | 20002 | +0.0122 | 0.0063 | -3.17 | +0.17 |
+| 2 | 20003 | -0.0036 | 0.0055 | +1.34 | +0.65 |
+| 2 | 20004 | -0.0062 | 0.0056 | +2.16 | -1.53 |
+| 2 | 20005 | +0.0065 | 0.0055 | -1.69 | -0.87 |
+| 2 | 20006 | -0.0062 | 0.0056 | +1.95 | +1.02 |
+| 2 | 20007 | -0.0095 | 0.0039 | +3.28 | -1.34 |
+| 2 | 20008 | -0.0042 | 0.0052 | +1.77 | +1.42 |
+| 2 | 20009 | +0.0122 | 0.0066 | -3.49 | +3.71 |
+| 2 | 20010 | +0.0085 | 0.0057 | -2.24 | -0.56 |
 
 Gain error, 200 uA range, ss_cold (gain_low):
 
 | Set | Seed | Transfer - 1 (%) | Ripple (%) | V(NOUT) - V(NIN) (mV) | V(NCAL) - V(NIN) (mV) |
 |---|---|---|---|---|---|
-| 1 | 10001 | -0.0099 | 0.0137 | -1.53 | -5.42 |
-| 1 | 10002 | -0.0155 | 0.0184 | -0.17 | -0.08 |
-| 1 | 10003 | -0.0240 | 0.0208 | +2.52 | +5.11 |
-| 1 | 10004 | -0.0033 | 0.0139 | -0.79 | +1.90 |
-| 1 | 10005 | -0.0120 | 0.0117 | -0.04 | -3.44 |
-| 1 | 10006 | -0.0162 | 0.0166 | +3.44 | -0.16 |
-| 1 | 10007 | -0.0137 | 0.0153 | +2.11 | -1.80 |
-| 1 | 10008 | -0.0176 | 0.0221 | +4.98 | +0.57 |
-| 1 | 10009 | -0.0028 | 0.0328 | +1.99 | +2.23 |
-| 1 | 10010 | -0.0370 | 0.0310 | +4.14 | -2.90 |
-| 2 | 20001 | -0.0151 | 0.0133 | +1.35 | -3.32 |
-| 2 | 20002 | -0.0054 | 0.0284 | -5.04 | -0.01 |
-| 2 | 20003 | -0.0079 | 0.0296 | +2.34 | +0.50 |
-| 2 | 20004 | -0.0243 | 0.0241 | +1.81 | -0.64 |
-| 2 | 20005 | -0.0148 | 0.0225 | -1.16 | -0.27 |
-| 2 | 20006 | -0.0153 | 0.0164 | +1.65 | +1.94 |
-| 2 | 20007 | -0.0235 | 0.0115 | +4.52 | -1.16 |
-| 2 | 20008 | -0.0117 | 0.0151 | +3.32 | +1.57 |
-| 2 | 20009 | +0.0080 | 0.0119 | -6.20 | +6.06 |
-| 2 | 20010 | +0.0044 | 0.0166 | -3.74 | -1.55 |
+| 1 | 10001 | +0.0010 | 0.0143 | -1.53 | -5.42 |
+| 1 | 10002 | -0.0081 | 0.0132 | -0.17 | -0.08 |
+| 1 | 10003 | -0.0199 | 0.0155 | +2.52 | +5.11 |
+| 1 | 10004 | -0.0074 | 0.0200 | -0.79 | +1.90 |
+| 1 | 10005 | -0.0076 | 0.0158 | -0.04 | -3.44 |
+| 1 | 10006 | -0.0208 | 0.0077 | +3.44 | -0.16 |
+| 1 | 10007 | -0.0131 | 0.0132 | +2.11 | -1.80 |
+| 1 | 10008 | -0.0260 | 0.0138 | +4.98 | +0.57 |
+| 1 | 10009 | -0.0163 | 0.0080 | +1.99 | +2.23 |
+| 1 | 10010 | -0.0233 | 0.0089 | +4.14 | -2.90 |
+| 2 | 20001 | -0.0108 | 0.0086 | +1.35 | -3.32 |
+| 2 | 20002 | +0.0091 | 0.0100 | -5.04 | -0.01 |
+| 2 | 20003 | -0.0170 | 0.0130 | +2.34 | +0.50 |
+| 2 | 20004 | -0.0136 | 0.0086 | +1.81 | -0.64 |
+| 2 | 20005 | -0.0034 | 0.0097 | -1.16 | -0.27 |
+| 2 | 20006 | -0.0147 | 0.0144 | +1.65 | +1.94 |
+| 2 | 20007 | -0.0225 | 0.0127 | +4.52 | -1.16 |
+| 2 | 20008 | -0.0167 | 0.0152 | +3.32 | +1.57 |
+| 2 | 20009 | +0.0076 | 0.0120 | -6.20 | +6.06 |
+| 2 | 20010 | +0.0055 | 0.0183 | -3.74 | -1.55 |
 
 Ripple at full scale, with V(NOUT) - V(NIN) in brackets (ripple):
 
 | Set | Seed | 2 mA range, ff_hot | 200 uA range, ff_hot | 200 uA range, ss_cold |
 |---|---|---|---|---|
-| 1 | 10001 | 0.0039 (-0.93 mV) | 0.0127 (-2.27 mV) | 0.0138 (-1.53 mV) |
-| 1 | 10002 | 0.0061 (+0.19 mV) | 0.0166 (-0.89 mV) | 0.0170 (-0.17 mV) |
-| 1 | 10003 | 0.0087 (+0.74 mV) | 0.0180 (+0.83 mV) | 0.0174 (+2.52 mV) |
-| 1 | 10004 | 0.0100 (+0.26 mV) | 0.0118 (-1.43 mV) | 0.0128 (-0.79 mV) |
-| 1 | 10005 | 0.0077 (-0.68 mV) | 0.0144 (-1.41 mV) | 0.0094 (-0.04 mV) |
-| 1 | 10006 | 0.0097 (+2.62 mV) | 0.0133 (+2.12 mV) | 0.0133 (+3.44 mV) |
-| 1 | 10007 | 0.0104 (+1.53 mV) | 0.0122 (+0.80 mV) | 0.0121 (+2.11 mV) |
-| 1 | 10008 | 0.0115 (+1.50 mV) | 0.0186 (+2.34 mV) | 0.0188 (+4.98 mV) |
-| 1 | 10009 | 0.0135 (+2.26 mV) | 0.0262 (+1.04 mV) | 0.0314 (+1.99 mV) |
-| 1 | 10010 | 0.0042 (+2.33 mV) | 0.0271 (+2.45 mV) | 0.0303 (+4.14 mV) |
-| 2 | 20001 | 0.0058 (+0.18 mV) | 0.0123 (-0.15 mV) | 0.0156 (+1.35 mV) |
-| 2 | 20002 | 0.0063 (-3.15 mV) | 0.0240 (-5.43 mV) | 0.0258 (-5.04 mV) |
-| 2 | 20003 | 0.0129 (+1.36 mV) | 0.0246 (+0.93 mV) | 0.0258 (+2.34 mV) |
-| 2 | 20004 | 0.0068 (+2.19 mV) | 0.0234 (+0.81 mV) | 0.0212 (+1.81 mV) |
-| 2 | 20005 | 0.0053 (-1.67 mV) | 0.0292 (-2.31 mV) | 0.0210 (-1.16 mV) |
-| 2 | 20006 | 0.0098 (+1.96 mV) | 0.0099 (+0.56 mV) | 0.0143 (+1.65 mV) |
-| 2 | 20007 | 0.0068 (+3.30 mV) | 0.0123 (+3.06 mV) | 0.0113 (+4.52 mV) |
-| 2 | 20008 | 0.0104 (+1.79 mV) | 0.0117 (+1.71 mV) | 0.0153 (+3.32 mV) |
-| 2 | 20009 | 0.0101 (-3.47 mV) | 0.0135 (-6.36 mV) | 0.0101 (-6.20 mV) |
-| 2 | 20010 | 0.0091 (-2.23 mV) | 0.0127 (-4.32 mV) | 0.0157 (-3.74 mV) |
+| 1 | 10001 | 0.0039 (-0.93 mV) | 0.0089 (-2.27 mV) | 0.0128 (-1.53 mV) |
+| 1 | 10002 | 0.0052 (+0.19 mV) | 0.0138 (-0.89 mV) | 0.0098 (-0.17 mV) |
+| 1 | 10003 | 0.0073 (+0.74 mV) | 0.0135 (+0.83 mV) | 0.0136 (+2.52 mV) |
+| 1 | 10004 | 0.0052 (+0.26 mV) | 0.0154 (-1.43 mV) | 0.0140 (-0.79 mV) |
+| 1 | 10005 | 0.0056 (-0.68 mV) | 0.0144 (-1.41 mV) | 0.0146 (-0.04 mV) |
+| 1 | 10006 | 0.0042 (+2.62 mV) | 0.0109 (+2.12 mV) | 0.0071 (+3.44 mV) |
+| 1 | 10007 | 0.0060 (+1.53 mV) | 0.0099 (+0.80 mV) | 0.0118 (+2.11 mV) |
+| 1 | 10008 | 0.0046 (+1.50 mV) | 0.0119 (+2.34 mV) | 0.0129 (+4.98 mV) |
+| 1 | 10009 | 0.0040 (+2.26 mV) | 0.0091 (+1.04 mV) | 0.0066 (+1.99 mV) |
+| 1 | 10010 | 0.0057 (+2.33 mV) | 0.0107 (+2.45 mV) | 0.0086 (+4.14 mV) |
+| 2 | 20001 | 0.0042 (+0.18 mV) | 0.0116 (-0.15 mV) | 0.0070 (+1.35 mV) |
+| 2 | 20002 | 0.0066 (-3.15 mV) | 0.0065 (-5.43 mV) | 0.0093 (-5.04 mV) |
+| 2 | 20003 | 0.0062 (+1.36 mV) | 0.0124 (+0.93 mV) | 0.0107 (+2.34 mV) |
+| 2 | 20004 | 0.0065 (+2.19 mV) | 0.0088 (+0.81 mV) | 0.0076 (+1.81 mV) |
+| 2 | 20005 | 0.0065 (-1.67 mV) | 0.0130 (-2.31 mV) | 0.0077 (-1.16 mV) |
+| 2 | 20006 | 0.0056 (+1.96 mV) | 0.0092 (+0.56 mV) | 0.0128 (+1.65 mV) |
+| 2 | 20007 | 0.0035 (+3.30 mV) | 0.0127 (+3.06 mV) | 0.0118 (+4.52 mV) |
+| 2 | 20008 | 0.0049 (+1.79 mV) | 0.0104 (+1.71 mV) | 0.0135 (+3.32 mV) |
+| 2 | 20009 | 0.0064 (-3.47 mV) | 0.0094 (-6.36 mV) | 0.0120 (-6.20 mV) |
+| 2 | 20010 | 0.0065 (-2.23 mV) | 0.0133 (-4.32 mV) | 0.0150 (-3.74 mV) |
 
 | Figure over 20 seeds | Mean | Sigma | \|mean\| + 3 sigma | Noise estimate added | Half the limit | |
 |---|---|---|---|---|---|---|
-| Signed gain error, 2 mA range, ff_hot | +0.0019 % | 0.0060 % | 0.020 % | | 0.1 % | met |
-| Signed gain error, 200 uA range, ss_cold | -0.0129 % | 0.0103 % | 0.044 % | | 0.2 % | met |
-| Ripple, 2 mA range, ff_hot | 0.0085 % | 0.0028 % | 0.017 % | 0.026 % | 0.025 % | missed with the noise estimate |
-| Ripple, 200 uA range, ff_hot | 0.0172 % | 0.0062 % | 0.036 % | 0.045 % | 0.025 % | missed |
-| Ripple, 200 uA range, ss_cold | 0.0176 % | 0.0064 % | 0.037 % | 0.046 % | 0.025 % | missed |
+| Signed gain error, 2 mA range, ff_hot | -0.0004 % | 0.0065 % | 0.020 % | | 0.1 % | met |
+| Signed gain error, 200 uA range, ss_cold | -0.0109 % | 0.0104 % | 0.042 % | | 0.2 % | met |
+| Ripple, 2 mA range, ff_hot | 0.0054 % | 0.0011 % | 0.0087 % | 0.018 % | 0.025 % | met |
+| Ripple, 200 uA range, ff_hot | 0.0113 % | 0.0023 % | 0.018 % | 0.027 % | 0.025 % | met without the noise estimate, missed with it |
+| Ripple, 200 uA range, ss_cold | 0.0110 % | 0.0028 % | 0.019 % | 0.028 % | 0.025 % | met without the noise estimate, missed with it |
 
-Every seed meets every row of the specification: the largest gain error is 0.037 % (200 uA range, ss_cold)
-and the largest ripple 0.033 %, and V(NOUT) - V(NIN) stays within -6.4 to +5.0 mV over all five batches. The
-noise estimate is 3.3 times the slow-mode held noise of 0.0027 % (cal_noise, ff_hot, CI at cf27ed5). The gain
-rows meet their goal; at ff_hot in the 2 mA range the sigma fell from 0.0183 % (commit 39c758b) to 0.0060 %
-once the drain reference clamp kept the legs out of triode. The ripple misses its goal at the 200 uA range, and
-at the 2 mA range once the noise estimate is added: most of the ripple of rotation 3 is the common step where
-the slow-mode capacitors join, which each slow calibration removes one leg per slot (datasheet, Calibration
-modes).
+Every seed meets every row of the specification: the largest gain error is 0.026 % and the largest ripple
+0.020 %, and V(NOUT) - V(NIN) stays within -6.4 to +5.0 mV over all five batches. The noise estimate is 3.3 times
+the slow-mode held noise of 0.0027 % (cal_noise, ff_hot). The gain rows meet their goal. Before the follower's
+offset store (commit cf27ed5, the same seeds) the ripple's means were 0.0085, 0.0172 and 0.0176 % and its sigmas
+0.0028, 0.0062 and 0.0064 %, from the common step where the slow-mode capacitors join (datasheet, Calibration
+modes). The store took most of that step out, so the ripple meets its goal at the 2 mA range and, without the
+noise estimate, at the 200 uA range, where the calibration noise that no transient run carries still takes it
+over.
 
 The model's spread over 10,000 draws (`make model` at commit 39c758b, on the circuit before the modes) beside
 the seeds of that commit's make mc; at cf27ed5 `make model` stopped at ff_hot, where the legs bench's spread of
@@ -354,9 +354,9 @@ the modes is met.
   plan's 0.01 % share; make mc's gain_high seeds hold V(NOUT) - V(NIN) within -3.5 to +3.3 mV and give a
   gain-error sigma of 0.0060 %.
 - leg_mismatch_low: on the new draws sample 1 reads 0.540 % against 0.5 %.
-- The ripple's goal of mean plus three sigma within half the limit is missed at the 200 uA range, and at the
-  2 mA range with the noise estimate (Accuracy over mismatch), from the common join step of the slow-mode
-  capacitors. A follower with a smaller offset in std_ref is the fix that is not yet done.
+- The ripple's goal of mean plus three sigma within half the limit is met by every batch of make mc without
+  the noise estimate, and missed at the 200 uA range with it (0.027 and 0.028 % against 0.025 %, Accuracy over
+  mismatch), from the calibration noise that no transient run carries.
 - The alarm's rows hold V(NOUT) - V(NIN) at 5 % of full scale only. At 100 % of full scale, RANGE = 1, tt, NOUT
   swings by +357 and -477 mV for under 1 us around an open and its return (make modes-plots); the whole-circuit
   rows after an open at 120 % show no effect on the calibration (0.0185 % ripple at worst), but no row holds the

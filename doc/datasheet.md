@@ -314,32 +314,35 @@ figures are estimates from .noise.
 
 ### Accuracy over mismatch
 
-Twenty fixed mismatch seeds (two sets of ten, `make mc` and `make mc MC_SEED=2` at commit cf27ed5, extracted
+Twenty fixed mismatch seeds (two sets of ten, `make mc` and `make mc MC_SEED=2` at commit 26b9069, extracted
 array) at the worst corner of each row give these spreads; the README lists every seed's signed error and
 V(NOUT) - V(NIN).
 
 | Figure over 20 seeds | Mean | Sigma | \|mean\| + 3 sigma | With the noise estimate | Half the limit |
 |---|---|---|---|---|---|
-| Signed gain error at 90 %, 2 mA range, ff_hot | +0.0019 % | 0.0060 % | 0.020 % | | 0.1 % |
-| Signed gain error at 90 %, 200 uA range, ss_cold | -0.0129 % | 0.0103 % | 0.044 % | | 0.2 % |
-| Ripple, 2 mA range, ff_hot | 0.0085 % | 0.0028 % | 0.017 % | 0.026 % | 0.025 % |
-| Ripple, 200 uA range, ff_hot | 0.0172 % | 0.0062 % | 0.036 % | 0.045 % | 0.025 % |
-| Ripple, 200 uA range, ss_cold | 0.0176 % | 0.0064 % | 0.037 % | 0.046 % | 0.025 % |
+| Signed gain error at 90 %, 2 mA range, ff_hot | -0.0004 % | 0.0065 % | 0.020 % | | 0.1 % |
+| Signed gain error at 90 %, 200 uA range, ss_cold | -0.0109 % | 0.0104 % | 0.042 % | | 0.2 % |
+| Ripple, 2 mA range, ff_hot | 0.0054 % | 0.0011 % | 0.0087 % | 0.018 % | 0.025 % |
+| Ripple, 200 uA range, ff_hot | 0.0113 % | 0.0023 % | 0.018 % | 0.027 % | 0.025 % |
+| Ripple, 200 uA range, ss_cold | 0.0110 % | 0.0028 % | 0.019 % | 0.028 % | 0.025 % |
 
-The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot in the CI run at
-cf27ed5) to each ripple. Every seed meets every row: the largest ripple is 0.033 % and the largest gain error
-0.037 %. The spread of the gain error at ff_hot, 2 mA range, fell from a sigma of 0.0183 % (commit 39c758b)
-to 0.0060 % once the drain reference clamp kept the legs out of triode. The ripple's margin is set by the
-common join step (Calibration modes).
+The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot) to each ripple.
+Every seed meets every row: the largest ripple is 0.020 % and the largest gain error 0.026 %. With the
+follower's offset store the ripple at the 200 uA range fell from a mean of 0.0176 % and a sigma of 0.0064 %
+(ss_cold, the same seeds at commit cf27ed5) to 0.0110 % and 0.0028 %, so it meets half its limit unless the
+calibration noise, which no transient run carries, is added.
+
+The model's spread over 10,000 draws (`make model` at commit 39c758b, on the circuit before the modes) stands
+beside the seeds of that commit's make mc:
 
 | Signed gain error at 90 % | make mc, 20 seeds: mean, sigma | Model, 10,000 draws: mean, sigma |
 |---|---|---|
 | 2 mA range, ff_hot | +0.0049 %, 0.0183 % | +0.0032 %, 0.0340 % |
 | 200 uA range, ss_cold | -0.0096 %, 0.0107 % | -0.0096 %, 0.0136 % |
 
-The model's sigma at ff_hot in the 2 mA range is 1.9 times that of the transistors, because its drain-offset
-sigma from eight samples of the regulator bench (2.5 mV) is larger than the 1.6 mV of the whole runs, and its
-gain per mV at DC (-0.0133 %) is steeper than the whole bench's (-0.0111 %).
+On that circuit the model's sigma at ff_hot in the 2 mA range was 1.9 times that of the transistors, because its drain-offset
+sigma from eight samples of the regulator bench (2.5 mV) was larger than the 1.6 mV of the whole runs, and its
+gain per mV at DC (-0.0133 %) was steeper than the whole bench's (-0.0111 %).
 
 ### Model figures
 

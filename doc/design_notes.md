@@ -721,8 +721,9 @@ follows in the second half of its precharge slot and through the fast rotation. 
 last in mirror_analog, and the block benches tie TRKG to TRK, so no mismatch draw changed. Results at commit
 c1cc14d: the follower bench leaves 0.027 to 0.070 mV over three samples at each corner (0.016 to 0.082 mV over
 30), and 0.015 to 0.109 mV at the crossings. The whole bench at tt, ss_cold and ff_hot met every row;
-ripple_follower_offset read 0.0078 to 0.0175 %, and the same eight samples at ss_cold, RANGE = 0 read a ripple
-of 0.0060 to 0.0153 % with the store sampled in the first way.
+ripple_follower_offset read 0.0078 to 0.0175 %. The same eight samples at ss_cold, RANGE = 0 read a ripple of
+0.0072 to 0.0156 % against 0.0060 to 0.0389 % before, with mean join steps of -0.30 to -0.21 mV against -1.53
+to +2.16 mV.
 
 A step of about 7 mV on CALH with no slow-mode capacitor on TRK, the lightest load, showed TRK following within
 about 60 ns and passing CALH by at most 5 % of the step (ff_hot; 3 % at ss_cold) with the store in the loop (a
