@@ -69,23 +69,23 @@ estimated wire loads; "estimate" means a .noise estimate, because ngspice has no
 its devices are silent in transient. Figures with mismatch are the worst of the fixed seeds named. Transfer is
 the mean I(OUT) over rotation 3 divided by ten times the mean set-resistor current.
 
-The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit cf27ed5
-(the run at 5f60d2a repeated every figure), on two cores (three corners, three fixed seeds where a row asks for them). Every row of the specification is
+The table holds the rows as judged by the `signoff run` inside `.ci/run` on a clean clone at commit 803f654,
+on eight cores (three corners, three fixed seeds where a row asks for them). Every row of the specification is
 met, and so is every row of the modes. The verdict was SIGNOFF OPEN, open only on two of the project's own rows,
 which stand in signoff/pending (Open items).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99985 | tt, RANGE = 0, seed 3 | extracted |
-| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99985 | tt, RANGE = 0, seed 3 | extracted |
-| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.0070 % | ss_cold, seed 1 | extracted |
-| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.016 % | tt, seed 3 | extracted |
-| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.021 % | ss_cold, RANGE = 0, seed 1 | extracted |
-| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.0056 % | RANGE = 0 | extracted |
+| Calibrated transfer, full scale, typical (function_typ) | 0.99 to 1.01 | 0.99989 | tt, RANGE = 0, seed 1 | extracted |
+| Calibrated transfer, full scale, every corner (function_corners) | 0.99 to 1.01 | 0.99989 | tt, RANGE = 0, seed 1 | extracted |
+| Gain error at 90 % of full scale, 2 mA range (gain_high) | at most 0.2 % | 0.0061 % | ss_cold, seed 2 | extracted |
+| Gain error at 90 % of full scale, 200 uA range (gain_low) | at most 0.4 % | 0.012 % | tt, seed 1 | extracted |
+| Ripple over rotation 3, full scale (ripple) | at most 0.05 % | 0.017 % | ff_hot, RANGE = 0, seed 1 | extracted |
+| Gain-error shift, OUT from 0 V to VDD - 1.5 V, ss_cold (compliance) | at most 0.05 % | 0.0059 % | RANGE = 0 | extracted |
 | Output-loop phase margin, 100 pF (out_pm) | at least 55 deg | 59.1 deg | ff_hot, RANGE = 0 | extracted |
-| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.035 mA | seed 3 | extracted |
-| Model against the transistors on gain error, tt, 90 % of full scale, 200 uA range, OUT reference lifted about 28 mV (model_match) | at most 0.03 % | 0.0046 % | nominal devices | model and extracted |
-| Stretch: gain error, 2 mA range | at most 0.1 % | 0.0070 % | ss_cold, seed 1 | extracted |
+| Supply current less the output, 2 mA range, tt (iq) | at most 1.5 mA | 1.034 mA | seed 3 | extracted |
+| Model against the transistors on gain error, tt, 90 % of full scale, 200 uA range, OUT reference lifted about 28 mV (model_match) | at most 0.03 % | 0.0058 % | nominal devices | model and extracted |
+| Stretch: gain error, 2 mA range | at most 0.1 % | 0.0061 % | ss_cold, seed 2 | extracted |
 | V-I loop phase margin (vi_pm) | at least 45 deg | 74.9 deg | ff_hot, RANGE = 1 | extracted |
 | IN and CAL regulator phase margins (in_pm, cal_pm) | at least 45 deg | 63.2 and 55.8 deg | ff_hot | extracted |
 | Bias settling and current after the supply ramp (startup_time, startup_current) | at most 20 us, at least 1 uA | 1.81 us, 3.33 uA | ss_cold | schematic |
@@ -104,6 +104,8 @@ which stand in signoff/pending (Open items).
 | Untrimmed mismatch, 1 sigma, tt (leg_mismatch_high, leg_mismatch_low) | at most 0.25 and 0.5 % | 0.187 and 0.540 % (missed, pending) | seeds 3 and 1 | extracted |
 | Calibration-loop noise per calibration, slow mode, rms (cal_noise) | at most 0.003 % | 0.0027 % | ff_hot, RANGE = 0 | extracted, estimate |
 | Error left by hold droop in the slow mode (droop_error) | at most 0.005 % | 0.0019 % | ff_hot, RANGE = 0 | extracted |
+| V(TRK) - V(CALH) after the follower's offset store, each of 3 samples (follower_offset) | at most 0.3 mV | 0.070 mV | tt, seed 1 | schematic |
+| Ripple over rotation 3 with the follower's offset moved by +3.2 mV, ss_cold, 200 uA range (ripple_follower_offset) | at most 0.05 % | 0.017 % | seed 1 | extracted |
 | Sequencer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | Icarus, eight cocotb tests | RTL |
 | Setup and hold slack of the routed sequencer, three corners, 5 % derate (flow_setup, flow_hold) | at least 0 ns | 395.96 and 0.095 ns | | routed layout |
 | Routing violations of the sequencer (flow_route) | 0 | 0 | | routed layout |
@@ -116,17 +118,17 @@ The rows of the modes, from the same run (nominal devices; the datasheet's Modes
 | OUT leakage with EN low, 0 V and VDD - 1.5 V (powerdown_leak) | at most 100 nA | 18.4 nA | ff_hot, RANGE = 0 |
 | Bias settling and current after EN rises (wake_bias_time, wake_bias_current) | at most 20 us, at least 1 uA | 2.00 us, 3.33 uA | ss_cold |
 | EN rising to the start of rotation 3 (wake_start) | at most 120 us | 105 us | every corner, both ranges |
-| Gain error at 120 % of full scale after EN rises (gain_over_high, gain_over_low) | at most 0.2 and 0.4 % | 0.0047 and 0.0077 % | ff_hot, tt |
-| Gain error at 110 % of full scale, tt (gain_over110_high, gain_over110_low) | at most 0.2 and 0.4 % | 0.0035 and 0.0085 % | |
+| Gain error at 120 % of full scale after EN rises (gain_over_high, gain_over_low) | at most 0.2 and 0.4 % | 0.0042 and 0.0067 % | ss_cold, tt |
+| Gain error at 110 % of full scale, tt (gain_over110_high, gain_over110_low) | at most 0.2 and 0.4 % | 0.0024 and 0.0076 % | |
 | Output-path shift and error at 120 % with OUT to VDD - 1.6 V (outpath_over_shift, outpath_over_err_high, outpath_over_err_low) | at most 0.05, 0.2 and 0.4 % | 0.00072, 0.00044 and 0.0012 % | ff_hot |
-| ALARM at the pin after OUT passes VDD - 1.0 V, open at 120 % (open_alarm_delay) | at most 10 us | 3.90 us | ss_cold, RANGE = 1 |
-| Gain error and ripple over rotation 5 after the open (open_gain_high, open_gain_low, open_ripple) | at most 0.2, 0.4 and 0.05 % | 0.0048, 0.0057 and 0.0185 % | ss_cold, tt |
+| ALARM at the pin after OUT passes VDD - 1.0 V, open at 120 % (open_alarm_delay) | at most 10 us | 3.88 us | ss_cold, RANGE = 1 |
+| Gain error and ripple over rotation 5 after the open (open_gain_high, open_gain_low, open_ripple) | at most 0.2, 0.4 and 0.05 % | 0.0047, 0.0054 and 0.021 % | ss_cold, tt, ss_cold |
 | Detector after OUT passes VDD - 1.0 V, open at 5 % (alarm_delay) | at most 6 us | 0 us (it rises first) | every corner |
 | Detector with OUT at its compliance limit, 1, 100 and 120 % (alarm_never, alarm_trip_margin) | at most 0.16 V, at least 50 mV | below 0.1 uV, 173.5 mV | ss_cold, 100 %, RANGE = 1 |
 | Current that the alarm takes from NOUT in compliance (alarm_shunt) | at most 10 ppm of full scale | 4.82 ppm | ff_hot, 1 %, RANGE = 0 |
 | V(NOUT) - V(NIN) while open and after the return, 5 % (alarm_nout_mv, alarm_return_mv) | at most 100 mV | 86.4 and 99.1 mV | ff_hot |
 
-No whole-circuit or compliance run reached its operating point through ngspice's transient fallback; the five
+No whole-circuit or compliance run reached its operating point through ngspice's transient fallback; the six
 wake-up runs that start powered down found theirs by gmin stepping after dynamic gmin stepping failed. The
 seven planted faults were each caught by the row they aim at: the output cascode's body tied to VDD
 (outpath_err_high, 0.45 %), a hold capacitor drawn about ten times smaller (trim_tau, 0.081 us against at
@@ -312,6 +314,9 @@ of 120 s at tt and 180 s at ss_cold.
 | 4f20696 (docs after 9a46722) | 2 (`taskset -c 0,1`), idle machine, `git clone . /tmp/clean` without shared/ beside it | 61.5 min | 121.4 min | 0 |
 | cf27ed5 | 2 (`taskset -c 0,1`), a copy of shared/ beside the clone, six other cores busy with make mc, make modes-plots and make model | 60.8 min | 120.2 min | 0 |
 | 5f60d2a | 8, `git clone . /tmp/clean` without shared/ beside it, empty HOME | 19.7 min | 125.2 min | 0 |
+| 26b9069 | 2 (`taskset -c 0,1`), six other cores busy with make mc, empty HOME | 104.2 min | 206.7 min | 0 |
+| 803f654 | 8, nothing else running, empty HOME | 33.5 min | 230.4 min | 0 |
+| 5a515ec (before the follower's store), run again for comparison | 8, nothing else running, empty HOME | 28.3 min | 194.4 min | 0 |
 
 The run at 5f60d2a, after the clean-up of the last commits (the legs bench's spread in two passes, one
 supply-current helper, one opening for the later cocotb tests), gave all 380 figures of the run at cf27ed5 to
@@ -324,6 +329,17 @@ rotation 5 (about 170 s of CPU each), and two at 110 % at tt. The trim rows that
 now name it and share their runs with trim_tau, which saved six runs. Runs on the other six cores slow each
 ngspice run a little (design note "CI took 152.5 CPU minutes on 8 cores"), so the quiet figure would be lower;
 120.2 CPU minutes and 60.8 minutes of wall time are within the 150 and 120 that a 2-core CI machine allows.
+
+The last three runs were made on a slower machine than the ones above: 5a515ec, which runs in CI exactly what
+5f60d2a ran in 125.2 CPU minutes, took 194.4 CPU minutes there, so none of the three shows the budget of 150
+CPU minutes met. The run at 803f654 adds three whole runs at ss_cold (ripple_follower_offset) and nine short
+runs of the follower bench to those of 5a515ec. A whole run itself is unchanged by the offset store: the same
+deck (tt, 200 uA range, 90 % of full scale, seed 1) took 6,860 time points and 131 s of CPU against 6,858 and
+138 s before, the two run side by side on an otherwise idle machine. The rest of the difference between the two
+eight-core runs is the spread of run times when eight ngspice runs share the machine. On the faster machine the
+added runs would take about 7 CPU minutes, which would put the run near 132 CPU minutes (estimate, not run).
+The run at 26b9069 shared the machine with make mc. With no shared/ beside these clones their lock check was
+not applicable; `signoff lock` in the checkout at 803f654 passed.
 
 ## Repository
 

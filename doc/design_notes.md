@@ -729,3 +729,10 @@ A step of about 7 mV on CALH with no slow-mode capacitor on TRK, the lightest lo
 about 60 ns and passing CALH by at most 5 % of the step (ff_hot; 3 % at ss_cold) with the store in the loop (a
 short deck outside the project's benches); no row holds the follower's stability. make typ, make mc and the curve targets hold
 trk_inject_na at 0, because the new row would otherwise add its runs to theirs.
+
+## Rows of the follower's store ran short or unmeasured
+
+follower_offset first named no corners, and a row with mismatch samples and no corners runs them at the typical
+corner alone, so the clean-clone CI at 26b9069 judged it at tt only. Fix: the row names tt, ss_cold and ff_hot.
+make mc first held wake and open_load at 0 as well as trk_inject_na, which left the rows of the modes without a
+value and made the target fail; it now holds trk_inject_na alone, and the sample runs are the same.
