@@ -237,7 +237,7 @@ Ripple at full scale, with V(NOUT) - V(NIN) in brackets (ripple):
 
 Every seed meets every row of the specification: the largest gain error is 0.026 % and the largest ripple
 0.020 %, and V(NOUT) - V(NIN) stays within -6.4 to +5.0 mV over all five batches. The noise estimate is 3.3 times
-the slow-mode held noise of 0.0027 % (cal_noise, ff_hot). The gain rows meet their goal. Before the follower's
+the slow-mode held noise of 0.0027 % (cal_noise, ff_hot, CI at 803f654). The gain rows meet their goal. Before the follower's
 offset store (commit cf27ed5, the same seeds) the ripple's means were 0.0085, 0.0172 and 0.0176 % and its sigmas
 0.0028, 0.0062 and 0.0064 %, from the common step where the slow-mode capacitors join (datasheet, Calibration
 modes). The store took most of that step out, so the ripple meets its goal at the 2 mA range and, without the

@@ -77,13 +77,15 @@ edge, where no hold switch moves, and every capacitor joins at that edge.
 
 A difference between the capacitors and their hold nodes that is common to every leg does not cancel where they
 join: each slow calibration removes only a part of it, one leg per slot, so rotation 3 carries a slot-to-slot
-ramp that rotation 4 halves, about 0.013 % of full scale per mV of common step at ss_cold, RANGE = 0. The
-buffer's own offset, about 1 mV rms over mismatch, would be such a step. An offset store (follower_store) therefore
-takes that offset on 5 pF while PRE is high and cancels it until FAST falls, and the capacitors follow only once
-the store has its sample, so that none of them loads the buffer then. The store leaves at most 0.11 mV
-(follower_offset, at the CI corners and the crossings). The mean join step of the twelve legs was -0.33 to
-+0.46 mV over the whole runs at tt, ss_cold and ff_hot (commit c1cc14d), against -1.53 to +2.16 mV over eight
-mismatch samples at ss_cold, RANGE = 0 on the circuit before the store (commit 5a515ec).
+ramp that rotation 4 halves, about 0.013 % of full scale per mV of common step at ss_cold, RANGE = 0 (whole
+bench, nominal devices, follower offset moved by +3.2 mV, commit 5a515ec). The buffer's own offset, about
+1 mV rms over mismatch, would be such a step. An offset store (follower_store) therefore takes that offset on
+5 pF while PRE is high and cancels it until FAST falls, and the capacitors follow only once the store has its
+sample, so that none of them loads the buffer then. The store leaves at most 0.07 mV at the CI corners
+(follower_offset, CI run at 803f654) and 0.11 mV at the crossings (follower bench at commit c1cc14d). The mean
+join step of the twelve legs was -0.33 to +0.46 mV over the whole runs at tt, ss_cold and ff_hot (commit
+c1cc14d), against -1.53 to +2.16 mV over eight mismatch samples at ss_cold, RANGE = 0 on the circuit before
+the store (commit 5a515ec).
 
 The standard leg's trim replica takes V_TREF through a filter of 20 to 160 Mohm (over corners) and 40 pF, which
 follows V_TREF during the fast rotations and keeps the bias noise out of the slow loop afterwards.
@@ -328,7 +330,8 @@ V(NOUT) - V(NIN).
 | Ripple, 200 uA range, ff_hot | 0.0113 % | 0.0023 % | 0.018 % | 0.027 % | 0.025 % |
 | Ripple, 200 uA range, ss_cold | 0.0110 % | 0.0028 % | 0.019 % | 0.028 % | 0.025 % |
 
-The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot) to each ripple.
+The noise estimate adds 3.3 times the slow-mode held noise (0.0027 %, cal_noise at ff_hot in the CI run at
+803f654) to each ripple.
 Every seed meets every row: the largest ripple is 0.020 % and the largest gain error 0.026 %. With the
 follower's offset store the ripple at the 200 uA range fell from a mean of 0.0176 % and a sigma of 0.0064 %
 (ss_cold, the same seeds at commit cf27ed5) to 0.0110 % and 0.0028 %, so it meets half its limit unless the
@@ -450,7 +453,9 @@ were changed. The crossings have not been run again since.
 | ff_hot, 5.5 V, OUT from 0 V | | | | | | compliance 0.0045 % |
 
 Every row is met at every crossing. The slow tau at the high-resistor, high-capacitor crossing (9.59 us) sets
-the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that it must reach.
+the size of the slow-mode capacitor, and ff_hot at RANGE = 0 sets the noise that it must reach. The follower
+bench ran at the four crossings with three mismatch samples each at commit c1cc14d, and the offset store left
+at most 0.109 mV (ff, -40 C, 5.5 V) against the row's 0.3 mV.
 
 The modes ran at the two passive-end crossings at commit cf27ed5, nominal devices, where the set resistor sits
 at the other end of its tolerance from the CI corners (`make crossings`, the over-range whole runs and the
