@@ -701,9 +701,10 @@ existed inside the cell, and make headroom stopped on every run. Fix: the deck r
 Every slow-mode capacitor follows its hold voltage through std_ref's follower in the fast rotations and joins
 its hold node where FAST falls, so the follower's offset moves every leg by one common step there. Each slow
 calibration removes a part of that step, one leg per slot, and rotation 3 carries a ramp of about 0.013 % of
-full scale per mV of offset at ss_cold, RANGE = 0 (nominal devices: 0.0065 % of ripple with the follower's own
-offset, 0.0482 % with it moved by +3.2 mV). The follower bench gives a raw offset of -2.7 to +2.2 mV over 30
-samples (sigma 0.97 to 1.01 mV at tt, ss_cold and ff_hot). On the circuit of commit 5a515ec, eight whole runs at
+full scale per mV of offset at ss_cold, RANGE = 0 (whole bench, nominal devices, commit 5a515ec: 0.0065 % of
+ripple with the follower's own offset, 0.0482 % with it moved by +3.2 mV). The follower bench gives a raw offset
+of -2.7 to +2.2 mV over 30 samples (sigma 0.97 to 1.01 mV at tt, ss_cold and ff_hot; `signoff sim
+signoff/mirror.toml follower --corner tt,ss_cold,ff_hot --samples 30` at commit c1cc14d). On the circuit of commit 5a515ec, eight whole runs at
 ss_cold, RANGE = 0, full scale read V(TRK) - V(CALH) of -1.6 to +2.4 mV over rotation 2 and a ripple of 0.0060 to
 0.0389 %, and samples 1 to 3 with the offset moved by +3.2 mV (trk_inject_na = 480) read 0.0383, 0.0519 and
 0.0598 % against 0.05 %, which is the row ripple_follower_offset.
@@ -736,3 +737,7 @@ follower_offset first named no corners, and a row with mismatch samples and no c
 corner alone, so the clean-clone CI at 26b9069 judged it at tt only. Fix: the row names tt, ss_cold and ff_hot.
 make mc first held wake and open_load at 0 as well as trk_inject_na, which left the rows of the modes without a
 value and made the target fail; it now holds trk_inject_na alone, and the sample runs are the same.
+
+The first follower bench fed CALH through 20 kohm, and std_ref's CALH sink, which has no calibrated leg to copy
+there, pulled CALH to 0.58 V, so the store read 1 to 6 mV away from its working point. Fix: CALH comes from a
+stiff source through 100 ohm, which takes the sink's current.
